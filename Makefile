@@ -1,0 +1,54 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LEAVES := balance_array preamp strongarm_latch bias_mirror
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+SENSOR_FF ?= 831.4
+
+.PHONY: all netlists logic convert test unit signoff clean
+all: netlists logic convert
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $(notdir $<) >/dev/null 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+logic: build/logic/sar_control.vvp
+
+build/logic/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s sar_control_cosim $^
+
+# one conversion at the typical corner, outside sign-off
+build/convert/header.spice:
+	@mkdir -p $(@D)
+	printf '%s\n' '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' \
+	  '.temp 27' '.param vdd=1.8' '.param vref=1.0' > $@
+
+build/convert/cells.spice: $(NETLISTS)
+	@mkdir -p $(@D)
+	cat $(NETLISTS) > $@
+	sed -n '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/p' $(KIT_CELLS) >> $@
+
+convert: netlists logic build/convert/header.spice build/convert/cells.spice
+	SIGNOFF_DIR=$(abspath build/convert) SIGNOFF_HEADER=$(abspath build/convert/header.spice) \
+	SIGNOFF_NETLIST=$(abspath build/convert/cells.spice) SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt \
+	  tclsh benches/conversion.tcl --single $(SENSOR_FF)
+
+test: unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: netlists logic
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

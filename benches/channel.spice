@@ -1,0 +1,46 @@
+* whole-channel bench environment: sensor {cs}, test_mode level {test_level}, rst_n released at 1.1 us
+
+.include $ROOT/spice/ticsense.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* reference
+vreference vref_source 0 {vref}
+rreference_source vref_source vref_pin 10
+creference_pin vref_pin 0 100n
+rreference_block vref_pin vref 1
+
+* clock, reset, mode
+vclock clock_source 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 1.1u 0 1.102u {vdd})
+rreset reset_source rst_n 50
+vmode mode_source 0 {test_level}
+rmode mode_source test_mode 50
+
+* bias current
+ibias vdd ibias 5u
+
+* sensor
+rsense_top sense_top sensor_top 200
+rsense_bot sense_bot sensor_bot 200
+csensor sensor_top sensor_bot {cs}
+csensor_top sensor_top 0 100f
+csensor_bot sensor_bot 0 300f
+
+xchannel vdd vss vref ibias clk rst_n test_mode sense_top sense_bot
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done ticsense
+
+* next stage on the outputs
+cload_done done 0 5f
+cload_code9 code9 0 5f
+cload_code8 code8 0 5f
+cload_code7 code7 0 5f
+cload_code6 code6 0 5f
+cload_code5 code5 0 5f
+cload_code4 code4 0 5f
+cload_code3 code3 0 5f
+cload_code2 code2 0 5f
+cload_code1 code1 0 5f
+cload_code0 code0 0 5f

@@ -1,0 +1,123 @@
+# Whole-channel conversions, one ngspice run for each sensor value of the case file, then the
+# two-point trim and the code error. Prints its figures as name = value on stdout.
+
+set root [pwd]
+source [file join $root benches measure.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "conversion: $name is not set"
+        exit 1
+    }
+}
+set run_dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set cases [measure::read_cases [file join $root tests cases conversion.cases]]
+
+# cycle 14 starts at 7.75 us; the code is read 200 ns later
+set code_time 7.95e-6
+set stop_time 8.0e-6
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ngspice does not expand $ROOT, so the top level and its bench are copied with it resolved
+set top [file join $run_dir ticsense.spice]
+write_text $top [string map [list {$ROOT} $root] [read_text [file join $root spice ticsense.spice]]]
+set environment [string map [list {$ROOT/spice/ticsense.spice} $top {$ROOT} $root] \
+    [read_text [file join $root benches channel.spice]]]
+
+proc convert {name cs} {
+    global run_dir env environment code_time stop_time vdd
+
+    set bits {}
+    set names {}
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        lappend bits "meas tran bit$bit find v(code$bit) at=$code_time"
+        lappend names "\$&bit$bit"
+    }
+    set deck [file join $run_dir $name.sp]
+    write_text $deck [join [list \
+        "ticsense conversion of Cs = $cs fF" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".param cs=${cs}f test_level=0" \
+        $environment \
+        ".control" \
+        "set num_threads=1" \
+        "save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)" \
+        "tran 10n $stop_time" \
+        {*}$bits \
+        "meas tran done_level find v(done) at=$code_time" \
+        "echo code_bits [join $names { }]" \
+        "echo done_bit \$&done_level" \
+        ".endc" \
+        ".end"] "\n"]
+
+    set log [file join $run_dir $name.log]
+    set started [clock milliseconds]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        if {![string match "*code_bits*" [read_text $log]]} {
+            error "ngspice failed for Cs = $cs fF, see $log"
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    set volts {}
+    set done {}
+    foreach line [split [read_text $log] "\n"] {
+        if {[regexp {^code_bits (.*)$} $line -> found]} {set volts $found}
+        if {[regexp {^done_bit (\S+)$} $line -> found]} {set done $found}
+    }
+    if {![string is double -strict $done] || $done < 0.8 * $vdd} {
+        error "done is not high when the code is read for Cs = $cs fF, see $log"
+    }
+    return [list [measure::decode_code $volts $vdd] $seconds]
+}
+
+# one conversion of a given sensor value, for a quick look outside sign-off
+if {[lindex $argv 0] eq "--single"} {
+    lassign [convert single [lindex $argv 1]] code seconds
+    puts "Cs = [lindex $argv 1] fF, code = $code ($seconds s)"
+    exit 0
+}
+
+set started [clock milliseconds]
+set trim_codes {}
+set index 0
+foreach cs [dict get $cases trims] {
+    lassign [convert trim$index $cs] code seconds
+    lappend trim_codes $code
+    puts "trim_code_$index = $code"
+    incr index
+}
+
+set test_codes {}
+set index 0
+foreach cs [dict get $cases tests] {
+    lassign [convert test$index $cs] code seconds
+    lappend test_codes $code
+    puts "raw_code_$index = $code"
+    incr index
+}
+
+lassign [dict get $cases trims] cs_low cs_high
+set trim [measure::trim $cs_low [lindex $trim_codes 0] $cs_high [lindex $trim_codes 1]]
+set errors [measure::code_errors $trim [dict get $cases tests] $test_codes]
+lassign [measure::worst $errors] worst where
+set conversions [expr {[llength $trim_codes] + [llength $test_codes]}]
+set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
+
+puts "worst_case = $where"
+puts [format "code_error_lsb = %.3f" $worst]
+puts [format "seconds_per_conversion = %.1f" [expr {$elapsed / $conversions}]]

@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a failure met while designing the channel, with its cause and the fix that is in
+the tree now.
+
+bottom_switch and balance_array
+-------------------------------
+
+Vref pull-up off at ss, -40 C
+   With 1.0 V of gate drive a plain pfet_01v8 gives about 174 kohm um and an nfet_01v8_lvt
+   about 21 Mohm um, so the plate never reached vref. The pull-up is a pfet_01v8_lvt with
+   L = 0.35 um (17 kohm um).
+
+Numerical error in the settle figure
+   At reltol 1e-4 with a 2 ns maximum step the settle bench read 51 uV, against 1.5 uV with a
+   0.2 ns step and reltol 1e-5. The bench runs with reltol 1e-6 and a 2 ns step, which agrees
+   with the fine reference within 0.1 uV at a quarter of its run time.
+
+Measurements printed as figures
+   A meas inside .control prints its own name = value line, which sign-off reads as a figure.
+   Each such meas is sent to /dev/null and only the figure is echoed.
+
+Loop results lost between runs
+   Vectors set with let inside a .control loop live in each run's own plot and vanish at the
+   next tran. The accumulators are made before the first tran, in the const plot.
+
+Reset switch leakage hidden by gmin
+   At the default gmin of 1e-12 the off current of the reset gate read -0.26 to +0.86 pA,
+   linear in the node voltage. With gmin at 1e-16 it reads 0.245 pA of junction current at
+   ff, 85 C, which moves top by 2 uV over a conversion.
+
+bias_mirror and preamp
+----------------------
+
+PMOS headroom at 1.62 V
+   A pfet_01v8 needs 1.18 V of source-gate voltage at 5 uA (1.28 V at ss, -40 C), which left
+   no room for the cascode bias. The PMOS diode, current sources and cascodes are lvt devices.
+
+Mirror ratios from wide devices
+   A 3x mirror drawn with nf = 3 or a wider W gave 8.8 uA instead of 15 uA, because the
+   models bin by width and include diffusion stress. Every ratio is a repeat of the reference
+   unit.
+
+Tail in triode
+   L = 2 um units at 0.3 V overdrive left the tail in triode at a 0.29 V tail node. The units
+   are W = 2 um, L = 1 um, at about 0.1 V overdrive.
+
+Store switch drive
+   An nfet_01v8 passing 1.0 V has 0.62 V of gate drive at 1.62 V. The store switch is an lvt
+   transmission gate. The lvt PMOS needs L of at least 0.35 um, since ngspice has no model
+   for it at 0.15 um.
+
+Common-mode phase margin of 57 degrees
+   The pole of half the load resistance with the sink gate capacitance sat below the
+   crossover. Source degeneration of the sinks and 9.5 fF lead capacitors across the loads
+   give at least 69 degrees at every corner.
+
+Crosstalk between stability copies
+   The two injection copies of the stability bench shared one vref node and coupled through
+   the closed store switches. Each copy has its own vref network.
+
+Loop-break check that could not fail
+   The first guard of the stability bench compared gains with the break closed, where the
+   replicas cancel, so a wrong replica length passed. The guard now compares the DC load
+   resistance with a lone replica.
+
+Bias resistor noise in the noise bench
+   A 1 Mohm bias resistor on the 0.5 pF hold node showed up as flicker noise. The bench
+   biases hold through 1 Tohm.
+
+Noise over budget
+   The first cut had an 18 MHz noise bandwidth and 0.5 fF of input noise. A 27 fF capacitor
+   across the outputs and a 20 um2 input pair brought it to 0.26 to 0.41 fF. The store-phase
+   time constant, at most 60 ns at ss, stops a larger band capacitor, so the stretch row is
+   still missed at tt and ff.
+
+Temperature in .control
+   .csparam with temper fails, and a plain .param is not seen in .control. The noise bench
+   takes 4kT from the .noise of a 1 Mohm resistor. The kit's poly resistor gives 0.9995 of
+   4kTR, so it does make noise.
+
+A missing vector read as false
+   An if on a missing vector evaluates false, and the first benches then fell into the branch
+   that printed a figure. Each bench prints its figure only inside the true branch.

@@ -1,0 +1,112 @@
+`timescale 1ns / 1ps
+
+module sar_control (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        test_mode,
+    input  logic        decision,
+    output logic [12:0] plate,
+    output logic        reset,
+    output logic        eq,
+    output logic        store,
+    output logic        strobe,
+    output logic        done,
+    output logic [9:0]  code
+);
+
+    localparam int FRAME = 40;
+    localparam int STEP = 3;
+    localparam int FIRST_TRIAL = 4;
+    localparam int LAST_CYCLE = 14;
+
+    logic [5:0] cycle;
+    logic [9:0] sar;
+    logic       sync_meta;
+    logic       sync_test;
+    logic       test_active;
+    logic       stepped;
+    logic       step_window;
+    logic       trial_window;
+    logic       store_hold;
+
+    // frame counter
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cycle <= '0;
+        else if (cycle == FRAME - 1)
+            cycle <= '0;
+        else
+            cycle <= cycle + 1'b1;
+    end
+
+    // test_mode synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync_meta <= 1'b0;
+            sync_test <= 1'b0;
+        end else begin
+            sync_meta <= test_mode;
+            sync_test <= sync_meta;
+        end
+    end
+
+    // phases, registered at the edge that starts each cycle
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset        <= 1'b1;
+            stepped      <= 1'b0;
+            step_window  <= 1'b0;
+            trial_window <= 1'b0;
+            test_active  <= 1'b0;
+        end else begin
+            reset        <= (cycle >= LAST_CYCLE - 1) || (cycle < STEP - 2);
+            stepped      <= (cycle >= STEP - 1) && (cycle < LAST_CYCLE - 1);
+            step_window  <= (cycle == STEP - 1);
+            trial_window <= (cycle >= FIRST_TRIAL - 1) && (cycle < LAST_CYCLE - 1);
+            if (cycle == LAST_CYCLE - 1)
+                test_active <= sync_test;
+        end
+    end
+
+    // store opens on the falling edge of cycle 2
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            store_hold <= 1'b1;
+        else
+            store_hold <= reset;
+    end
+
+    // successive approximation
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sar  <= '0;
+            code <= '0;
+            done <= 1'b0;
+        end else begin
+            done <= (cycle == LAST_CYCLE - 1);
+            if (cycle >= FIRST_TRIAL - 1 && cycle < LAST_CYCLE - 1) begin
+                if (cycle >= FIRST_TRIAL)
+                    sar[LAST_CYCLE - 1 - cycle] <= decision;
+                sar[LAST_CYCLE - 2 - cycle] <= 1'b1;
+            end else if (cycle == LAST_CYCLE - 1) begin
+                sar[0] <= decision;
+                code   <= {sar[9:1], decision};
+            end else begin
+                sar <= '0;
+            end
+        end
+    end
+
+    // Strobe and the step cycle's equalize are the registered window gated by the low clock
+    // phase. Each window changes only at a rising edge, while the low phase is already over,
+    // so neither can glitch.
+    assign strobe = trial_window & ~clk;
+    assign eq     = reset | (step_window & ~clk);
+    assign store  = store_hold;
+
+    assign plate[9:0] = ~sar;
+    assign plate[10]  = stepped & ~test_active;
+    assign plate[11]  = stepped & test_active;
+    assign plate[12]  = ~stepped;
+
+endmodule
