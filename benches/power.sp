@@ -4,13 +4,14 @@ ticsense supply current over two whole frames at 50 kS/s
 .include $ROOT/benches/channel.spice
 
 * frames start at cycle 0 (0.75 us) and cycle 40 (20.75 us)
-.tran 2n 40.75u
-.save i(vsupply)
-.meas tran supply_avg avg i(vsupply) from=0.75u to=40.75u
-
 .control
-run
-let supply_current_ua = -supply_avg * 1e6
-echo "supply_current_ua = $&supply_current_ua"
+save vsupply#branch
+tran 2n 40.75u
+let supply_avg = 1
+meas tran supply_avg avg vsupply#branch from=0.75u to=40.75u > /dev/null
+if supply_avg < 0
+  let supply_current_ua = -supply_avg * 1e6
+  echo "supply_current_ua = $&supply_current_ua"
+end
 .endc
 .end

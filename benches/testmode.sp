@@ -7,11 +7,10 @@ ticsense test mode: raw code with the test capacitor in place of the sensor
 
 * cycle 54 (cycle 14 of the second frame) starts at 27.75 us
 .csparam supply={vdd}
-.tran 2n 28u
-.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
 
 .control
-run
+save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
+tran 10n 28u
 let level = 0
 let code = 0
 let undecided = 0
@@ -19,7 +18,7 @@ let index = 9
 * a failed meas keeps the earlier value, so each level is cleared first
 while index >= 0
   let level = -1
-  meas tran level find v(code$&index) at=27.95u
+  meas tran level find v(code$&index) at=27.95u > /dev/null
   if level > 0.8 * supply
     let code = code + 2^index
   else
@@ -33,7 +32,7 @@ while index >= 0
   let index = index - 1
 end
 let done_level = -1
-meas tran done_level find v(done) at=27.95u
+meas tran done_level find v(done) at=27.95u > /dev/null
 if undecided = 0
   if done_level > 0.8 * supply
     echo "code = $&code"

@@ -83,3 +83,20 @@ Temperature in .control
 A missing vector read as false
    An if on a missing vector evaluates false, and the first benches then fell into the branch
    that printed a figure. Each bench prints its figure only inside the true branch.
+
+Whole channel
+-------------
+
+Conversion time set by the maximum step
+   The first conversion deck ran a transient with a 1 ns print step, which ngspice also takes
+   as its largest time step, and one conversion cost 108 s. With a 10 ns step the codes are the
+   same at every test value and a conversion costs about 40 s at tt.
+
+First conversion after rst_n offset by 28 codes at ss
+   At ss, -40 C the conversion bench read code 46 for Cs = 470.5 fF, against 18 from the
+   charge balance. The reset gates (lvt, W = 0.42 um, L = 2 um) had 280 kohm, 1.1 us on the
+   top plate, and the bench gives only cycles 0 and 1 of reset after rst_n. Top was still 26 mV
+   above hold when the reset opened, so the preamplifier stored its outputs in saturation and
+   every trial compared against a clipped level. The reset gates are W = 1 um, L = 0.5 um
+   (26 kohm at ss, -40 C, 0.1 us), whose leakage is still junction leakage of 0.46 pA at ff,
+   85 C. The same case then reads code 18.

@@ -269,8 +269,8 @@ append text [inverter resetbar 0 $row reset reset_n 0.42 0.42 0.15]
 append text [note 0 [expr {$row + 210}] "minimum size, drives three gates"]
 set x 300
 foreach node {top bridge hold} {
-    append text [fet nfet_01v8_lvt reset${node}n $x $row 0.42 @RESET_L@ $node reset vref vss]
-    append text [fet pfet_01v8_lvt reset${node}p $x [expr {$row + 100}] 0.42 @RESET_L@ $node reset_n vref vdd]
+    append text [fet nfet_01v8_lvt reset${node}n $x $row @RESET_W@ @RESET_L@ $node reset vref vss]
+    append text [fet pfet_01v8_lvt reset${node}p $x [expr {$row + 100}] @RESET_W@ @RESET_L@ $node reset_n vref vdd]
     set x [expr {$x + 250}]
 }
 append text [note 300 [expr {$row + 180}] "@RESET_NOTE@"]
@@ -291,8 +291,9 @@ set values {
     @REFP_NOTE@ "lvt because the plain pfet is nearly off at ss -40 C: 18 kohm at ss 1.62 V -40 C, 4.7 ns on half the MSB (0.26 pF)"
     @LOWN_W@ 0.42
     @LOWN_NOTE@ "minimum width: 4.3 kohm at ss 1.62 V 85 C, 1.1 ns on half the MSB"
-    @RESET_L@ 2
-    @RESET_NOTE@ "L=2: 0.25 pA junction leakage at ff 85 C, 2 uV on top in 7 us. lvt so that the pfet still resets at ss -40 C (280 kohm, 1.1 us on 3.8 pF)"
+    @RESET_W@ 1
+    @RESET_L@ 0.5
+    @RESET_NOTE@ "W=1 L=0.5: 26 kohm at ss -40 C, 0.1 us on 3.8 pF, so the two reset cycles after rst_n settle top from any start. 0.46 pA junction leakage at ff 85 C, 1 uV on top and 5 uV on hold in 7 us. lvt so that the pfet still conducts at ss -40 C"
 }
 
 write_file bottom_switch.sch [string map $values $bottom_switch_text]
