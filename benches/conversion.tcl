@@ -66,50 +66,33 @@ proc convert {name cs} {
 
     set log [file join $run_dir $name.log]
     set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        if {![string match "*code_bits*" [read_text $log]]} {
-            error "ngspice failed for Cs = $cs fF, see $log"
-        }
+    if {[catch {exec ngspice -b $deck >& $log}]} {
+        error "ngspice failed for Cs = $cs fF, see $log"
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    set volts {}
-    set done {}
-    foreach line [split [read_text $log] "\n"] {
-        if {[regexp {^code_bits (.*)$} $line -> found]} {set volts $found}
-        if {[regexp {^done_bit (\S+)$} $line -> found]} {set done $found}
+    if {[catch {measure::read_log [read_text $log] $vdd} code]} {
+        error "Cs = $cs fF: $code, see $log"
     }
-    if {![string is double -strict $done] || $done < 0.8 * $vdd} {
-        error "done is not high when the code is read for Cs = $cs fF, see $log"
-    }
-    return [list [measure::decode_code $volts $vdd] $seconds]
+    return [list $code $seconds]
 }
 
-# one conversion of a given sensor value, for a quick look outside sign-off
-if {[lindex $argv 0] eq "--single"} {
-    lassign [convert single [lindex $argv 1]] code seconds
-    puts "Cs = [lindex $argv 1] fF, code = $code ($seconds s)"
-    exit 0
+# converts each value in turn and prints its raw code under the given prefix
+proc convert_all {prefix values} {
+    set codes {}
+    set index 0
+    foreach cs $values {
+        set code [lindex [convert $prefix$index $cs] 0]
+        lappend codes $code
+        puts "${prefix}_code_$index = $code"
+        incr index
+    }
+    return $codes
 }
 
 set started [clock milliseconds]
-set trim_codes {}
-set index 0
-foreach cs [dict get $cases trims] {
-    lassign [convert trim$index $cs] code seconds
-    lappend trim_codes $code
-    puts "trim_code_$index = $code"
-    incr index
-}
-
-set test_codes {}
-set index 0
-foreach cs [dict get $cases tests] {
-    lassign [convert test$index $cs] code seconds
-    lappend test_codes $code
-    puts "raw_code_$index = $code"
-    incr index
-}
+set trim_codes [convert_all trim [dict get $cases trims]]
+set test_codes [convert_all raw [dict get $cases tests]]
 
 lassign [dict get $cases trims] cs_low cs_high
 set trim [measure::trim $cs_low [lindex $trim_codes 0] $cs_high [lindex $trim_codes 1]]

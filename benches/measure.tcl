@@ -66,6 +66,26 @@ proc measure::decode_code {volts vdd} {
     return $code
 }
 
+# the code and done levels that a conversion deck echoes, read back from its log
+proc measure::read_log {text vdd} {
+    set volts {}
+    set done {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^code_bits (.*)$} $line -> found]} {set volts $found}
+        if {[regexp {^done_bit (\S+)$} $line -> found]} {set done $found}
+    }
+    if {$volts eq ""} {
+        error "no code_bits line in the log"
+    }
+    if {![string is double -strict $done]} {
+        error "no done level in the log"
+    }
+    if {$done < 0.8 * $vdd} {
+        error "done is not high when the code is read ($done V)"
+    }
+    return [decode_code $volts $vdd]
+}
+
 # The trim maps the two trim codes onto their sensor values less Cref, so a code's trimmed
 # value is in fF and a trim point at a code centre reads back as that centre.
 proc measure::trim {cs_low code_low cs_high code_high} {

@@ -84,6 +84,29 @@ A missing vector read as false
    An if on a missing vector evaluates false, and the first benches then fell into the branch
    that printed a figure. Each bench prints its figure only inside the true branch.
 
+strongarm_latch
+---------------
+
+Systematic offset above 2 mV at ss, -40 C
+   A 2 mV input always decided one way. The two StrongARM outputs drove the decided gate at
+   different stack positions and drove the set-reset gates, whose load depended on the held
+   state. Each output now drives one identical skewed inverter, and the set-reset latch and
+   the decided gate hang off those inverters.
+
+Weak reset switches in the resolve bench
+   Standard-threshold bench switches left the top plate 0.15 V below vref 2 us after a 0.25 V
+   disturbance at ss, -40 C, 1.62 V, so the frame started unbalanced and printed 1000. The
+   bench switches are low-threshold devices.
+
+False latch offset from the start of a run
+   A ramp bench read 5.0 mV of offset sigma at ss because the set-reset latch settled from a
+   metastable operating point at t = 0 and that settling counted as the first crossing. The
+   first 100 ns are skipped, and the sigma reads 3.56 mV.
+
+eq in .control
+   eq is a relational operator in the ngspice control language, so v(eq) cannot be read
+   there. The benches do not read it.
+
 Whole channel
 -------------
 

@@ -107,5 +107,8 @@ Second review
      - major
      - Hold units and their net in their own cluster behind a grounded shield, each switched
        plate coupling under 0.03 fF to hold, checked in the first extraction.
-     - first extraction of the drawn array
-     - open until the array is drawn; the rule is in the balance_array schematic
+     - first extraction of the drawn array. On the schematic, 0.3 fF added from the bit 4
+       plate to hold moved the code at Cs = 464.5 fF and tt from 80 to 81 (two runs of the
+       conversion bench with ``--single``, commit 8889946)
+     - held; open until the array is drawn, the rule is in the balance_array schematic and
+       the case stands in the pending list

@@ -89,4 +89,32 @@ test worst-empty "an empty list fails" -body {
     measure::worst {}
 } -returnCodes error -match glob -result "*no values*"
 
+proc read_case {name} {
+    global cases
+    set handle [open [file join $cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test log-good "a conversion log reads back its code" -body {
+    measure::read_log [read_case conversion_good.log] 1.8
+} -result 447
+
+test log-no-bits "a log without code bits fails" -body {
+    measure::read_log [read_case conversion_no_bits.log] 1.8
+} -returnCodes error -match glob -result "*no code_bits*"
+
+test log-done-low "a code read while done is low fails" -body {
+    measure::read_log [read_case conversion_done_low.log] 1.8
+} -returnCodes error -match glob -result "*done is not high*"
+
+test log-garbled "an unexpanded bit fails" -body {
+    measure::read_log [read_case conversion_garbled.log] 1.8
+} -returnCodes error -match glob -result "*not a voltage*"
+
+test log-empty "an empty log fails" -body {
+    measure::read_log "" 1.8
+} -returnCodes error -match glob -result "*no code_bits*"
+
 cleanupTests
