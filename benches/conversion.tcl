@@ -65,11 +65,13 @@ proc convert {name cs} {
         ".end"] "\n"]
 
     set log [file join $run_dir $name.log]
-    set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck >& $log}]} {
+    # bash times the run, so the figure is the CPU time that ngspice used
+    set command "TIMEFORMAT='%3U %3S'; time ngspice -b '$deck' > '$log' 2>&1"
+    if {[catch {exec bash -c $command 2>@1} timing]
+            || ![regexp {^([0-9.]+) ([0-9.]+)$} [string trim $timing] -> user system]} {
         error "ngspice failed for Cs = $cs fF, see $log"
     }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set seconds [expr {$user + $system}]
 
     if {[catch {measure::read_log [read_text $log] $vdd} code]} {
         error "Cs = $cs fF: $code, see $log"
@@ -79,10 +81,12 @@ proc convert {name cs} {
 
 # converts each value in turn and prints its raw code under the given prefix
 proc convert_all {prefix values} {
+    global cpu_seconds
     set codes {}
     set index 0
     foreach cs $values {
-        set code [lindex [convert $prefix$index $cs] 0]
+        lassign [convert $prefix$index $cs] code seconds
+        set cpu_seconds [expr {$cpu_seconds + $seconds}]
         lappend codes $code
         puts "${prefix}_code_$index = $code"
         incr index
@@ -90,7 +94,14 @@ proc convert_all {prefix values} {
     return $codes
 }
 
-set started [clock milliseconds]
+# one conversion of a given sensor value, for a quick look outside sign-off
+if {[lindex $argv 0] eq "--single"} {
+    lassign [convert single [lindex $argv 1]] code seconds
+    puts "Cs = [lindex $argv 1] fF, code = $code ($seconds s of CPU)"
+    exit 0
+}
+
+set cpu_seconds 0.0
 set trim_codes [convert_all trim [dict get $cases trims]]
 set test_codes [convert_all raw [dict get $cases tests]]
 
@@ -99,8 +110,7 @@ set trim [measure::trim $cs_low [lindex $trim_codes 0] $cs_high [lindex $trim_co
 set errors [measure::code_errors $trim [dict get $cases tests] $test_codes]
 lassign [measure::worst $errors] worst where
 set conversions [expr {[llength $trim_codes] + [llength $test_codes]}]
-set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 
 puts "worst_case = $where"
 puts [format "code_error_lsb = %.3f" $worst]
-puts [format "seconds_per_conversion = %.1f" [expr {$elapsed / $conversions}]]
+puts [format "cpu_seconds_per_conversion = %.1f" [expr {$cpu_seconds / $conversions}]]
