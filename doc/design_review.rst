@@ -26,7 +26,7 @@ First review
      - Equalize switch across the preamplifier outputs ahead of Cos, closed in reset, in the
        second half of the step cycle and from each decision to the next rising edge.
      - resolve bench recovery case; conversion values 640.7, 831.4 and 895.3 fF
-     - covered on the schematic
+     - covered on the schematic: codes 256, 447 and 511 at tt (commit 8889946)
    * - R2
      - The plate time constant was budgeted at -40 C only. The pull-down's on-resistance rises
        1.6 to 1.9 times at 85 C, leaving 0.37 to 0.55 mV at 100 ns.
@@ -55,7 +55,7 @@ First review
      - major
      - Supported range 449 to 1193 fF, top-plate table at cap high.
      - conversion bench at ss and ff with 455.0 and 1185.0 fF
-     - covered on the schematic
+     - covered on the schematic: codes 5 and 630 at ss, 152 and 1012 at ff (commit 8889946)
    * - R6
      - done rose only on a changed code, and a test_mode edge inside a search corrupts it.
      - major

@@ -30,14 +30,27 @@ tester reads code 256 with no pressure applied, by ratio of units.
 
 ## Results
 
-All figures below are on the schematic (transistors, first cut, estimated wire loads), from
-`signoff sim signoff/ticsense.toml BENCH --corner C` or `signoff run signoff/ticsense.toml` on the
-configuration `signoff/ticsense.toml` at the commit named. None is from an extracted layout or
-from the model, which do not exist yet.
+Every figure below is on the schematic (first-cut transistors, estimated wire loads, the logic
+through d_cosim), from one `signoff run signoff/ticsense.toml` of the configuration
+`signoff/ticsense.toml` at the commit named, which ended SIGNOFF OPEN. None is from an extracted
+layout or from the model, which do not exist yet. The raw codes at the three corners and the
+trim points are in the conversion bench's output.
 
 | row | limit | figure | bench, corner | commit |
 |---|---|---|---|---|
-RESULTS_TABLE
+| code_error_typ | 2 LSB at tt, extracted array | 0.50 LSB (schematic array) | conversion, tt | 8889946 |
+| code_error | 3 LSB | 0.50 / 0.69 / 0.56 LSB at tt / ss / ff | conversion, tt ss ff | 8889946 |
+| settle | 65 uV | 3 uV at -40 C and at 85 C | settle, ss 1.62 V | 8889946 |
+| offset | sigma 0.3 mV | 0.093 mV, 30 samples | offset, tt under mismatch | 8889946 |
+| resolve | 200 ns | 152.9 ns at -40 C, 152.9 ns at 85 C | resolve, ss 1.62 V | 8889946 |
+| testmode_code | 256 +- 4 | 255 / 255 / 256 at tt / ss / ff | testmode, tt ss ff | 8889946 |
+| supply_current | 120 uA | 48.0 uA | power, tt | 8889946 |
+| cmfb_stability | at least 60 deg | 70.7 / 71.7 / 69.7 deg at tt / ss / ff | stability, tt ss ff | 8889946 |
+| noise (stretch) | 0.3 fF | 0.32 / 0.26 / 0.40 fF at tt / ss / ff, missed at tt and ff | noise, tt ss ff | 8889946 |
+| model_agreement | 1 LSB | not measured, no model yet | conversion | |
+| inl (stretch) | 1 LSB | not measured, no model yet | linearity | |
+| logic_bench, logic_reset | 0 | not measured, no logic bench yet | logic | |
+| flow_routing, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not measured, no flow yet | flow | |
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -93,7 +106,13 @@ calls `make test`.
 
 ## Run time
 
-RUN_TIME
+One whole-channel conversion at tt (reset to cycle 15, 8 us of transient) costs 65.6 s of CPU
+in ngspice, the mean over the ten conversions of `signoff sim signoff/ticsense.toml conversion
+--corner tt` at commit d7b00b7 (figure cpu_seconds_per_conversion). The conversion bench runs
+its ten conversions in turn on one core, so it takes about 11 minutes at each corner.
+
+The whole `signoff run signoff/ticsense.toml` at commit 8889946 took 25 minutes on 6 cores
+(134 minutes of CPU). The 30-sample offset run and the three conversion benches are most of it.
 
 ## Sources
 
