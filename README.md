@@ -113,6 +113,8 @@ its ten conversions in turn on one core, so it takes about 11 minutes at each co
 
 The whole `signoff run signoff/ticsense.toml` at commit 8889946 took 25 minutes on 6 cores
 (134 minutes of CPU). The 30-sample offset run and the three conversion benches are most of it.
+The whole CI run, `.ci/run` on a clean clone at commit c34a9f0, took 19 minutes on 8 cores
+(125 minutes of CPU) and ended SIGNOFF OPEN with the same figures.
 
 ## Sources
 
