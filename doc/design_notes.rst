@@ -113,7 +113,8 @@ Whole channel
 Conversion time set by the maximum step
    The first conversion deck ran a transient with a 1 ns print step, which ngspice also takes
    as its largest time step, and one conversion cost 108 s. With a 10 ns step the codes are the
-   same at every test value and a conversion costs about 40 s at tt.
+   same at every test value. A conversion then costs about 40 s at tt with ngspice's default
+   tolerances, and 66 s of CPU under sign-off's reltol of 1e-4.
 
 First conversion after rst_n offset by 28 codes at ss
    At ss, -40 C the conversion bench read code 46 for Cs = 470.5 fF, against 18 from the

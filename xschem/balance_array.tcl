@@ -293,7 +293,7 @@ set values {
     @LOWN_NOTE@ "minimum width: 4.3 kohm at ss 1.62 V 85 C, 1.1 ns on half the MSB"
     @RESET_W@ 1
     @RESET_L@ 0.5
-    @RESET_NOTE@ "W=1 L=0.5: 26 kohm at ss -40 C, 0.1 us on 3.8 pF, so the two reset cycles after rst_n settle top from any start. 0.46 pA junction leakage at ff 85 C, 1 uV on top and 5 uV on hold in 7 us. lvt so that the pfet still conducts at ss -40 C"
+    @RESET_NOTE@ "W=1 L=0.5: 26 kohm at ss -40 C, 0.1 us on 3.8 pF, so the two reset cycles after rst_n settle top from 1 V off to under 0.1 mV. 0.46 pA junction leakage at ff 85 C, 1 uV on top and 5 uV on hold in 7 us. lvt so that the pfet still conducts at ss -40 C"
 }
 
 write_file bottom_switch.sch [string map $values $bottom_switch_text]
