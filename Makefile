@@ -5,8 +5,8 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SENSOR_FF ?= 831.4
 
-.PHONY: all netlists logic convert test unit signoff clean
-all: netlists logic convert
+.PHONY: all netlists logic layout convert test unit signoff crossings mismatch clean
+all: netlists logic layout convert
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
 logic: build/logic/sar_control.vvp
+
+layout: build/layout/balance_array.gds
+
+build/layout/balance_array.gds: layout/balance_array.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(abspath $<) > magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/magic.log"; exit 1; }
 
 build/logic/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
 	@mkdir -p $(@D)
@@ -44,7 +52,7 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists logic
+signoff: netlists logic layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
