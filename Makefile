@@ -58,5 +58,12 @@ signoff: netlists logic layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# recorded runs outside CI
+crossings: netlists logic layout
+	tclsh benches/crossings.tcl
+
+mismatch: netlists logic layout
+	tclsh benches/mismatch.tcl
+
 clean:
 	rm -rf build

@@ -20,17 +20,15 @@ xlatch latp latn strobe decision decided vdd vss strongarm_latch
 cdecision decision 0 20f
 cdecided decided 0 5f
 
-* top plate and hold
-* The reset switches are low-threshold because the top plate can sit 0.25 V off vref when reset
-* closes, and standard-threshold ones at ss, 1.62 V, -40 C still leave it 0.15 V off 2 us later.
+* top plate and hold, with the reset gates of the balance array
 ctop top 0 {ctotal-ctrial-cinject}
 ctrial top trial_plate {ctrial}
 cinject top inject_plate {cinject}
 chold hold 0 0.5p
-xtop_n top reset vref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xtop_p top reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xhold_n hold reset vref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xhold_p hold reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xtop_n top reset vref vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xtop_p top reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xhold_n hold reset vref vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xhold_p hold reset_bar vref vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * trial and step drives, frames 4 us apart
 * frames: +0.1 mV after a -250 mV trial, -0.1 mV after +250 mV, +0.1 mV and -0.1 mV from balance

@@ -1,0 +1,144 @@
+Crossings and mismatch
+======================
+
+The locked corners pair slow transistors with low supply, cold, and high resistance and
+capacitance, and fast transistors with high supply, heat and low passives. The ranges of the
+specification also allow other crossings. Each block's shortest bench was run once at four of
+them, outside CI, with ``make crossings``: the settle bench for the array and its switches, the
+resolve bench for the preamplifier and latch, the stability bench for the common-mode loop and
+the testmode bench for the whole channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - transistors
+     - supply
+     - temperature
+     - passives
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high (the ss corner's)
+   * - fast_hot_low
+     - ff
+     - 1.62 V
+     - 85 C
+     - low (the ff corner's)
+   * - passives_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - passives_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+The table between the markers below is written by ``make crossings`` (benches/crossings.tcl).
+Each state is the one that signoff sim printed for the row.
+
+.. begin crossings
+
+Run at commit dfdc398 with uncommitted changes: 16 rows, 0 not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - bench
+     - figure
+     - limit
+     - state
+   * - ss, 1.62 V, -40 C
+     - settle
+     - 3 uV
+     - at most 65
+     - met on the schematic, ss temp=-40.0 vdd=1.62
+   * - ss, 1.62 V, -40 C
+     - resolve
+     - 152.89 ns
+     - at most 200
+     - met on the schematic, ss temp=-40.0 vdd=1.62
+   * - ss, 1.62 V, -40 C
+     - stability
+     - 71.6751 deg
+     - at least 60
+     - met on the schematic, ss temp=-40.0 vdd=1.62
+   * - ss, 1.62 V, -40 C
+     - testmode
+     - 255 LSB
+     - at least 252, at most 260
+     - met on the schematic, ss temp=-40.0 vdd=1.62
+   * - ff, 1.62 V, 85 C
+     - settle
+     - 2 uV
+     - at most 65
+     - met on the schematic, ff temp=85.0 vdd=1.62
+   * - ff, 1.62 V, 85 C
+     - resolve
+     - 152.223 ns
+     - at most 200
+     - met on the schematic, ff temp=85.0 vdd=1.62
+   * - ff, 1.62 V, 85 C
+     - stability
+     - 70.4106 deg
+     - at least 60
+     - met on the schematic, ff temp=85.0 vdd=1.62
+   * - ff, 1.62 V, 85 C
+     - testmode
+     - 254 LSB
+     - at least 252, at most 260
+     - met on the schematic, ff temp=85.0 vdd=1.62
+   * - ss transistors, 1.62 V, -40 C, res and cap low
+     - settle
+     - 2 uV
+     - at most 65
+     - met on the schematic, ss_passives_low temp=-40; 2 values from 2 to 2
+   * - ss transistors, 1.62 V, -40 C, res and cap low
+     - resolve
+     - 153.021 ns
+     - at most 200
+     - met on the schematic, ss_passives_low temp=-40; 2 values from 152.88 to 153.02
+   * - ss transistors, 1.62 V, -40 C, res and cap low
+     - stability
+     - 68.2371 deg
+     - at least 60
+     - met on the schematic, ss_passives_low
+   * - ss transistors, 1.62 V, -40 C, res and cap low
+     - testmode
+     - 255 LSB
+     - at least 252, at most 260
+     - met on the schematic, ss_passives_low
+   * - ff transistors, 1.98 V, 85 C, res and cap high
+     - settle
+     - 3 uV
+     - at most 65
+     - met on the schematic, ff_passives_high temp=-40; 2 values from 3 to 3
+   * - ff transistors, 1.98 V, 85 C, res and cap high
+     - resolve
+     - 151.937 ns
+     - at most 200
+     - met on the schematic, ff_passives_high temp=-40; 2 values from 151.94 to 151.94
+   * - ff transistors, 1.98 V, 85 C, res and cap high
+     - stability
+     - 71.7488 deg
+     - at least 60
+     - met on the schematic, ff_passives_high
+   * - ff transistors, 1.98 V, 85 C, res and cap high
+     - testmode
+     - 256 LSB
+     - at least 252, at most 260
+     - met on the schematic, ff_passives_high
+
+.. end crossings
+
+Mismatch of the whole conversion
+--------------------------------
+
+The table between the markers below is written by ``make mismatch`` (benches/mismatch.tcl).
+
+.. begin mismatch
+.. end mismatch
