@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SENSOR_FF ?= 831.4
 
-.PHONY: all netlists logic layout convert test unit signoff crossings mismatch clean
+.PHONY: all netlists logic layout convert test unit signoff $(SIGNOFF_RUNS) crossings mismatch clean
 all: netlists logic layout convert
 
 netlists: $(NETLISTS)
@@ -52,11 +52,14 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
+# the configurations run at the same time, each one's output printed whole when it ends
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
+
 signoff: netlists logic layout
-	@status=0; for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	$(MAKE) --no-print-directory -j$(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 # recorded runs outside CI
 crossings: netlists logic layout

@@ -111,6 +111,10 @@ set errors [measure::code_errors $trim [dict get $cases tests] $test_codes]
 lassign [measure::worst $errors] worst where
 set conversions [expr {[llength $trim_codes] + [llength $test_codes]}]
 
+lassign [measure::code_margins [concat $trim_codes $test_codes]] low_margin high_margin
+
 puts "worst_case = $where"
+puts "low_code_margin = $low_margin"
+puts "high_code_margin = $high_margin"
 puts [format "code_error_lsb = %.3f" $worst]
 puts [format "cpu_seconds_per_conversion = %.1f" [expr {$cpu_seconds / $conversions}]]

@@ -132,3 +132,17 @@ proc measure::worst {values} {
     }
     return [list $worst $index]
 }
+
+# distance of the lowest raw code from 0 and of the highest from 1023
+proc measure::code_margins {codes} {
+    if {[llength $codes] == 0} {
+        error "no codes to take margins from"
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+            error "'$code' is not a 10-bit code"
+        }
+    }
+    set sorted [lsort -integer $codes]
+    return [list [lindex $sorted 0] [expr {1023 - [lindex $sorted end]}]]
+}

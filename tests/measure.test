@@ -117,4 +117,24 @@ test log-empty "an empty log fails" -body {
     measure::read_log "" 1.8
 } -returnCodes error -match glob -result "*no code_bits*"
 
+test margins-known "margins of a known set of codes" -body {
+    measure::code_margins {70 176 1001 256}
+} -result {70 22}
+
+test margins-order "the same margins whatever the order" -body {
+    list [measure::code_margins {5 1020 300}] [measure::code_margins {1020 300 5}]
+} -result {{5 3} {5 3}}
+
+test margins-ends "codes at 0 and 1023 leave no margin" -body {
+    measure::code_margins {1023 0 512}
+} -result {0 0}
+
+test margins-empty "no codes fails" -body {
+    measure::code_margins {}
+} -returnCodes error -match glob -result "*no codes*"
+
+test margins-garbled "a code out of range fails" -body {
+    measure::code_margins {12 1024}
+} -returnCodes error -match glob -result "*not a 10-bit code*"
+
 cleanupTests
