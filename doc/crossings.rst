@@ -138,7 +138,56 @@ Run at commit dfdc398 with uncommitted changes: 16 rows, 0 not met.
 Mismatch of the whole conversion
 --------------------------------
 
-The table between the markers below is written by ``make mismatch`` (benches/mismatch.tcl).
+``make mismatch`` runs the conversion bench over 8 fixed-seed mismatch samples at tt, with the
+mismatch of the transistors and of every cap_mim_m3_1 unit, and writes the table between the
+markers below (benches/mismatch.tcl). In the same samples, eight lone array units differ by
+2190 to 5060 ppm of their mean (about 0.1% sigma a unit), so the MIM units do draw different
+values. The run below was on the schematic array. Its simulations ran at commit 946aa5d, and
+the table was written afterwards by the script with its exit handling mended, which is the
+uncommitted change it names.
 
 .. begin mismatch
+
+Run at commit 946aa5d with uncommitted changes. The worst code error is 0.9 LSB, in sample 7, and 0 of 8 samples exceed 2 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - code error (LSB)
+     - spread of 8 MIM units (ppm)
+     - array
+   * - 1
+     - 0.5
+     - 3072.98
+     - schematic
+   * - 2
+     - 0.5
+     - 2455.04
+     - schematic
+   * - 3
+     - 0.7
+     - 2193.64
+     - schematic
+   * - 4
+     - 0.556
+     - 3380.68
+     - schematic
+   * - 5
+     - 0.7
+     - 5062.15
+     - schematic
+   * - 6
+     - 0.673
+     - 2377.84
+     - schematic
+   * - 7
+     - 0.9
+     - 4059.5
+     - schematic
+   * - 8
+     - 0.5
+     - 2801.37
+     - schematic
+
 .. end mismatch

@@ -84,6 +84,16 @@ A missing vector read as false
    An if on a missing vector evaluates false, and the first benches then fell into the branch
    that printed a figure. Each bench prints its figure only inside the true branch.
 
+Missing equalize switch not seen by any bench
+   With both equalize devices taken out of the preamplifier, the resolve bench still read
+   152.97 ns at ss (the recovery case after a clipped trial of the opposite sign passed), and
+   single conversions at tt still read 256, 447 and 511 at 640.7, 831.4 and 895.3 fF. The
+   output time constant is 22 ns with the store switches open, not the 60 ns of the first
+   estimate, so a clipped trial has decayed long before the next strobe. The switch stays,
+   because it costs nothing and keeps the storage and every trial starting from the same
+   state. The planted circuit fault is the pair of lead capacitors instead, whose absence the
+   stability bench sees at every corner (51.6 to 52.9 degrees).
+
 strongarm_latch
 ---------------
 
@@ -106,6 +116,28 @@ False latch offset from the start of a run
 eq in .control
    eq is a relational operator in the ngspice control language, so v(eq) cannot be read
    there. The benches do not read it.
+
+Switch and reset cell layout
+----------------------------
+
+N tap at the cell edge
+   An n tap run out to the cell outline failed the nwell enclosure of the tap (0.18 um), and
+   one pulled in by only 0.18 um left the n+ implants of abutted cells 0.11 um apart, against
+   0.38 um in the KLayout deck. The tap stops 0.32 um inside the outline.
+
+Delay gate contact too close
+   The delay devices are turned on their side to keep the switch cell 9.5 um wide, and their
+   poly contact sat 0.17 um from the next p diffusion, against 0.235 um (licon.9). The delay
+   columns moved 0.08 um to the right.
+
+Local-interconnect notches
+   Gate input patches of 0.17 um left notches of 0.14 um in the local interconnect (li.3).
+   The gate strips are as wide as the gate contact pads.
+
+Edit cell after a device generator
+   After magic::gencell, cellname list self names the generated device cell, so a procedure
+   that returned there drew into the device. The cell procedures return to the cell named by
+   cellname list window.
 
 Whole channel
 -------------
