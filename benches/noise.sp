@@ -9,7 +9,7 @@ ticsense input-referred noise estimate from preamplifier .noise
 * The latch adds 10 uV at the top plate (5 mV class latch noise over the gain).
 * input_ff = vn_rms * top-plate total / 1.0 V, with the total read from an array copy at
 * this corner with the largest supported sensor.
-.param cs=1193f
+.param cs=1255f
 .csparam latch_noise=10u
 
 vsupply vdd 0 {vdd}

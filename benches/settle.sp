@@ -1,6 +1,6 @@
 * settle: top-plate error 100 ns after an MSB switch, balance array on the schematic
 
-.param cs=449f
+.param cs=481f
 
 * supplies
 vdd vdd 0 {vdd}
@@ -83,7 +83,7 @@ let fall_small = 0
 let fall_large = 0
 let return_small = 0
 let return_large = 0
-foreach value 449f 1193f
+foreach value 481f 1255f
   alterparam cs = $value
   reset
   tran 2n 5.5u

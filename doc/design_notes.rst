@@ -97,6 +97,12 @@ Missing equalize switch not seen by any bench
 strongarm_latch
 ---------------
 
+Wires joined mid-segment in xschem
+   xschem joins a wire end or a label that lies anywhere along another wire, not only at its
+   ends. In the first redraw of the latch, the ground stub of a NOR device ended on the
+   right_hit wire and tied the source to it. Comparing the netlist with the one before the
+   redraw, device by device with instance names removed, found it, and the stub moved.
+
 Systematic offset above 2 mV at ss, -40 C
    A 2 mV input always decided one way. The two StrongARM outputs drove the decided gate at
    different stack positions and drove the set-reset gates, whose load depended on the held
@@ -138,6 +144,45 @@ Edit cell after a device generator
    After magic::gencell, cellname list self names the generated device cell, so a procedure
    that returned there drew into the device. The cell procedures return to the cell named by
    cellname list window.
+
+balance_array layout
+--------------------
+
+Reference and test plates unequal to top
+   Each unit's bottom-plate contact faced the next column's top metal4, except at the group
+   edges, which put the test capacitor 1.1 fF off the reference. Grounded metal4 strips in
+   every column gap and straps crossing every unit twice bring it to -0.27 fF.
+
+Top and bridge facing through a dummy column
+   The top and bridge channels saw each other through the row gaps of the dummy column
+   between them (0.09 fF). The dummies of that column are joined into one grounded metal4 wall.
+
+Top and bridge risers at the reset gates
+   Unshielded risers added 0.27 fF from bridge to top. A grounded metal4 shield between them,
+   and metal2 and metal3 shields at the pin stacks, remove it.
+
+Hold crossing the bridge
+   The hold route crossed the bridge at the reset gates (0.6 fF hold to bridge), which reaches
+   hold from plate 4 at about half strength. The bridge drops to metal3 under a grounded
+   metal4 plate, and a second dummy column keeps hold 9.6 um from Cb.
+
+Hold over the test units
+   Hold on metal5 above the dummy column next to the test units coupled 231 aF to the test
+   plate through the row gaps. It runs above the middle of two dummy columns over a joined
+   grounded floor, and reads 3.3 aF.
+
+Carry error over 0.5 LSB at ff
+   The first extraction read carry_error_lsb of 0.48 and 0.64 LSB at ss and ff. About 19 fF on the bridge node (routing, the reset gate and its shields) shrinks the
+   LSB group through the bridge, and the share grows at cap low because the parasitic does
+   not scale with the MIM. Cb is 3.89 um square, 0.64 fF over a unit at tt (the parasitic
+   over 31), and the row reads -0.04, -0.10 and +0.04 LSB. Its cell is shifted 0.02 um so that
+   its west edge keeps its spacing to the grounded strip beside it.
+
+Extracted unit above its MIM value
+   Magic extracts 1.63 fF between the plates of a lone kit unit, from its metal4 contact over
+   the metal3 plate, and the array routing adds about 0.2 fF a unit. Cu reads 33.8 fF at tt,
+   so an LSB is 1.057 fF and Cref at ss is 470.6 fF, 21 fF above the schematic. The
+   supported range and the low test and trim values moved up with it.
 
 Whole channel
 -------------

@@ -26,7 +26,10 @@ First review
      - Equalize switch across the preamplifier outputs ahead of Cos, closed in reset, in the
        second half of the step cycle and from each decision to the next rising edge.
      - resolve bench recovery case; conversion values 640.7, 831.4 and 895.3 fF
-     - covered on the schematic: codes 256, 447 and 511 at tt (commit 8889946)
+     - covered on the schematic: codes 256, 447 and 511 at tt (commit 8889946). The failing
+       case does not occur with the drawn preamplifier, whose output time constant is 22 ns:
+       with both equalize devices removed the resolve bench still passed at ss and the three
+       codes were unchanged at tt, so the switch is kept as margin (design notes)
    * - R2
      - The plate time constant was budgeted at -40 C only. The pull-down's on-resistance rises
        1.6 to 1.9 times at 85 C, leaving 0.37 to 0.55 mV at 100 ns.
@@ -45,10 +48,14 @@ First review
    * - R4
      - Bridge-to-top coupling adds to Cb at about 0.9 LSB per fF.
      - major
-     - LSB group and Cb in one cluster, bridge net under 100 um, grounded shield, coupling
-       under 0.1 fF.
-     - linearity bench on the extracted array
-     - open until the array is drawn
+     - LSB group and Cb in one cluster, grounded shields between the bridge and top nets,
+       coupling under 0.1 fF; Cb enlarged by the bridge-node parasitic over 31.
+     - weights deck on the extracted array, row carry_error of the balance_array configuration
+     - covered on the extracted array. The drawing adds 0.087 fF from bridge to top beside the
+       1.63 fF that Magic extracts inside every unit between its plates. The bridge node
+       carries about 19 fF to ground, so Cb is 3.89 um square (0.64 fF over a unit at tt), and
+       carry_error_lsb reads -0.038, -0.099 and +0.038 LSB at tt, ss and ff (weights bench,
+       balance_array configuration, commit a41b3fb)
    * - R5
      - At cap high the largest sensor puts 4.0 pF on the top plate, and at cap low it codes
        past 1023.
@@ -105,10 +112,64 @@ Second review
        plate that moves 1 V to the hold net moves hold by about 1.7 mV (5.4 LSB), and 0.3 fF
        from the bit 4 plate changes that bit's weight by 1.6 LSB, which the trim cannot remove.
      - major
-     - Hold units and their net in their own cluster behind a grounded shield, each switched
-       plate coupling under 0.03 fF to hold, checked in the first extraction.
-     - first extraction of the drawn array. On the schematic, 0.3 fF added from the bit 4
-       plate to hold moved the code at Cs = 464.5 fF and tt from 80 to 81 (two runs of the
-       conversion bench with ``--single``, commit 8889946)
-     - held; open until the array is drawn, the rule is in the balance_array schematic and
-       the case stands in the pending list
+     - Hold units and their net in their own cluster behind a row of grounded dummies and a
+       grounded metal4 floor, each switched plate coupling under 0.03 fF to hold.
+     - coupling deck on the extracted array, row hold_coupling of the balance_array
+       configuration. On the schematic, 0.3 fF added from the bit 4 plate to hold moved the
+       code at Cs = 464.5 fF and tt from 80 to 81 (commit 8889946)
+     - covered on the extracted array: the worst plate reads 16.5 aF at tt, ss and ff, most of
+       it from plate 4 through the floating bridge (coupling bench, balance_array
+       configuration, commit a41b3fb)
+
+Review of the floorplan and the later stages
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - T1
+     - Top-net capacitance that steps with the reference plate or adds to every unit moves the
+       low end of the range, and 0.5 fF on each unit takes the low test value to code 0 at ss.
+     - major
+     - The weights deck prints Cu, Cref, Ctest and the sensor-drive coupling at every corner,
+       and the range is set from them with at least 10 fF of margin at each end.
+     - weights deck; conversion bench prints low_code_margin and high_code_margin
+     - covered. Every unit extracts 1.8 fF above its MIM value, so Cref is 470.6 fF at ss.
+       The supported range is 481 to 1255 fF, set by Cref at cap high and by the 4 pF top
+       plate at cap high (full scale at cap low reaches 1273.5 fF); the low test value is
+       481.0 fF and the low trim point 497.3 fF (weights bench, commit a41b3fb)
+   * - T2
+     - The configurations ran one after another and CI would take about 46 minutes.
+     - major
+     - Configurations run at the same time, bit weights from an .ac, faults aimed at short
+       benches, CPU time of each bench recorded.
+     - make signoff; README run time
+     - covered; the run time of the whole CI is in the README
+   * - T3
+     - A model-moving fault of Cb in the schematic alone moves no figure, because every bench
+       simulates the extraction.
+     - major
+     - The fault changes the schematic and the layout script alike.
+     - the fault's run of the weights row
+     - open until the model exists
+   * - T4
+     - A coupling deck with top floating reads the harmless top-to-hold coupling, and at reltol
+       1e-4 its numerical error matches the signal.
+     - major
+     - Top and hold held by sources, bridge floating, coupling read as the ac charge into the
+       source that holds hold, with 30 aF probes of each sign.
+     - coupling deck
+     - covered: the probes read +30 and -30 aF at every corner
+   * - T5
+     - Cb inside the LSB cluster faces the LSB plates, each of which then couples to top.
+     - major
+     - Cb on the cluster's edge facing the top-plate group, behind grounded dummies.
+     - weights deck carry_error_lsb
+     - covered: no LSB plate couples to top in the extracted netlist

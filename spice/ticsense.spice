@@ -57,9 +57,7 @@ xbias ibias vbn vbp vcasp vdd vss bias_mirror
 xpreamp sense_top hold latp latn eq decided store vref vbn vbp vcasp vdd vss preamp
 xlatch latp latn strobe decision decided vdd vss strongarm_latch
 
-* estimated wire loads until the array and the channel are drawn
-cw_top sense_top vss 30f
-cw_hold hold vss 20f
+* estimated loads of the wiring between the blocks, until the channel is drawn
 cw_latp latp vss 5f
 cw_latn latn vss 5f
 cw_decided decided vss 5f
