@@ -38,11 +38,14 @@ the testmode bench for the whole channel.
      - high
 
 The table between the markers below is written by ``make crossings`` (benches/crossings.tcl).
-Each state is the one that signoff sim printed for the row.
+Each state is the one that signoff sim printed for the row. signoff says "on the schematic"
+whenever any block of a bench is a schematic. The settle and testmode benches simulate the
+extracted balance array, and the preamplifier, latch and bias mirror as schematics. No block
+stopped working or missed a row at any crossing, so none was mended and no row was added.
 
 .. begin crossings
 
-Run at commit dfdc398 with uncommitted changes: 16 rows, 0 not met.
+Run at commit 280b004: 16 rows, 0 not met.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +62,7 @@ Run at commit dfdc398 with uncommitted changes: 16 rows, 0 not met.
      - met on the schematic, ss temp=-40.0 vdd=1.62
    * - ss, 1.62 V, -40 C
      - resolve
-     - 152.89 ns
+     - 152.91 ns
      - at most 200
      - met on the schematic, ss temp=-40.0 vdd=1.62
    * - ss, 1.62 V, -40 C
@@ -79,7 +82,7 @@ Run at commit dfdc398 with uncommitted changes: 16 rows, 0 not met.
      - met on the schematic, ff temp=85.0 vdd=1.62
    * - ff, 1.62 V, 85 C
      - resolve
-     - 152.223 ns
+     - 152.238 ns
      - at most 200
      - met on the schematic, ff temp=85.0 vdd=1.62
    * - ff, 1.62 V, 85 C
@@ -94,12 +97,12 @@ Run at commit dfdc398 with uncommitted changes: 16 rows, 0 not met.
      - met on the schematic, ff temp=85.0 vdd=1.62
    * - ss transistors, 1.62 V, -40 C, res and cap low
      - settle
-     - 2 uV
+     - 3 uV
      - at most 65
-     - met on the schematic, ss_passives_low temp=-40; 2 values from 2 to 2
+     - met on the schematic, ss_passives_low temp=-40; 2 values from 2 to 3
    * - ss transistors, 1.62 V, -40 C, res and cap low
      - resolve
-     - 153.021 ns
+     - 153.024 ns
      - at most 200
      - met on the schematic, ss_passives_low temp=-40; 2 values from 152.88 to 153.02
    * - ss transistors, 1.62 V, -40 C, res and cap low
@@ -114,9 +117,9 @@ Run at commit dfdc398 with uncommitted changes: 16 rows, 0 not met.
      - met on the schematic, ss_passives_low
    * - ff transistors, 1.98 V, 85 C, res and cap high
      - settle
-     - 3 uV
+     - 4 uV
      - at most 65
-     - met on the schematic, ff_passives_high temp=-40; 2 values from 3 to 3
+     - met on the schematic, ff_passives_high temp=-40; 2 values from 3 to 4
    * - ff transistors, 1.98 V, 85 C, res and cap high
      - resolve
      - 151.937 ns
@@ -129,7 +132,7 @@ Run at commit dfdc398 with uncommitted changes: 16 rows, 0 not met.
      - met on the schematic, ff_passives_high
    * - ff transistors, 1.98 V, 85 C, res and cap high
      - testmode
-     - 256 LSB
+     - 255 LSB
      - at least 252, at most 260
      - met on the schematic, ff_passives_high
 
