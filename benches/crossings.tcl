@@ -57,8 +57,6 @@ if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {
     start_next
     vwait finished
 
-    set commit [string trim [exec git rev-parse --short HEAD]]
-    set dirty [expr {[string trim [exec git status --porcelain -- spice xschem benches rtl layout signoff]] ne "" ? " with uncommitted changes" : ""}]
     set lines {}
     set misses 0
     foreach {crossing label arguments} $crossing_list {
@@ -89,14 +87,9 @@ if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {
         lassign $line label bench figure limit state
         lappend table "   * - $label" "     - $bench" "     - $figure" "     - $limit" "     - $state"
     }
-    set section [list "" "Run at commit $commit$dirty: [llength $lines] rows, $misses not met." "" {*}$table ""]
-    set document [file join $root doc crossings.rst]
-    set handle [open $document r]
-    set text [read $handle]
-    close $handle
-    set handle [open $document w]
-    puts -nonewline $handle [records::replace_section $text crossings $section]
-    close $handle
+    set section [list "" "Run at commit [records::commit]: [llength $lines] rows, $misses not met." \
+        "" {*}$table ""]
+    records::update_document [file join $root doc crossings.rst] crossings $section
     puts [join $section "\n"]
     puts "crossings: $misses rows not met"
 }

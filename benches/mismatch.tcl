@@ -53,16 +53,7 @@ for {set sample 1} {$sample <= 8} {incr sample} {
         "     - $kind($sample)"
 }
 
-set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain -- spice xschem benches rtl layout signoff]] ne "" ? " with uncommitted changes" : ""}]
-set section [list "" "Run at commit $commit$dirty. The worst code error is $worst LSB, in sample\
-    $worst_sample, and $misses of 8 samples exceed 2 LSB." "" {*}$table ""]
-
-set document [file join $root doc crossings.rst]
-set handle [open $document r]
-set text [read $handle]
-close $handle
-set handle [open $document w]
-puts -nonewline $handle [records::replace_section $text mismatch $section]
-close $handle
+set section [list "" "Run at commit [records::commit]. The worst code error is $worst LSB, in\
+    sample $worst_sample, and $misses of 8 samples exceed 2 LSB." "" {*}$table ""]
+records::update_document [file join $root doc crossings.rst] mismatch $section
 puts [join $section "\n"]

@@ -53,3 +53,21 @@ proc records::read_values {text} {
     }
     return $values
 }
+
+# the commit that a recorded run describes, marked when its sources differ from it
+proc records::commit {} {
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    set changed [string trim [exec git status --porcelain -- spice xschem benches rtl layout signoff]]
+    return [expr {$changed eq "" ? $commit : "$commit with uncommitted changes"}]
+}
+
+# rewrites the named section of a document in place
+proc records::update_document {path name lines} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set text [replace_section $text $name $lines]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
