@@ -60,9 +60,12 @@ First review
      - At cap high the largest sensor puts 4.0 pF on the top plate, and at cap low it codes
        past 1023.
      - major
-     - Supported range 449 to 1193 fF, top-plate table at cap high.
-     - conversion bench at ss and ff with 455.0 and 1185.0 fF
-     - covered on the schematic: codes 5 and 630 at ss, 152 and 1012 at ff (commit 8889946)
+     - Supported range 449 to 1193 fF on the schematic, top-plate table at cap high; set
+       again from the extracted array under T1.
+     - conversion bench at ss and ff with the end values, and its code margins
+     - covered on the extracted array with 481.0 and 1252.0 fF: the extreme codes sit 8 above
+       0 at ss and 25 below 1023 at ff, and the noise bench's array copy carries 3997 fF at
+       ss with a 1255 fF sensor (CI run of commit bc8875a)
    * - R6
      - done rose only on a changed code, and a test_mode edge inside a search corrupts it.
      - major
@@ -151,7 +154,8 @@ Review of the floorplan and the later stages
      - Configurations run at the same time, bit weights from an .ac, faults aimed at short
        benches, CPU time of each bench recorded.
      - make signoff; README run time
-     - covered; the run time of the whole CI is in the README
+     - covered: CI took 22.2 minutes on 8 cores at commit bc8875a, and the CPU time of
+       each bench is in the README
    * - T3
      - A model-moving fault of Cb in the schematic alone moves no figure, because every bench
        simulates the extraction.

@@ -2,10 +2,10 @@
 
 ticsense is a 10-bit capacitance-to-digital readout channel for a barometric pressure sensor on
 SKY130. It balances the charge of a MEMS sense capacitor against an on-chip reference on one
-shared top plate, with 1 fF per LSB at the typical corner, at 50 kS/s from a 2 MHz clock. The
-sensor's bottom plate and the reference capacitor are stepped by opposite 1.0 V edges onto the
-top plate, and a successive-approximation search pulls plates of a bridged binary array from
-vref to ground until the top plate is back at its reset level. The code therefore measures
+shared top plate, with an LSB of about 1 fF at the typical corner, at 50 kS/s from a 2 MHz
+clock. The sensor's bottom plate and the reference capacitor are stepped by opposite 1.0 V
+edges onto the top plate, and a successive-approximation search pulls plates of a bridged
+binary array from vref to ground until the top plate is back at its reset level. The code therefore measures
 Cs - Cref whatever the parasitic capacitance of the top plate:
 
     code = floor((Cs - Cref) / LSB),   LSB = Cu / 32,   Cref = 12 Cu
@@ -28,29 +28,70 @@ tester reads code 256 with no pressure applied, by ratio of units.
  clk, rst_n, test_mode ──► sar_control ──► plates, reset, eq, store, strobe, code[9:0], done
 ```
 
+## Layout
+
+The balance array and its switches are drawn (layout/balance_array.tcl), and every
+whole-channel bench simulates its extraction. Magic extracts each unit 1.8 fF above its MIM
+value, so Cu is 33.8 fF and the LSB 1.057 fF at tt, where the specification asks for 1 fF. The
+trim removes this gain, and it stands in the pending list until the unit is resized. The
+supported sensor range is 481 to 1255 fF. Its low end is the extracted Cref at cap high
+(470.6 fF) with 10 fF of margin. Its high end keeps the top plate under 4 pF at cap high, which
+also leaves 18 fF below the extracted full scale at cap low.
+
+![balance array layout](doc/plots/balance_array_layout.png)
+
+The array has 19 by 11 unit sites on a 7.6 by 6.0 um pitch (111 active units and 98 grounded
+dummies). The top-plate group (bits 9 to 5, Cref, Ctest) fills 9 by 7 sites on the left in
+common centroid, mirror-symmetric about both axes with bit 5 at its centre. Cb and the LSB
+group sit to its right behind two dummy columns, and hold takes one row on the far side behind
+a dummy row and a grounded metal4 floor. Cb is 3.89 um square, 0.64 fF over a unit at tt, to
+make up for the 19 fF of parasitic on the bridge node. The 20 bottom-switch units and the reset
+gates form the row below.
+
 ## Results
 
-Every figure below is on the schematic (first-cut transistors, estimated wire loads, the logic
-through d_cosim), from one `signoff run signoff/ticsense.toml` of the configuration
-`signoff/ticsense.toml` at the commit named, which ended SIGNOFF OPEN. None is from an extracted
-layout or from the model, which do not exist yet. The raw codes at the three corners and the
-trim points are in the conversion bench's output.
+Every figure below is from the CI run of commit bc8875a (`.ci/run` on a clean clone, which
+ran `signoff run` on both configurations). balance_array ended SIGNOFF PASS and ticsense
+SIGNOFF OPEN. In the whole-channel rows the balance array is Magic's extraction of the drawn
+layout (capacitance only), and the preamplifier, latch, bias mirror and the kit buffers are
+schematics with estimated loads on the wiring between blocks. signoff labels such a row
+"schematic" because some of its blocks are. The rows of balance_array simulate the extracted
+array alone. Nothing here comes from a model, which does not exist yet.
 
-| row | limit | figure | bench, corner | commit |
+| row | limit | figure | bench, corner | netlist |
 |---|---|---|---|---|
-| code_error_typ | 2 LSB at tt, extracted array | 0.50 LSB (schematic array) | conversion, tt | 8889946 |
-| code_error | 3 LSB | 0.50 / 0.69 / 0.56 LSB at tt / ss / ff | conversion, tt ss ff | 8889946 |
-| settle | 65 uV | 3 uV at -40 C and at 85 C | settle, ss 1.62 V | 8889946 |
-| offset | sigma 0.3 mV | 0.093 mV, 30 samples | offset, tt under mismatch | 8889946 |
-| resolve | 200 ns | 152.9 ns at -40 C, 152.9 ns at 85 C | resolve, ss 1.62 V | 8889946 |
-| testmode_code | 256 +- 4 | 255 / 255 / 256 at tt / ss / ff | testmode, tt ss ff | 8889946 |
-| supply_current | 120 uA | 48.0 uA | power, tt | 8889946 |
-| cmfb_stability | at least 60 deg | 70.7 / 71.7 / 69.7 deg at tt / ss / ff | stability, tt ss ff | 8889946 |
-| noise (stretch) | 0.3 fF | 0.32 / 0.26 / 0.40 fF at tt / ss / ff, missed at tt and ff | noise, tt ss ff | 8889946 |
+| code_error_typ | 2 LSB at tt | 0.72 LSB | conversion, tt | extracted array |
+| code_error | 3 LSB | 0.72 / 0.74 / 0.83 LSB at tt / ss / ff | conversion, tt ss ff | extracted array |
+| settle (ticsense) | 65 uV | 3 uV at -40 C and at 85 C | settle, ss 1.62 V | extracted array |
+| settle (balance_array) | 65 uV | 3 uV at -40 C and at 85 C | settle, ss 1.62 V | extracted array alone |
+| carry_error (balance_array) | within 0.5 LSB | -0.04 / -0.10 / +0.04 LSB at tt / ss / ff | weights, tt ss ff | extracted array alone |
+| hold_coupling (balance_array) | 30 aF | 16.4 / 16.5 / 16.4 aF at tt / ss / ff | coupling, tt ss ff | extracted array alone |
+| drc, lvs (balance_array) | zero errors, match | no error in KLayout or Magic, LVS match | balance_array configuration | layout |
+| offset | sigma 0.3 mV | 0.088 mV, 30 samples | offset, tt under mismatch | extracted array |
+| resolve | 200 ns | 152.9 ns at -40 C, 152.8 ns at 85 C | resolve, ss 1.62 V | schematic |
+| testmode_code | 256 +- 4 | 255 / 255 / 255 at tt / ss / ff | testmode, tt ss ff | extracted array |
+| supply_current | 120 uA | 48.0 uA | power, tt | extracted array |
+| cmfb_stability | at least 60 deg | 70.7 / 71.7 / 69.7 deg at tt / ss / ff | stability, tt ss ff | schematic |
+| noise (stretch) | 0.3 fF | 0.36 / 0.31 / 0.41 fF at tt / ss / ff, missed at every corner | noise, tt ss ff | extracted array |
 | model_agreement | 1 LSB | not measured, no model yet | conversion | |
 | inl (stretch) | 1 LSB | not measured, no model yet | linearity | |
 | logic_bench, logic_reset | 0 | not measured, no logic bench yet | logic | |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not measured, no flow yet | flow | |
+
+The noise estimate now refers the preamplifier's noise to the top plate through the total
+that an array copy at the bench's corner carries with the largest supported sensor (3648,
+3997 and 3336 fF at tt, ss and ff), in place of a fixed 3.3 pF, so it reads higher than
+before. In the same run the conversion bench's extreme raw codes sat 71, 8 and 147 codes above
+0 and 223, 386 and 25 codes below 1023 at tt, ss and ff. The weights bench of the
+balance_array configuration prints Cu, Cref, Ctest and the sensor-drive coupling at each
+corner (33.8, 405.9, 676.2 and under 0.001 fF at tt).
+
+Both planted faults are caught: one unit of bit 9 drawn on the bit 8 plate fails LVS of
+balance_array, and the preamplifier without its lead capacitors misses cmfb_stability.
+
+The four crossings of supply, temperature and passives, and the whole conversion over 8
+mismatch samples, are recorded in doc/crossings.rst. Every crossing row was met, and the
+worst mismatch sample read 0.9 LSB of code error (schematic array).
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -97,33 +138,59 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, compiles the logic for d_cosim and converts one sensor value (`SENSOR_FF`, default 831.4 fF) at tt, printing the code |
-| `make test` | runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make` | netlists the xschem leaves, compiles the logic for d_cosim, builds the array's GDS with Magic and converts one sensor value (`SENSOR_FF`, default 831.4 fF) at tt on the schematic array, printing the code |
+| `make layout` | runs layout/balance_array.tcl in Magic and writes build/layout/balance_array.gds |
+| `make test` | runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, the configurations at the same time |
+| `make crossings` | the shortest bench of each block at four crossings of supply, temperature and passives, written into doc/crossings.rst (outside CI, about 10 minutes on 4 cores) |
+| `make mismatch` | the conversion bench over 8 fixed-seed mismatch samples at tt, written into doc/crossings.rst (outside CI, about 30 minutes on 3 cores) |
 | `signoff sim signoff/ticsense.toml BENCH --corner tt` | one bench at one corner, while designing |
+| `signoff extract signoff/balance_array.toml balance_array` | extraction and LVS of the array in seconds, into build/extracted |
+| `$PYTHON_EXE doc/plots/layout.py` | the layout picture, from the built GDS |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, prints the pending list and
 calls `make test`.
 
 ## Run time
 
-One whole-channel conversion at tt (reset to cycle 15, 8 us of transient) costs 65.6 s of CPU
-in ngspice, the mean over the ten conversions of `signoff sim signoff/ticsense.toml conversion
---corner tt` at commit d7b00b7 (figure cpu_seconds_per_conversion). The conversion bench runs
-its ten conversions in turn on one core, so it takes about 11 minutes at each corner.
+One whole-channel conversion on the extracted array (reset to cycle 15, 8 us of transient) cost
+90.9, 89.5 and 81.3 s of CPU at tt, ss and ff in the CI run of commit bc8875a, the mean over
+the ten conversions of each corner (figure cpu_seconds_per_conversion), with all 8 cores busy.
+The same bench at tt on a quieter machine read 68.3 s (commit 280b004, before its commit). The
+schematic array cost 62.8 s at commit dfdc398. Each corner's ten conversions run in turn on one
+core.
 
-The whole `signoff run signoff/ticsense.toml` at commit 8889946 took 25 minutes on 6 cores
-(134 minutes of CPU). The 30-sample offset run and the three conversion benches are most of it.
-The whole CI run, `.ci/run` on a clean clone at commit c34a9f0, took 19 minutes on 8 cores
-(125 minutes of CPU) and ended SIGNOFF OPEN with the same figures.
+CPU time of each bench at the corners its row runs, from one `signoff sim` of that bench under
+`/usr/bin/time` at commit bc8875a (the conversion from the CI run above):
+
+| bench | configuration | corners | CPU |
+|---|---|---|---|
+| conversion | ticsense | tt, ss, ff | about 44 min (10 conversions each) |
+| offset | ticsense | tt, 30 samples | about 78 min (155 s a sample, from 2 samples) |
+| testmode | ticsense | tt, ss, ff | 511 s |
+| power | ticsense | tt | 307 s |
+| settle | ticsense | ss at -40 and 85 C | 136 s |
+| settle | balance_array | ss at -40 and 85 C | 143 s |
+| resolve | ticsense | ss at -40 and 85 C | 42 s |
+| coupling | balance_array | tt, ss, ff | 33 s |
+| noise | ticsense | tt, ss, ff | 24 s |
+| weights | balance_array | tt, ss, ff | 10 s |
+| stability | ticsense | tt, ss, ff | 3 s |
+
+The whole CI run, `.ci/run` on a clean clone of commit bc8875a with an empty HOME, took 22.2
+minutes on 8 cores (146 minutes of CPU) and ended with balance_array at SIGNOFF PASS and
+ticsense at SIGNOFF OPEN. The two configurations run at the same time, and the 30 offset
+samples and the three conversion chains are most of it. The faults rerun only the stability
+row and the LVS of the array, in seconds.
 
 ## Sources
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics and the generators that write them |
-| `spice/ticsense.spice` | top level: leaves, boundary buffers, logic through d_cosim, estimated wire loads |
+| `xschem/` | leaf schematics and their symbols, each drawn by hand |
+| `layout/balance_array.tcl` | the Magic script that draws the balance array with its switch and reset cells |
+| `spice/ticsense.spice` | top level: leaves, boundary buffers, logic through d_cosim, estimated loads of the wiring between blocks |
 | `rtl/sar_control.sv` | frame counter, successive-approximation register, test-mode synchroniser |
-| `benches/` | ngspice decks and the Tcl conversion bench with its measurement code |
-| `tests/` | unit tests and case files |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `benches/` | ngspice decks, the Tcl conversion bench with its measurement code, and the crossings and mismatch runs with their configurations |
+| `tests/` | unit tests, case files and the planted faults |
+| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `doc/` | design review table, design notes, crossings and mismatch record, the layout picture and its script |
