@@ -5,6 +5,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SENSOR_FF ?= 831.4
 
+# the configurations run at the same time, each one's output printed whole when it ends
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
+
 .PHONY: all netlists logic layout convert test unit signoff $(SIGNOFF_RUNS) crossings mismatch clean
 all: netlists logic layout convert
 
@@ -52,13 +55,10 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-# the configurations run at the same time, each one's output printed whole when it ends
-SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
-
 signoff: netlists logic layout
 	$(MAKE) --no-print-directory -j$(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
 
-signoff-%:
+$(SIGNOFF_RUNS): signoff-%:
 	signoff run signoff/$*.toml
 
 # recorded runs outside CI

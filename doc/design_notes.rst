@@ -175,14 +175,33 @@ Carry error over 0.5 LSB at ff
    The first extraction read carry_error_lsb of 0.48 and 0.64 LSB at ss and ff. About 19 fF on the bridge node (routing, the reset gate and its shields) shrinks the
    LSB group through the bridge, and the share grows at cap low because the parasitic does
    not scale with the MIM. Cb is 3.89 um square, 0.64 fF over a unit at tt (the parasitic
-   over 31), and the row reads -0.04, -0.10 and +0.04 LSB. Its cell is shifted 0.02 um so that
-   its west edge keeps its spacing to the grounded strip beside it.
+   over 31), and the row reads -0.04, -0.10 and +0.04 LSB.
+
+Notches around the larger Cb
+   The 3.89 um Cb has its metal4 contact 0.02 um longer at each end than a unit, so the top-net
+   patch drawn for a unit's contact left two 0.02 um notches (met4.2 in both DRC decks). The
+   patch covers the longer contact, and the Cb cell is shifted 0.02 um so that its west edge
+   keeps its spacing to the grounded strip beside it.
+
+Top plate over 4 pF at the first high end
+   With the range first ending at 1260 fF, the noise bench's array copy carried 4001.8 fF on
+   the top plate at ss. The high end is 1255 fF (3997 fF at ss), which still leaves 18 fF
+   below the extracted full scale at cap low.
 
 Extracted unit above its MIM value
    Magic extracts 1.63 fF between the plates of a lone kit unit, from its metal4 contact over
    the metal3 plate, and the array routing adds about 0.2 fF a unit. Cu reads 33.8 fF at tt,
    so an LSB is 1.057 fF and Cref at ss is 470.6 fF, 21 fF above the schematic. The
    supported range and the low test and trim values moved up with it.
+
+Recorded runs
+-------------
+
+Mismatch run read as failed
+   signoff sim exits non-zero while any row of the bench lacks a figure, and the conversion
+   bench carries model_agreement, whose model does not exist yet. The first make mismatch
+   stopped after all 8 samples had run. The script now judges the run by the 16 figures it
+   needs, and fails when one is missing.
 
 Whole channel
 -------------

@@ -155,8 +155,8 @@ calls `make test`.
 One whole-channel conversion on the extracted array (reset to cycle 15, 8 us of transient) cost
 90.9, 89.5 and 81.3 s of CPU at tt, ss and ff in the CI run of commit bc8875a, the mean over
 the ten conversions of each corner (figure cpu_seconds_per_conversion), with all 8 cores busy.
-The same bench at tt on a quieter machine read 68.3 s (commit 280b004, before its commit). The
-schematic array cost 62.8 s at commit dfdc398. Each corner's ten conversions run in turn on one
+The same bench at tt on a quieter machine read 68.3 s, on the tree that was then committed as
+280b004. The schematic array cost 62.8 s at commit 3166993. Each corner's ten conversions run in turn on one
 core.
 
 CPU time of each bench at the corners its row runs, from one `signoff sim` of that bench under
