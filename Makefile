@@ -8,7 +8,7 @@ SENSOR_FF ?= 831.4
 # the configurations run at the same time, each one's output printed whole when it ends
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
 
-.PHONY: all netlists logic layout convert test unit signoff $(SIGNOFF_RUNS) crossings mismatch clean
+.PHONY: all netlists logic layout convert test unit signoff $(SIGNOFF_RUNS) crossings mismatch plots clean
 all: netlists logic layout convert
 
 netlists: $(NETLISTS)
@@ -67,6 +67,11 @@ crossings: netlists logic layout
 
 mismatch: netlists logic layout
 	tclsh benches/mismatch.tcl
+
+# datasheet plots from the last signoff run of ticsense, and the layout picture
+plots: layout
+	tclsh doc/plots/plots.tcl build/signoff/ticsense doc/plots
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/balance_array.gds doc/plots/balance_array_layout.png
 
 clean:
 	rm -rf build

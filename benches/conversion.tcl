@@ -3,6 +3,7 @@
 
 set root [pwd]
 source [file join $root benches measure.tcl]
+source [file join $root benches model.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -101,6 +102,34 @@ if {[lindex $argv 0] eq "--single"} {
     exit 0
 }
 
+# model parameters from the blocks at this corner, then the model at the same values
+lassign [model::weights $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root] weights weights_seconds
+lassign [model::trip $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [dict get $weights top_ff] $vdd] \
+    offset_mv trip_seconds
+set parameters [model::parameters $weights $offset_mv]
+set parameters_path [file join $run_dir model.parameters]
+model::write_parameters $parameters_path $parameters
+
+foreach name {cu_ff lsb_ff cref_ff ctest_ff sense_ff top_ff} {
+    puts [format "model_%s = %.6g" $name [dict get $weights $name]]
+}
+for {set bit 0} {$bit < 10} {incr bit} {
+    puts [format "model_bit%d_lsb = %.4f" $bit [dict get $weights bit${bit}_lsb]]
+}
+puts [format "model_offset_mv = %.4f" $offset_mv]
+puts [format "model_trip_cpu_seconds = %.1f" $trip_seconds]
+
+set image [model::compile $run_dir $root]
+set model_trim_codes [model::convert $image $parameters_path [dict get $cases trims]]
+set model_test_codes [model::convert $image $parameters_path [dict get $cases tests]]
+foreach prefix {model_trim model_raw} codes [list $model_trim_codes $model_test_codes] {
+    set index 0
+    foreach code $codes {
+        puts "${prefix}_code_$index = $code"
+        incr index
+    }
+}
+
 set cpu_seconds 0.0
 set trim_codes [convert_all trim [dict get $cases trims]]
 set test_codes [convert_all raw [dict get $cases tests]]
@@ -117,4 +146,7 @@ puts "worst_case = $where"
 puts "low_code_margin = $low_margin"
 puts "high_code_margin = $high_margin"
 puts [format "code_error_lsb = %.3f" $worst]
+lassign [measure::worst [model::code_differences $model_test_codes $test_codes]] model_worst model_where
+puts "model_worst_case = $model_where"
+puts [format "model_error_lsb = %d" $model_worst]
 puts [format "cpu_seconds_per_conversion = %.1f" [expr {$cpu_seconds / $conversions}]]

@@ -220,3 +220,39 @@ First conversion after rst_n offset by 28 codes at ss
    every trial compared against a clipped level. The reset gates are W = 1 um, L = 0.5 um
    (26 kohm at ss, -40 C, 0.1 us), whose leakage is still junction leakage of 0.46 pA at ff,
    85 C. The same case then reads code 18.
+
+sar_control and its flow
+------------------------
+
+Clock gates of strobe and eq not timed by the flow
+   strobe and eq are the registered windows gated by the low clock phase. Synthesis builds
+   them from a nor2b_1 and an a21o_1, and OpenSTA makes no clock-gating check on either cell,
+   even with set_clock_gating_check on them. The flow's slack therefore says nothing about a
+   glitch on these two outputs. Each is constrained as a generated clock on its port, and the
+   window arrives 0.54 ns (fast) to 1.68 ns (slow) after the clock edge at the port, while the
+   low phase that it gates starts 250 ns later. The eq gate's margin at the rising edge,
+   estimated from arrival times at the fast corner, is about 0.1 ns.
+
+rst_n released without a synchroniser
+   rst_n goes straight to the asynchronous clears of every flop, and the flow checks its
+   recovery and removal against clk as if it were released in step with the clock. A release
+   close to a rising edge could leave the frame counter and the phase flops in different
+   cycles. The benches release rst_n 148 ns before a rising edge. The datasheet asks for the
+   same, and a reset synchroniser is left for the channel's integration.
+
+Model
+-----
+
+Model agreement on its limit at tt and ff
+   The model reads one code from the transistors at one test value each at tt (1010.2 fF,
+   571 against 572) and at ff (1252.0 fF, 999 against 998), both 0.2 LSB or less from a code
+   transition of the charge equation. The transistor channel sits 0.2 to 0.3 LSB from the
+   equation there. Leakage is not the cause: an .op of the extracted array at ff, 85 C with top
+   0.25 V off vref draws under 1 pA, about 0.005 fF in a conversion. The likely term is hold's
+   pull through the input pair, which followed top by about 7% in the model's offset run and
+   depends on the search's path, so no short block run gives it. The model leaves it out.
+
+Trip point on a staircase level at ff
+   The offset run steps the top plate through 0.02 mV levels near zero, and at ff the trip point
+   falls within 1 uV of one. Its sign then depends on the run (+0.009 mV in sign-off and
+   -0.011 mV in a run by hand), worth 0.03 LSB either way.

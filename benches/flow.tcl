@@ -1,0 +1,102 @@
+set root [pwd]
+source [file join $root benches flow_reports.tcl]
+
+if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+    puts stderr "flow: SIGNOFF_DIR is not set"
+    exit 1
+}
+set run_dir [file normalize $env(SIGNOFF_DIR)]
+set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
+set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+set corners {slow fast}
+set cores 3
+
+# abc hangs under a long TMPDIR
+set env(TMPDIR) /tmp
+
+proc fail {message} {
+    puts stderr "flow: $message"
+    exit 1
+}
+
+proc run {log args} {
+    if {[catch {exec {*}$args >& $log}]} {
+        fail "[lindex $args 0] failed, see $log"
+    }
+}
+
+# flow
+set start [clock milliseconds]
+run [file join $run_dir make.log] make -f [file join $flow_home Makefile] \
+    DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$run_dir NUM_CORES=$cores
+set flow_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+puts [format "flow ran in %.0f s on %d cores" $flow_seconds $cores]
+
+set results [file join $run_dir results sky130hd sar_control base]
+set reports [file join $run_dir reports sky130hd sar_control base]
+
+# routing and slack
+if {[catch {
+    set violations [flow_reports::route_violations \
+        [flow_reports::read_file [file join $reports 5_route_drc.rpt]]]
+    set slacks [flow_reports::corner_slacks \
+        [flow_reports::read_file [file join $reports 6_corner_slack.rpt]]]
+    set setup [flow_reports::worst_slack $slacks setup $corners]
+    set hold [flow_reports::worst_slack $slacks hold $corners]
+} message]} {
+    fail $message
+}
+
+# activity of the routed netlist over five frames, checked against the RTL's codes
+set models [file join $cells verilog]
+set activity_bench [file join $root benches flow_activity.sv]
+cd $run_dir
+run rtl_compile.log iverilog -g2012 -o rtl.vvp $activity_bench [file join $root rtl sar_control.sv]
+run rtl_sim.log vvp -n rtl.vvp
+run gate_compile.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o gate.vvp $activity_bench \
+    [file join $results 6_final.v] [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]
+run gate_sim.log vvp -n gate.vvp
+cd $root
+
+proc codes {path} {
+    return [regexp -all -inline -line {^code \d+$} [flow_reports::read_file $path]]
+}
+set rtl_codes [codes [file join $run_dir rtl_sim.log]]
+if {[llength $rtl_codes] < 4} {
+    fail "the activity bench printed [llength $rtl_codes] codes"
+}
+if {$rtl_codes ne [codes [file join $run_dir gate_sim.log]]} {
+    fail "the routed netlist converts differently from the RTL, see gate_sim.log"
+}
+
+# power at the typical library
+set power_script [file join $run_dir power.tcl]
+set handle [open $power_script w]
+puts $handle [join [list \
+    "read_liberty [file join $cells lib sky130_fd_sc_hd__tt_025C_1v80.lib]" \
+    "read_db [file join $results 6_final.odb]" \
+    "read_sdc [file join $results 6_final.sdc]" \
+    "read_spef [file join $results 6_final.spef]" \
+    "read_vcd -scope flow_activity/dut [file join $run_dir activity.vcd]" \
+    "report_activity_annotation" \
+    "report_power"] "\n"]
+close $handle
+set power_log [file join $run_dir power.log]
+run $power_log openroad -no_init -exit $power_script
+
+if {[catch {
+    set power_text [flow_reports::read_file $power_log]
+    set unannotated [flow_reports::unannotated_pins $power_text]
+    set power [flow_reports::total_power_uw $power_text]
+} message]} {
+    fail $message
+}
+if {$unannotated > 0} {
+    fail "$unannotated pins have no activity from the VCD, see $power_log"
+}
+puts "power from the routed netlist's VCD over five frames, tt_025C_1v80 library"
+
+puts "route_violations = $violations"
+puts [format "setup_slack_ns = %.4f" $setup]
+puts [format "hold_slack_ns = %.4f" $hold]
+puts [format "logic_power_uw = %.3f" $power]

@@ -1,0 +1,44 @@
+`timescale 1ns / 1ps
+
+module flow_activity;
+
+    localparam real HALF_PERIOD = 250.0;
+    localparam int FRAMES = 5;
+    localparam int FRAME = 40;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        test_mode = 1'b0;
+    logic        decision = 1'b0;
+    logic [12:0] plate;
+    logic        reset, eq, store, strobe, done;
+    logic [9:0]  code;
+    integer      seed = 1;
+
+    sar_control dut (.*);
+
+    always #(HALF_PERIOD) clk = ~clk;
+
+    // a new decision 20 ns after each strobe rises, as the latch gives it
+    always @(posedge strobe) begin
+        #20 decision = $random(seed);
+    end
+
+    // codes printed for comparison with the routed netlist
+    always @(negedge clk) begin
+        if (done)
+            $display("code %0d", code);
+    end
+
+    initial begin
+        #1 rst_n = 1'b0;
+        #100 rst_n = 1'b1;
+        @(posedge clk);
+        $dumpfile("activity.vcd");
+        $dumpvars(0, dut);
+        repeat (FRAMES * FRAME) @(posedge clk);
+        $dumpflush;
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,397 @@
+namespace eval model {
+    variable weight_names {known_ff cu_ff lsb_ff cref_ff ctest_ff sense_ff top_ff
+        bit0_lsb bit1_lsb bit2_lsb bit3_lsb bit4_lsb bit5_lsb bit6_lsb bit7_lsb bit8_lsb bit9_lsb
+        carry_error_lsb}
+
+    # bench parasitic on the sensor's top plate, as in the channel bench and the model
+    variable sensor_top_ff 100.0
+    variable inject_ff 10.0
+
+    # Staircase of the trip-point run, in mV at the top plate: coarse out to 0.5 mV, where
+    # a missed trip point fails, and 0.02 mV steps within 0.1 mV, where the offset sits
+    # without mismatch.
+    variable trip_levels_mv {-0.5 -0.4 -0.3 -0.2 -0.1 -0.08 -0.06 -0.04 -0.02 0.0
+        0.02 0.04 0.06 0.08 0.1 0.2 0.3 0.4 0.5}
+}
+
+proc model::read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc model::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ngspice in batch mode; returns the CPU seconds it used
+proc model::simulate {deck log} {
+    set command "TIMEFORMAT='%3U %3S'; time ngspice -b '$deck' > '$log' 2>&1"
+    if {[catch {exec bash -c $command 2>@1} timing]
+            || ![regexp {^([0-9.]+) ([0-9.]+)$} [string trim $timing] -> user system]} {
+        error "ngspice failed on $deck, see $log"
+    }
+    return [expr {$user + $system}]
+}
+
+# "name = number" lines of a log, for each name asked for; a missing or garbled one fails
+proc model::read_figures {text names} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    set figures {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no figure $name in the log"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "figure $name is '$value', not a number"
+        }
+        dict set figures $name [expr {double($value)}]
+    }
+    return $figures
+}
+
+# a deck's text after its title line, to be run under another title and includes
+proc model::deck_body {text} {
+    set start [string first "\n" $text]
+    if {$start < 0 || ![string match "*\n.end*" $text]} {
+        error "not a deck with a title line and .end"
+    }
+    return [string range $text [expr {$start + 1}] end]
+}
+
+proc model::weights_deck {title header netlist body} {
+    return [join [list $title ".include $header" ".include $netlist" \
+        ".control" "set num_threads=1" ".endc" $body] "\n"]
+}
+
+# the weights deck of the extracted array at the run's corner and sample
+proc model::weights {run_dir header netlist root} {
+    variable weight_names
+    set body [deck_body [read_text [file join $root benches weights.sp]]]
+    set deck [file join $run_dir weights.sp]
+    set log [file join $run_dir weights.log]
+    write_text $deck [weights_deck "balance array weights for the model" $header $netlist $body]
+    set seconds [simulate $deck $log]
+    if {[catch {read_figures [read_text $log] $weight_names} figures]} {
+        error "weights: $figures, see $log"
+    }
+    return [list $figures $seconds]
+}
+
+# the model's parameters from the weights deck's figures and the trip point
+proc model::parameters {weights offset_mv} {
+    set lsb [dict get $weights lsb_ff]
+    if {$lsb <= 0} {
+        error "the LSB is $lsb fF"
+    }
+    set parameters {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        dict set parameters bit${bit}_ff [expr {[dict get $weights bit${bit}_lsb] * $lsb}]
+    }
+    foreach name {cref_ff ctest_ff sense_ff top_ff} {
+        dict set parameters $name [dict get $weights $name]
+    }
+    dict set parameters offset_mv $offset_mv
+    return $parameters
+}
+
+proc model::write_parameters {path parameters} {
+    set lines {}
+    dict for {name value} $parameters {
+        lappend lines [format "%s = %.9g" $name $value]
+    }
+    write_text $path "[join $lines \n]\n"
+}
+
+# Trip point of preamp and latch at the top plate, from one transient. After the release
+# and store of a frame, the top plate steps up a staircase through a small capacitor, one
+# level for each trial, with the channel's equalize and strobe timing. Each level is read
+# just before its strobe against the top plate's level just before store opened, so the
+# figure holds the stored offset and the residual injection. The run takes about a
+# quarter of the CPU time of a binary search over separate runs.
+proc model::trip_deck {header netlist top_ff levels_mv} {
+    variable sensor_top_ff
+    variable inject_ff
+
+    # top mV for each volt at the injection source, to place the levels; the levels are
+    # measured, so this need not be exact
+    set sensor_ff 1000.0
+    set gain_mv [expr {1000.0 * $inject_ff / ($sensor_ff + $sensor_top_ff + $top_ff + $inject_ff)}]
+
+    set points {0 0}
+    set previous 0
+    set time 1500
+    foreach level $levels_mv {
+        set volts [format %.6f [expr {$level / $gain_mv}]]
+        lappend points ${time}n $previous [expr {$time + 2}]n $volts
+        set previous $volts
+        incr time 500
+    }
+    set stop $time
+
+    # A failed meas keeps an earlier value, so each one starts from a level that
+    # trip_point refuses.
+    return [join [list \
+        "trip point of preamp and latch at the top plate, staircase of [llength $levels_mv] trials" \
+        ".include $header" \
+        ".include $netlist" \
+        "vsupply vdd 0 {vdd}" \
+        "vground vss 0 0" \
+        "vreference ref_source 0 {vref}" \
+        "rreference ref_source ref_pin 10" \
+        "cdecouple ref_pin 0 100n" \
+        "rref_pin ref_pin vref 1" \
+        "ibias vdd ibias 5u" \
+        "xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vdd reset top hold sense_bot vref vdd vss balance_array" \
+        "xbias ibias vbn vbp vcasp vdd vss bias_mirror" \
+        "xpreamp top hold latp latn eq decided store vref vbn vbp vcasp vdd vss preamp" \
+        "xlatch latp latn strobe decision decided vdd vss strongarm_latch" \
+        "cdecision decision 0 20f" \
+        "cdecided decided 0 5f" \
+        "rsense_top top sensor_top 200" \
+        "csense sensor_top sensor_bottom ${sensor_ff}f" \
+        "rsense_bottom sensor_bottom sense_bot 200" \
+        "csense_top sensor_top 0 ${sensor_top_ff}f" \
+        "csense_bottom sensor_bottom 0 300f" \
+        "vinject inject_source 0 pwl([join $points { }])" \
+        "rinject inject_source inject_plate 1k" \
+        "cinject inject_plate top ${inject_ff}f" \
+        "vreset reset_source 0 pwl(0 {vdd} 500n {vdd} 502n 0)" \
+        "vstore store_source 0 pwl(0 {vdd} 750n {vdd} 752n 0)" \
+        "veq eq_source 0 pwl(0 {vdd} 500n {vdd} 502n 0 1250n 0 1252n {vdd} 1500n {vdd} 1502n 0)" \
+        "vstrobe strobe_source 0 pulse(0 {vdd} 1750n 2n 2n 248n 500n)" \
+        "rreset reset_source reset_in 50" \
+        "rstore store_source store_in 50" \
+        "req eq_source eq_in 50" \
+        "rstrobe strobe_source strobe_in 50" \
+        "xbuf_reset reset_in vss vss vdd vdd reset sky130_fd_sc_hd__buf_2" \
+        "xbuf_store store_in vss vss vdd vdd store sky130_fd_sc_hd__buf_2" \
+        "xbuf_eq eq_in vss vss vdd vdd eq sky130_fd_sc_hd__buf_2" \
+        "xbuf_strobe strobe_in vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2" \
+        ".control" \
+        "set num_threads=1" \
+        "save top decision" \
+        "tran 20n ${stop}n" \
+        "meas tran stored find v(top) at=745n" \
+        "let trial = 0" \
+        "while trial < [llength $levels_mv]" \
+        "  let top_time = 1745n + trial * 500n" \
+        "  let decision_time = 1980n + trial * 500n" \
+        "  let top_level = -10" \
+        "  let decision_level = 0.9" \
+        "  meas tran top_level find v(top) at=\$&top_time" \
+        "  meas tran decision_level find v(decision) at=\$&decision_time" \
+        "  let top_mv = (top_level - stored) * 1e3" \
+        "  echo trial \$&trial \$&top_mv \$&decision_level" \
+        "  let trial = trial + 1" \
+        "end" \
+        ".endc" \
+        ".end"] "\n"]
+}
+
+# "trial N top_mv decision_volts" lines, in order
+proc model::read_trials {text} {
+    set trials {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^trial\s+(.*)$} $line -> fields]} continue
+        if {[llength $fields] != 3} {
+            error "trial line '$line' is not 'trial N top_mv decision'"
+        }
+        lassign $fields index top decision
+        if {$index != [llength $trials]} {
+            error "trial $index out of order"
+        }
+        foreach value [list $top $decision] {
+            if {![string is double -strict $value]} {
+                error "trial $index: '$value' is not a number"
+            }
+        }
+        lappend trials [list $top $decision]
+    }
+    if {[llength $trials] == 0} {
+        error "no trial lines"
+    }
+    return $trials
+}
+
+# Midpoint between the highest top level decided low and the lowest decided high. The
+# levels rise, so the decisions must be all low and then all high.
+proc model::trip_point {trials vdd} {
+    set last_low {}
+    set first_high {}
+    set previous {}
+    foreach trial $trials {
+        lassign $trial top decision
+        if {abs($top) > 5.0} {
+            error "top level $top mV is off the staircase"
+        }
+        if {$previous ne "" && $top <= $previous} {
+            error "top levels do not rise ($previous then $top mV)"
+        }
+        set previous $top
+        if {$decision > 0.8 * $vdd} {
+            if {$first_high eq ""} {set first_high $top}
+        } elseif {$decision < 0.2 * $vdd} {
+            if {$first_high ne ""} {
+                error "decided low at $top mV above a high decision at $first_high mV"
+            }
+            set last_low $top
+        } else {
+            error "decision at $decision V is neither low nor high (vdd $vdd V)"
+        }
+    }
+    if {$last_low eq "" || $first_high eq ""} {
+        error "the trip point is outside the staircase"
+    }
+    return [expr {($last_low + $first_high) / 2.0}]
+}
+
+proc model::trip {run_dir header netlist top_ff vdd} {
+    variable trip_levels_mv
+    set deck [file join $run_dir trip.sp]
+    set log [file join $run_dir trip.log]
+    write_text $deck [trip_deck $header $netlist $top_ff $trip_levels_mv]
+    set seconds [simulate $deck $log]
+    if {[catch {trip_point [read_trials [read_text $log]] $vdd} trip]} {
+        error "trip point: $trip, see $log"
+    }
+    return [list $trip $seconds]
+}
+
+# compiles the model with its testbench and the logic
+proc model::compile {run_dir root} {
+    set image [file join $run_dir model.vvp]
+    set sources [list [file join $root model model_bench.sv] [file join $root model ticsense_model.sv] \
+        [file join $root rtl sar_control.sv]]
+    if {[catch {exec iverilog -g2012 -Wall -o $image -s model_bench {*}$sources 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    return $image
+}
+
+# runs the compiled model; a $fatal or a missing $finish fails
+proc model::run {image arguments} {
+    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
+        error "the model failed: $output"
+    }
+    if {![string match "*\$finish called*" $output] || [string match "*FATAL*" $output]} {
+        error "the model did not finish: $output"
+    }
+    return $output
+}
+
+# raw codes of "code N fF CODE" lines, in order; count of them expected
+proc model::read_codes {text count} {
+    set codes {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^code\s+(.*)$} $line -> fields]} continue
+        if {[llength $fields] != 3} {
+            error "code line '$line' is not 'code N fF CODE'"
+        }
+        lassign $fields index sensor code
+        if {$index != [llength $codes]} {
+            error "code $index out of order"
+        }
+        if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+            error "'$code' is not a 10-bit code"
+        }
+        lappend codes $code
+    }
+    if {[llength $codes] != $count} {
+        error "expected $count codes, got [llength $codes]"
+    }
+    return $codes
+}
+
+# one frame for each sensor value, by plusargs
+proc model::convert {image parameters_path sensors} {
+    set arguments [list +model_parameters=$parameters_path]
+    set index 0
+    foreach sensor $sensors {
+        lappend arguments +sensor$index=$sensor
+        incr index
+    }
+    return [read_codes [run $image $arguments] [llength $sensors]]
+}
+
+# model code less transistor code at each sensor value
+proc model::code_differences {model_codes transistor_codes} {
+    if {[llength $model_codes] != [llength $transistor_codes]} {
+        error "[llength $model_codes] model codes but [llength $transistor_codes] transistor codes"
+    }
+    set differences {}
+    foreach model $model_codes transistor $transistor_codes {
+        lappend differences [expr {$model - $transistor}]
+    }
+    return $differences
+}
+
+# sensor values that code 0 and 1023 with room to spare
+proc model::sweep_range {parameters} {
+    set full_scale 0.0
+    for {set bit 0} {$bit < 10} {incr bit} {
+        set full_scale [expr {$full_scale + [dict get $parameters bit${bit}_ff]}]
+    }
+    set cref [dict get $parameters cref_ff]
+    set sense [dict get $parameters sense_ff]
+    return [list [expr {$cref - $sense - 10.0}] [expr {$cref - $sense + $full_scale + 10.0}]]
+}
+
+# sensor value of each code transition, codes 1 to 1023
+proc model::read_transitions {text} {
+    set transitions {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^transition\s+(.*)$} $line -> fields]} continue
+        if {[llength $fields] != 2} {
+            error "transition line '$line' is not 'transition CODE fF'"
+        }
+        lassign $fields code sensor
+        if {$code != [llength $transitions] + 1} {
+            error "transition $code out of order"
+        }
+        if {![string is double -strict $sensor]} {
+            error "transition $code: '$sensor' is not a capacitance"
+        }
+        lappend transitions $sensor
+    }
+    if {[llength $transitions] != 1023} {
+        error "expected 1023 transitions, got [llength $transitions]"
+    }
+    return $transitions
+}
+
+# INL of each code from 1 to N, in LSB, against the line through the first and last
+# transitions; the LSB is the mean code width between them
+proc model::inl_profile {transitions} {
+    if {[llength $transitions] < 3} {
+        error "too few transitions for an INL"
+    }
+    set first [lindex $transitions 0]
+    set last [lindex $transitions end]
+    set lsb [expr {($last - $first) / double([llength $transitions] - 1)}]
+    if {$lsb <= 0} {
+        error "the transitions do not rise"
+    }
+    set profile {}
+    set previous $first
+    set step 0
+    foreach transition $transitions {
+        if {$transition < $previous} {
+            error "transition $step falls below the one before"
+        }
+        lappend profile [expr {($transition - $first) / $lsb - $step}]
+        set previous $transition
+        incr step
+    }
+    return $profile
+}

@@ -1,0 +1,138 @@
+# Datasheet plots from a signoff run of signoff/ticsense.toml, drawn by gnuplot:
+#   tclsh doc/plots/plots.tcl [RUN_FOLDER] [PLOT_FOLDER]
+# RUN_FOLDER defaults to build/signoff/ticsense, PLOT_FOLDER to doc/plots.
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root benches measure.tcl]
+
+set run [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/ticsense"}]]
+set plots [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/plots"}]]
+set work [file join $root build plots]
+file mkdir $work $plots
+set corners {tt ss ff}
+
+proc read_text {path} {
+    if {![file isfile $path]} {
+        error "plots: $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# the "name = number" lines of a bench's output
+proc read_figures {path} {
+    set figures [dict create]
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]
+                && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc figure {figures name path} {
+    if {![dict exists $figures $name]} {
+        error "plots: no $name in $path"
+    }
+    return [dict get $figures $name]
+}
+
+set cases [measure::read_cases [file join $root tests cases conversion.cases]]
+set trims [dict get $cases trims]
+set tests [dict get $cases tests]
+
+# raw codes of the transistors and of the model, and the trimmed error, at each corner
+foreach corner $corners {
+    set log [file join $run spec conversion $corner command.log]
+    set figures [read_figures $log]
+    set codes {}
+    set model {}
+    set index 0
+    foreach cs $trims {
+        lappend codes [figure $figures trim_code_$index $log]
+        lappend model [figure $figures model_trim_code_$index $log]
+        incr index
+    }
+    set index 0
+    foreach cs $tests {
+        lappend codes [figure $figures raw_code_$index $log]
+        lappend model [figure $figures model_raw_code_$index $log]
+        incr index
+    }
+    set lines {}
+    foreach cs [concat $trims $tests] code $codes model_code $model {
+        lappend lines "$cs $code $model_code"
+    }
+    write_text [file join $work codes_$corner.dat] "[join [lsort -real -index 0 $lines] \n]\n"
+
+    lassign $trims cs_low cs_high
+    set trim [measure::trim $cs_low [lindex $codes 0] $cs_high [lindex $codes 1]]
+    set errors [measure::code_errors $trim $tests [lrange $codes 2 end]]
+    set lines {}
+    foreach cs $tests error $errors {
+        lappend lines [format "%s %.4f" $cs $error]
+    }
+    write_text [file join $work errors_$corner.dat] "[join $lines \n]\n"
+}
+
+# one test-mode conversion at the typical corner: wrdata pairs each vector with its time
+set wave [file join $run spec testmode tt conversion_wave.txt]
+set lines {}
+foreach line [split [read_text $wave] "\n"] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] == 0} continue
+    if {[llength $fields] != 6 || ![string is double -strict [lindex $fields 1]]} {
+        error "plots: unreadable line '$line' in $wave"
+    }
+    lassign $fields time top - decision - strobe
+    if {$time < 20.5e-6} continue
+    lappend lines [format "%.4f %.3f %.3f %.3f" [expr {$time * 1e6}] \
+        [expr {($top - 1.0) * 1000}] $decision $strobe]
+}
+if {[llength $lines] < 100} {
+    error "plots: $wave holds too little of the second frame"
+}
+write_text [file join $work conversion.dat] "[join $lines \n]\n"
+
+set style {
+set terminal pngcairo size 640,420 font "sans,10"
+set grid
+set key top left
+}
+set script [join [list $style \
+    "set output '[file join $plots code_vs_sensor.png]'" \
+    "set xlabel 'sensor capacitance (fF)'" \
+    "set ylabel 'raw code'" \
+    "set yrange \[0:1023\]" \
+    "corners = 'tt ss ff'" \
+    "plot for \[i=1:3\] '$work/codes_'.word(corners,i).'.dat' using 1:2 with points pt 7 ps 0.8 lc i title word(corners,i).' transistors', \\" \
+    "     for \[i=1:3\] '$work/codes_'.word(corners,i).'.dat' using 1:3 with lines dt 2 lc i title word(corners,i).' model'" \
+    "unset yrange" \
+    "set output '[file join $plots code_error.png]'" \
+    "set ylabel 'code error after trim (LSB)'" \
+    "set yrange \[-3:3\]" \
+    "plot for \[corner in 'tt ss ff'\] '$work/errors_'.corner.'.dat' using 1:2 with linespoints pt 7 title corner, \\" \
+    "     2 dt 3 lc 'black' title 'limit at tt', -2 dt 3 lc 'black' notitle" \
+    "unset yrange" \
+    "set terminal pngcairo size 640,520 font 'sans,10'" \
+    "set output '[file join $plots conversion.png]'" \
+    "set multiplot layout 2,1" \
+    "set xlabel ''" \
+    "set ylabel 'top plate - vref (mV)'" \
+    "plot '$work/conversion.dat' using 1:2 with lines title 'top plate'" \
+    "set xlabel 'time (us)'" \
+    "set ylabel 'volts'" \
+    "plot '$work/conversion.dat' using 1:3 with lines title 'decision', '' using 1:4 with lines title 'strobe'" \
+    "unset multiplot"] "\n"]
+write_text [file join $work plots.gp] $script
+exec gnuplot [file join $work plots.gp]
+puts "plots: wrote code_vs_sensor.png, code_error.png and conversion.png in $plots"

@@ -1,0 +1,28 @@
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+SKY130_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sar_control
+export DESIGN_NICKNAME = sar_control
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/sar_control.sv
+export SDC_FILE = $(FLOW_DIR)/sar_control.sdc
+
+# the stock flow unsets SDC_FILE before the hook after the clock tree
+export SAR_CONTROL_SDC = $(FLOW_DIR)/sar_control.sdc
+
+# slow at the specification's low supply and cold end, fast at its high supply
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.60
+
+export HOLD_SLACK_MARGIN = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
+
+export OR_SEED = 1

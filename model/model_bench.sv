@@ -1,0 +1,90 @@
+`timescale 1ns / 1ps
+
+module model_bench;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       test_mode = 1'b0;
+    logic [9:0] code;
+    logic       done;
+
+    ticsense_model model (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .test_mode (test_mode),
+        .code      (code),
+        .done      (done)
+    );
+
+    always #250 clk = ~clk;
+
+    // one frame at the given sensor value; the code is registered at the edge that raises done
+    task automatic convert(input real sensor, output int result);
+        model.sensor_ff = sensor;
+        @(posedge done);
+        #1 result = code;
+    endtask
+
+    // smallest sensor value in [low, high] that codes at least target, to within resolution
+    task automatic transition(input int target, input real low, input real high,
+                              input real resolution, output real found);
+        int result;
+        while (high - low > resolution) begin
+            convert((low + high) / 2.0, result);
+            if (result >= target)
+                high = (low + high) / 2.0;
+            else
+                low = (low + high) / 2.0;
+        end
+        found = high;
+    endtask
+
+    initial begin
+        int result;
+        int mode;
+        real sensor;
+        real low;
+        real high;
+        real found;
+        string key;
+
+        if ($value$plusargs("test_mode=%d", mode))
+            test_mode = mode[0];
+
+        // reset released the way the channel bench does, after the parameters are read
+        #1 rst_n = 1'b0;
+        #1099 rst_n = 1'b1;
+
+        // test_mode is taken at cycle 14, so the first frame after reset senses the sensor
+        if (test_mode)
+            @(posedge done);
+
+        // one frame for each +sensorN=fF, in order, printed as the raw code
+        for (int index = 0; ; index++) begin
+            key = $sformatf("sensor%0d=%%f", index);
+            if (!$value$plusargs(key, sensor))
+                break;
+            convert(sensor, result);
+            $display("code %0d %.4f %0d", index, sensor, result);
+        end
+
+        // every code transition between +sweep_low and +sweep_high, by bisection, since
+        // a successive-approximation code never falls as the sensor rises
+        if ($value$plusargs("sweep_low=%f", low) && $value$plusargs("sweep_high=%f", high)) begin
+            convert(low, result);
+            if (result != 0)
+                $fatal(1, "model_bench: the sweep starts at code %0d, not 0", result);
+            convert(high, result);
+            if (result != 1023)
+                $fatal(1, "model_bench: the sweep ends at code %0d, not 1023", result);
+            for (int target = 1; target < 1024; target++) begin
+                transition(target, low, high, 1e-4, found);
+                $display("transition %0d %.5f", target, found);
+                low = found - 1e-4;
+            end
+        end
+
+        $finish;
+    end
+
+endmodule
