@@ -19,24 +19,11 @@ set cases [measure::read_cases [file join $root tests cases conversion.cases]]
 set code_time 7.95e-6
 set stop_time 8.0e-6
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # ngspice does not expand $ROOT, so the top level and its bench are copied with it resolved
 set top [file join $run_dir ticsense.spice]
-write_text $top [string map [list {$ROOT} $root] [read_text [file join $root spice ticsense.spice]]]
+model::write_text $top [string map [list {$ROOT} $root] [model::read_text [file join $root spice ticsense.spice]]]
 set environment [string map [list {$ROOT/spice/ticsense.spice} $top {$ROOT} $root] \
-    [read_text [file join $root benches channel.spice]]]
+    [model::read_text [file join $root benches channel.spice]]]
 
 proc convert {name cs} {
     global run_dir env environment code_time stop_time vdd
@@ -48,7 +35,7 @@ proc convert {name cs} {
         lappend names "\$&bit$bit"
     }
     set deck [file join $run_dir $name.sp]
-    write_text $deck [join [list \
+    model::write_text $deck [join [list \
         "ticsense conversion of Cs = $cs fF" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
@@ -74,7 +61,7 @@ proc convert {name cs} {
     }
     set seconds [expr {$user + $system}]
 
-    if {[catch {measure::read_log [read_text $log] $vdd} code]} {
+    if {[catch {measure::read_log [model::read_text $log] $vdd} code]} {
         error "Cs = $cs fF: $code, see $log"
     }
     return [list $code $seconds]

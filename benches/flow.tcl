@@ -25,6 +25,12 @@ proc run {log args} {
     }
 }
 
+# The flow's own make runs serially. A jobserver passed down from an outer make -j lets it
+# race its floorplan copy step, so the outer make's flags are dropped.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain env($name)
+}
+
 # flow
 set start [clock milliseconds]
 run [file join $run_dir make.log] make -f [file join $flow_home Makefile] \

@@ -256,3 +256,9 @@ Trip point on a staircase level at ff
    The offset run steps the top plate through 0.02 mV levels near zero, and at ff the trip point
    falls within 1 uV of one. Its sign then depends on the run (+0.009 mV in sign-off and
    -0.011 mV in a run by hand), worth 0.03 LSB either way.
+
+Flow stopped under make test
+   The first CI run stopped the flow at its floorplan: make found no rule for
+   2_1_floorplan.sdc. make test starts the configurations with make -j2, and the flow's own
+   make inherited that jobserver through MAKEFLAGS and raced a copy step that the stock flow
+   runs serially. The flow bench drops the outer make's flags before it calls the flow.

@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches measure.tcl]
+source [file join $root benches model.tcl]
 
 set run [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/ticsense"}]]
 set plots [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/plots"}]]
@@ -15,16 +16,7 @@ proc read_text {path} {
     if {![file isfile $path]} {
         error "plots: $path is missing"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    return [model::read_text $path]
 }
 
 # the "name = number" lines of a bench's output
@@ -72,7 +64,7 @@ foreach corner $corners {
     foreach cs [concat $trims $tests] code $codes model_code $model {
         lappend lines "$cs $code $model_code"
     }
-    write_text [file join $work codes_$corner.dat] "[join [lsort -real -index 0 $lines] \n]\n"
+    model::write_text [file join $work codes_$corner.dat] "[join [lsort -real -index 0 $lines] \n]\n"
 
     lassign $trims cs_low cs_high
     set trim [measure::trim $cs_low [lindex $codes 0] $cs_high [lindex $codes 1]]
@@ -81,7 +73,7 @@ foreach corner $corners {
     foreach cs $tests error $errors {
         lappend lines [format "%s %.4f" $cs $error]
     }
-    write_text [file join $work errors_$corner.dat] "[join $lines \n]\n"
+    model::write_text [file join $work errors_$corner.dat] "[join $lines \n]\n"
 }
 
 # one test-mode conversion at the typical corner: wrdata pairs each vector with its time
@@ -101,7 +93,7 @@ foreach line [split [read_text $wave] "\n"] {
 if {[llength $lines] < 100} {
     error "plots: $wave holds too little of the second frame"
 }
-write_text [file join $work conversion.dat] "[join $lines \n]\n"
+model::write_text [file join $work conversion.dat] "[join $lines \n]\n"
 
 set style {
 set terminal pngcairo size 640,420 font "sans,10"
@@ -133,6 +125,6 @@ set script [join [list $style \
     "set ylabel 'volts'" \
     "plot '$work/conversion.dat' using 1:3 with lines title 'decision', '' using 1:4 with lines title 'strobe'" \
     "unset multiplot"] "\n"]
-write_text [file join $work plots.gp] $script
+model::write_text [file join $work plots.gp] $script
 exec gnuplot [file join $work plots.gp]
 puts "plots: wrote code_vs_sensor.png, code_error.png and conversion.png in $plots"
