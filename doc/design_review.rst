@@ -71,7 +71,10 @@ First review
      - major
      - done high in cycle 14 of every frame; test_mode through two flops, taken at cycle 14.
      - logic bench with test_mode toggled at each cycle; testmode bench over two frames
-     - logic in place, testmode bench runs; logic bench not written yet
+     - covered: the logic bench toggles test_mode in each of the 40 cycles in both directions
+       and counts done over five frames of each mode, with no failure. test_mode taken
+       straight into the plate select is a planted fault. The bench found 84 failures when it
+       was run on a patched copy, and signoff's fault run catches it (CI run of commit ae4cdef)
    * - R7
      - A strobe 180 ns after the step leaves no margin to the 200 ns limit.
      - minor
@@ -83,7 +86,9 @@ First review
      - minor
      - The flow bench prints the logic's power, which the datasheet adds.
      - flow bench
-     - open until the flow exists
+     - covered: 8.73 uW from the routed netlist at the typical library with the activity of
+       five frames, 4.9 uA at 1.8 V, which the datasheet adds to the 48.0 uA of the power
+       bench (CI run of commit ae4cdef)
    * - R9
      - The CI time rests on an unmeasured cost per conversion.
      - minor
@@ -154,15 +159,19 @@ Review of the floorplan and the later stages
      - Configurations run at the same time, bit weights from an .ac, faults aimed at short
        benches, CPU time of each bench recorded.
      - make signoff; README run time
-     - covered: CI took 22.2 minutes on 8 cores at commit bc8875a, and the CPU time of
-       each bench is in the README
+     - covered: CI took 24.4 minutes on 8 cores with the model, the linearity samples, the
+       logic bench and the flow at commit ae4cdef, and the CPU time of each bench is in the
+       README
    * - T3
      - A model-moving fault of Cb in the schematic alone moves no figure, because every bench
        simulates the extraction.
      - major
      - The fault changes the schematic and the layout script alike.
      - the fault's run of the weights row
-     - open until the model exists
+     - covered: the planted bridge of two units passed LVS and read a carry error of
+       -29.4 LSB at tt in a run of the weights bench on the patched tree. The model's bit
+       weights come from the same deck, and signoff's fault run catches the fault in the
+       carry_error row (CI run of commit ae4cdef)
    * - T4
      - A coupling deck with top floating reads the harmless top-to-hold coupling, and at reltol
        1e-4 its numerical error matches the signal.

@@ -50,13 +50,16 @@ gates form the row below.
 
 ## Results
 
-Every figure below is from the CI run of commit bc8875a (`.ci/run` on a clean clone, which
-ran `signoff run` on both configurations). balance_array ended SIGNOFF PASS and ticsense
-SIGNOFF OPEN. In the whole-channel rows the balance array is Magic's extraction of the drawn
-layout (capacitance only), and the preamplifier, latch, bias mirror and the kit buffers are
-schematics with estimated loads on the wiring between blocks. signoff labels such a row
-"schematic" because some of its blocks are. The rows of balance_array simulate the extracted
-array alone. Nothing here comes from a model, which does not exist yet.
+Every figure below is from the CI run of commit ae4cdef (`.ci/run` on a clean clone, which
+ran `signoff run` on both configurations). balance_array and ticsense both ended SIGNOFF
+PASS. `signoff/pending` still holds the project's own row lsb-extracted, which no sign-off
+check judges. In the whole-channel
+rows the balance array is Magic's extraction of the drawn layout (capacitance only), and the
+preamplifier, latch, bias mirror and the kit buffers are schematics with estimated loads on
+the wiring between blocks. signoff labels such a row "schematic" because some of its blocks
+are. The rows of balance_array simulate the extracted array alone. The model rows use the
+real-number model with its parameters from block simulations at the same corner. The
+datasheet, doc/datasheet.rst, gives the same figures as electrical characteristics.
 
 | row | limit | figure | bench, corner | netlist |
 |---|---|---|---|---|
@@ -70,30 +73,42 @@ array alone. Nothing here comes from a model, which does not exist yet.
 | offset | sigma 0.3 mV | 0.088 mV, 30 samples | offset, tt under mismatch | extracted array |
 | resolve | 200 ns | 152.9 ns at -40 C, 152.8 ns at 85 C | resolve, ss 1.62 V | schematic |
 | testmode_code | 256 +- 4 | 255 / 255 / 255 at tt / ss / ff | testmode, tt ss ff | extracted array |
-| supply_current | 120 uA | 48.0 uA | power, tt | extracted array |
+| supply_current | 120 uA | 48.0 uA, and 52.9 uA with the logic's 8.73 uW at 1.8 V | power, tt; flow | extracted array; routed logic |
 | cmfb_stability | at least 60 deg | 70.7 / 71.7 / 69.7 deg at tt / ss / ff | stability, tt ss ff | schematic |
+| model_agreement | 1 LSB | 1 / 0 / 1 LSB at tt / ss / ff | conversion, tt ss ff | model against extracted array |
+| inl (stretch) | 1 LSB | 0.38 LSB, worst of 30 samples (0.09 to 0.38) | linearity, tt under mismatch | model, weights of the extracted array |
 | noise (stretch) | 0.3 fF | 0.36 / 0.31 / 0.41 fF at tt / ss / ff, missed at every corner | noise, tt ss ff | extracted array |
-| model_agreement | 1 LSB | not measured, no model yet | conversion | |
-| inl (stretch) | 1 LSB | not measured, no model yet | linearity | |
-| logic_bench, logic_reset | 0 | not measured, no logic bench yet | logic | |
-| flow_routing, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not measured, no flow yet | flow | |
+| logic_bench | 0 failures | 0 | logic | RTL and model in Icarus |
+| logic_reset | 0 unknown outputs | 0 | logic | RTL in Icarus |
+| flow_routing | 0 violations | 0 | flow | routed sar_control |
+| flow_setup_slack | at least 0 ns | 46.29 ns (slow library) | flow | routed sar_control |
+| flow_hold_slack | at least 0 ns | 0.159 ns (fast library) | flow | routed sar_control |
 
-The noise estimate now refers the preamplifier's noise to the top plate through the total
-that an array copy at the bench's corner carries with the largest supported sensor (3648,
-3997 and 3336 fF at tt, ss and ff), in place of a fixed 3.3 pF, so it reads higher than
-before. In the same run the conversion bench's extreme raw codes sat 71, 8 and 147 codes above
-0 and 223, 386 and 25 codes below 1023 at tt, ss and ff. The weights bench of the
-balance_array configuration prints Cu, Cref, Ctest and the sensor-drive coupling at each
-corner (33.8, 405.9, 676.2 and under 0.001 fF at tt).
+The model's parameters at tt are Cu 33.82 fF, Cref 405.9 fF, Ctest 676.2 fF, a sensor-drive
+coupling of 3e-5 fF, 2222.5 fF on the top plate besides the sensor, and a residual offset of
+-0.010 mV at the top plate. It reads one code below the transistors at 1010.2 fF at tt and
+one code above them at 1252.0 fF at ff, and agrees at every other value. The extreme raw codes
+sat 71, 8 and 147 codes above 0 and 223, 386 and 25 codes below 1023 at tt, ss and ff.
 
-Both planted faults are caught: one unit of bit 9 drawn on the bit 8 plate fails LVS of
-balance_array, and the preamplifier without its lead capacitors misses cmfb_stability.
+The logic's power comes from the routed netlist with the typical library and the activity of a
+gate-level simulation of five frames, because the logic draws no current in d_cosim. The noise
+estimate refers the preamplifier's noise to the top plate through the total that an array
+copy at the bench's corner carries with the largest supported sensor.
+
+All four planted faults are caught: one unit of bit 9 drawn on the bit 8 plate fails LVS of
+balance_array; the bridge capacitor drawn as two units in the schematic and the layout alike
+still passes LVS and fails carry_error (-29.4 LSB at tt in a signoff sim of the weights
+bench on the patched tree); the preamplifier without its lead
+capacitors misses cmfb_stability; and test_mode taken straight into the plate select, without
+its synchroniser, fails the logic bench.
 
 The four crossings of supply, temperature and passives, and the whole conversion over 8
 mismatch samples, are recorded in doc/crossings.rst. Every crossing row was met, and the
 worst mismatch sample read 0.9 LSB of code error (schematic array).
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
+prints. The one row left there is lsb-extracted: the extracted LSB is 1.057 fF at tt, 5.7%
+over the 1 fF of the specification, until the array unit is resized to about 3.74 um.
 
 ## Pins
 
@@ -132,7 +147,8 @@ top plate (0.1 us time constant at ss, -40 C).
 ## Building and testing
 
 The build needs ngspice 45 with its Icarus co-simulation library, xschem, Icarus Verilog 13,
-Tcl 8.6 with tcllib, GNU make, the SKY130 kit in `$PDK_ROOT/sky130A`, and `signoff`, the
+Tcl 8.6 with tcllib, GNU make, Magic, Netgen and KLayout, OpenROAD and Yosys with
+OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit in `$PDK_ROOT/sky130A`, and `signoff`, the
 sign-off command that this project is judged by. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -145,7 +161,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 | `make mismatch` | the conversion bench over 8 fixed-seed mismatch samples at tt, written into doc/crossings.rst (outside CI, about 30 minutes on 3 cores) |
 | `signoff sim signoff/ticsense.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `signoff extract signoff/balance_array.toml balance_array` | extraction and LVS of the array in seconds, into build/extracted |
-| `$PYTHON_EXE doc/plots/layout.py` | the layout picture, from the built GDS |
+| `make plots` | the datasheet's plots from the last `signoff run` of ticsense (gnuplot), and the layout picture from the built GDS (`$PYTHON_EXE` with the klayout module) |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, prints the pending list and
 calls `make test`.
@@ -153,21 +169,24 @@ calls `make test`.
 ## Run time
 
 One whole-channel conversion on the extracted array (reset to cycle 15, 8 us of transient) cost
-90.9, 89.5 and 81.3 s of CPU at tt, ss and ff in the CI run of commit bc8875a, the mean over
+102.1, 101.5 and 95.8 s of CPU at tt, ss and ff in the CI run of commit ae4cdef, the mean over
 the ten conversions of each corner (figure cpu_seconds_per_conversion), with all 8 cores busy.
 The same bench at tt on a quieter machine read 68.3 s, on the tree that was then committed as
-280b004. The schematic array cost 62.8 s at commit 3166993. Each corner's ten conversions run in turn on one
-core.
+280b004. Each corner's ten conversions run in turn on one core, after the model's two block
+runs (the weights .ac, about 5 s, and the offset run, 56 to 58 s under the same load).
 
 CPU time of each bench at the corners its row runs, from one `signoff sim` of that bench under
-`/usr/bin/time` at commit bc8875a (the conversion from the CI run above):
+`/usr/bin/time` (commit bc8875a for the older benches, ae4cdef for linearity and logic, and the
+CI run of ae4cdef for the conversion and the flow):
 
 | bench | configuration | corners | CPU |
 |---|---|---|---|
-| conversion | ticsense | tt, ss, ff | about 44 min (10 conversions each) |
+| conversion | ticsense | tt, ss, ff | about 53 min (10 conversions and the model's block runs at each) |
 | offset | ticsense | tt, 30 samples | about 78 min (155 s a sample, from 2 samples) |
+| linearity | ticsense | tt, 30 samples | about 8 min (15 s a sample, from 2 samples) |
 | testmode | ticsense | tt, ss, ff | 511 s |
 | power | ticsense | tt | 307 s |
+| flow | ticsense | none | 110 s of wall time on 3 cores |
 | settle | ticsense | ss at -40 and 85 C | 136 s |
 | settle | balance_array | ss at -40 and 85 C | 143 s |
 | resolve | ticsense | ss at -40 and 85 C | 42 s |
@@ -175,12 +194,14 @@ CPU time of each bench at the corners its row runs, from one `signoff sim` of th
 | noise | ticsense | tt, ss, ff | 24 s |
 | weights | balance_array | tt, ss, ff | 10 s |
 | stability | ticsense | tt, ss, ff | 3 s |
+| logic | ticsense | none | 1.4 s |
 
-The whole CI run, `.ci/run` on a clean clone of commit bc8875a with an empty HOME, took 22.2
-minutes on 8 cores (146 minutes of CPU) and ended with balance_array at SIGNOFF PASS and
-ticsense at SIGNOFF OPEN. The two configurations run at the same time, and the 30 offset
-samples and the three conversion chains are most of it. The faults rerun only the stability
-row and the LVS of the array, in seconds.
+The whole CI run, `.ci/run` on a clean clone of commit ae4cdef with an empty HOME, took 24.4
+minutes on 8 cores (176 minutes of CPU) and ended with both configurations at SIGNOFF PASS.
+The two configurations run at the same time. The longest bench is the conversion, whose chain
+of ten conversions takes about 18 minutes at each corner, and the 30 offset samples carry the
+most CPU. The four faults rerun only the stability row, the logic bench, the carry_error row
+and the LVS of the array, in seconds.
 
 ## Sources
 
@@ -190,7 +211,9 @@ row and the LVS of the array, in seconds.
 | `layout/balance_array.tcl` | the Magic script that draws the balance array with its switch and reset cells |
 | `spice/ticsense.spice` | top level: leaves, boundary buffers, logic through d_cosim, estimated loads of the wiring between blocks |
 | `rtl/sar_control.sv` | frame counter, successive-approximation register, test-mode synchroniser |
-| `benches/` | ngspice decks, the Tcl conversion bench with its measurement code, and the crossings and mismatch runs with their configurations |
+| `model/` | the channel's real-number model around sar_control, and its conversion testbench |
+| `flow/` | the OpenROAD flow's configuration, constraints and hooks for sar_control |
+| `benches/` | ngspice decks, the Tcl conversion, linearity, logic and flow benches with their measurement code, the logic's testbenches, and the crossings and mismatch runs with their configurations |
 | `tests/` | unit tests, case files and the planted faults |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
-| `doc/` | design review table, design notes, crossings and mismatch record, the layout picture and its script |
+| `doc/` | datasheet, design review table, design notes, crossings and mismatch record, and the plots with their scripts |
