@@ -31,12 +31,13 @@ tester reads code 256 with no pressure applied, by ratio of units.
 ## Layout
 
 The balance array and its switches are drawn (layout/balance_array.tcl), and every
-whole-channel bench simulates its extraction. Magic extracts each unit 1.8 fF above its MIM
-value, so Cu is 33.8 fF and the LSB 1.057 fF at tt, where the specification asks for 1 fF. The
-trim removes this gain, and it stands in the pending list until the unit is resized. The
-supported sensor range is 481 to 1255 fF. Its low end is the extracted Cref at cap high
-(470.6 fF) with 10 fF of margin. Its high end keeps the top plate under 4 pF at cap high, which
-also leaves 18 fF below the extracted full scale at cap low.
+whole-channel bench simulates its extraction. In the weights bench of the CI run of commit
+ae4cdef, Cu is 33.8 fF and the LSB 1.057 fF at tt, where the specification asks for 1 fF,
+because Magic extracts each unit about 1.8 fF above its 32 fF MIM value. The trim removes this
+gain, and it stands in the pending list until the unit is resized. The supported sensor range
+is 481 to 1255 fF. Its low end is the extracted Cref at cap high (470.6 fF at ss in the same
+run) with 10 fF of margin. Its high end keeps the top plate under 4 pF at cap high, which also
+leaves 18 fF below the extracted full scale at cap low (1273.5 fF at ff).
 
 ![balance array layout](doc/plots/balance_array_layout.png)
 
@@ -45,7 +46,8 @@ dummies). The top-plate group (bits 9 to 5, Cref, Ctest) fills 9 by 7 sites on t
 common centroid, mirror-symmetric about both axes with bit 5 at its centre. Cb and the LSB
 group sit to its right behind two dummy columns, and hold takes one row on the far side behind
 a dummy row and a grounded metal4 floor. Cb is 3.89 um square, 0.64 fF over a unit at tt, to
-make up for the 19 fF of parasitic on the bridge node. The 20 bottom-switch units and the reset
+make up for the 19 fF of parasitic on the bridge node over 31 (the carry error is in the
+results below). The 20 bottom-switch units and the reset
 gates form the row below.
 
 ## Results
