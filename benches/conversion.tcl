@@ -4,6 +4,7 @@
 set root [pwd]
 source [file join $root benches measure.tcl]
 source [file join $root benches model.tcl]
+source [file join $root benches workers.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -15,9 +16,12 @@ set run_dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set cases [measure::read_cases [file join $root tests cases conversion.cases]]
 
-# cycle 14 starts at 7.75 us; the code is read 200 ns later
-set code_time 7.95e-6
+# cycle 14 starts at 7.75 us; the bits are read 100 ns after done rises
+set code_delay 100n
 set stop_time 8.0e-6
+
+# runs side by side, each ngspice with one thread in a folder of its own
+set worker_count 3
 
 # ngspice does not expand $ROOT, so the top level and its bench are copied with it resolved
 set top [file join $run_dir ticsense.spice]
@@ -25,16 +29,21 @@ model::write_text $top [string map [list {$ROOT} $root] [model::read_text [file 
 set environment [string map [list {$ROOT/spice/ticsense.spice} $top {$ROOT} $root] \
     [model::read_text [file join $root benches channel.spice]]]
 
-proc convert {name cs} {
-    global run_dir env environment code_time stop_time vdd
+# deck of one conversion, as a job for the workers
+proc conversion_job {name cs} {
+    global run_dir env environment code_delay stop_time vdd
 
     set bits {}
     set names {}
     for {set bit 9} {$bit >= 0} {incr bit -1} {
-        lappend bits "meas tran bit$bit find v(code$bit) at=$code_time"
+        lappend bits "  meas tran bit$bit find v(code$bit) at=\$&code_time"
         lappend names "\$&bit$bit"
     }
-    set deck [file join $run_dir $name.sp]
+    set folder [file join $run_dir $name]
+    file mkdir $folder
+    set deck [file join $folder $name.sp]
+
+    # A failed meas keeps an earlier value, so done_time starts where the test refuses it.
     model::write_text $deck [join [list \
         "ticsense conversion of Cs = $cs fF" \
         ".include $env(SIGNOFF_HEADER)" \
@@ -45,54 +54,64 @@ proc convert {name cs} {
         "set num_threads=1" \
         "save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)" \
         "tran 10n $stop_time" \
+        "let done_time = -1" \
+        "meas tran done_time when v(done)=[expr {$vdd / 2.0}] rise=1" \
+        "if done_time > 0" \
+        "  let code_time = done_time + $code_delay" \
         {*}$bits \
-        "meas tran done_level find v(done) at=$code_time" \
-        "echo code_bits [join $names { }]" \
-        "echo done_bit \$&done_level" \
+        "  meas tran done_level find v(done) at=\$&code_time" \
+        "  echo code_bits [join $names { }]" \
+        "  echo done_bit \$&done_level" \
+        "end" \
         ".endc" \
         ".end"] "\n"]
+    return [list $name $folder $deck [file join $folder $name.log]]
+}
 
-    set log [file join $run_dir $name.log]
-    # bash times the run, so the figure is the CPU time that ngspice used
-    set command "TIMEFORMAT='%3U %3S'; time ngspice -b '$deck' > '$log' 2>&1"
-    if {[catch {exec bash -c $command 2>@1} timing]
-            || ![regexp {^([0-9.]+) ([0-9.]+)$} [string trim $timing] -> user system]} {
-        error "ngspice failed for Cs = $cs fF, see $log"
-    }
-    set seconds [expr {$user + $system}]
-
+proc read_code {job cs} {
+    global vdd
+    set log [lindex $job 3]
     if {[catch {measure::read_log [model::read_text $log] $vdd} code]} {
         error "Cs = $cs fF: $code, see $log"
     }
-    return [list $code $seconds]
+    return $code
 }
 
-# converts each value in turn and prints its raw code under the given prefix
-proc convert_all {prefix values} {
-    global cpu_seconds
-    set codes {}
-    set index 0
-    foreach cs $values {
-        lassign [convert $prefix$index $cs] code seconds
-        set cpu_seconds [expr {$cpu_seconds + $seconds}]
-        lappend codes $code
-        puts "${prefix}_code_$index = $code"
-        incr index
-    }
-    return $codes
-}
-
-# one conversion of a given sensor value, for a quick look outside sign-off
+# one conversion of a given sensor value, beside the charge equation's code from the
+# weights of the same netlist, for a quick look outside sign-off
 if {[lindex $argv 0] eq "--single"} {
-    lassign [convert single [lindex $argv 1]] code seconds
-    puts "Cs = [lindex $argv 1] fF, code = $code ($seconds s of CPU)"
+    set cs [lindex $argv 1]
+    set job [conversion_job single $cs]
+    set weights_job [model::weights_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
+    set seconds [workers::run [list $job $weights_job] 2]
+    set code [read_code $job $cs]
+    set weights [model::read_weights [lindex $weights_job 3]]
+    set expected [model::charge_code [model::parameters $weights 0.0] $cs]
+    puts [format "Cs = %s fF: code %d, charge equation %d (LSB %.4f fF), %.1f s of CPU" \
+        $cs $code $expected [dict get $weights lsb_ff] [dict get $seconds single]]
     exit 0
 }
 
-# model parameters from the blocks at this corner, then the model at the same values
-lassign [model::weights $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root] weights weights_seconds
-lassign [model::trip $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [dict get $weights top_ff] $vdd] \
-    offset_mv trip_seconds
+# the weights first, since the trip-point run places its staircase with the top-plate total
+set weights_job [model::weights_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
+set weights_seconds [dict get [workers::run [list $weights_job] 1] weights]
+set weights [model::read_weights [lindex $weights_job 3]]
+
+# the trip-point run and the conversions share the workers
+set trip_job [model::trip_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [dict get $weights top_ff]]
+set trim_jobs {}
+set test_jobs {}
+foreach kind {trim test} list {trim_jobs test_jobs} {
+    set index 0
+    foreach cs [dict get $cases ${kind}s] {
+        lappend $list [conversion_job ${kind}$index $cs]
+        incr index
+    }
+}
+set seconds [workers::run [concat [list $trip_job] $trim_jobs $test_jobs] $worker_count]
+
+set offset_mv [model::read_trip [lindex $trip_job 3] $vdd]
+set trip_seconds [dict get $seconds trip]
 set parameters [model::parameters $weights $offset_mv]
 set parameters_path [file join $run_dir model.parameters]
 model::write_parameters $parameters_path $parameters
@@ -117,9 +136,20 @@ foreach prefix {model_trim model_raw} codes [list $model_trim_codes $model_test_
     }
 }
 
+# raw codes of the transistor channel, in the case file's order
 set cpu_seconds 0.0
-set trim_codes [convert_all trim [dict get $cases trims]]
-set test_codes [convert_all raw [dict get $cases tests]]
+foreach prefix {trim raw} jobs [list $trim_jobs $test_jobs] values [list [dict get $cases trims] [dict get $cases tests]] {
+    set codes {}
+    set index 0
+    foreach job $jobs cs $values {
+        lappend codes [read_code $job $cs]
+        set cpu_seconds [expr {$cpu_seconds + [dict get $seconds [lindex $job 0]]}]
+        puts "${prefix}_code_$index = [lindex $codes end]"
+        incr index
+    }
+    set ${prefix}_codes $codes
+}
+set test_codes $raw_codes
 
 lassign [dict get $cases trims] cs_low cs_high
 set trim [measure::trim $cs_low [lindex $trim_codes 0] $cs_high [lindex $trim_codes 1]]

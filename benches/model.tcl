@@ -74,18 +74,29 @@ proc model::weights_deck {title header netlist body} {
         ".control" "set num_threads=1" ".endc" $body] "\n"]
 }
 
-# the weights deck of the extracted array at the run's corner and sample
-proc model::weights {run_dir header netlist root} {
-    variable weight_names
+# the weights deck of the extracted array at the run's corner and sample, as a job for
+# workers::run, in a folder of its own
+proc model::weights_job {run_dir header netlist root} {
+    set folder [file join $run_dir weights]
+    file mkdir $folder
     set body [deck_body [read_text [file join $root benches weights.sp]]]
-    set deck [file join $run_dir weights.sp]
-    set log [file join $run_dir weights.log]
+    set deck [file join $folder weights.sp]
     write_text $deck [weights_deck "balance array weights for the model" $header $netlist $body]
-    set seconds [simulate $deck $log]
+    return [list weights $folder $deck [file join $folder weights.log]]
+}
+
+proc model::read_weights {log} {
+    variable weight_names
     if {[catch {read_figures [read_text $log] $weight_names} figures]} {
         error "weights: $figures, see $log"
     }
-    return [list $figures $seconds]
+    return $figures
+}
+
+proc model::weights {run_dir header netlist root} {
+    lassign [weights_job $run_dir $header $netlist $root] name folder deck log
+    set seconds [simulate $deck $log]
+    return [list [read_weights $log] $seconds]
 }
 
 # the model's parameters from the weights deck's figures and the trip point
@@ -256,16 +267,44 @@ proc model::trip_point {trials vdd} {
     return [expr {($last_low + $first_high) / 2.0}]
 }
 
-proc model::trip {run_dir header netlist top_ff vdd} {
+proc model::trip_job {run_dir header netlist top_ff} {
     variable trip_levels_mv
-    set deck [file join $run_dir trip.sp]
-    set log [file join $run_dir trip.log]
+    set folder [file join $run_dir trip]
+    file mkdir $folder
+    set deck [file join $folder trip.sp]
     write_text $deck [trip_deck $header $netlist $top_ff $trip_levels_mv]
-    set seconds [simulate $deck $log]
+    return [list trip $folder $deck [file join $folder trip.log]]
+}
+
+proc model::read_trip {log vdd} {
     if {[catch {trip_point [read_trials [read_text $log]] $vdd} trip]} {
         error "trip point: $trip, see $log"
     }
-    return [list $trip $seconds]
+    return $trip
+}
+
+proc model::trip {run_dir header netlist top_ff vdd} {
+    lassign [trip_job $run_dir $header $netlist $top_ff] name folder deck log
+    set seconds [simulate $deck $log]
+    return [list [read_trip $log $vdd] $seconds]
+}
+
+# Code of the charge equation, floor((Cs - Cref) / LSB) with the real bit weights: the
+# search over the weights in fF of a parameter dict, with no offset.
+proc model::charge_code {parameters cs} {
+    set charge [expr {$cs + [dict get $parameters sense_ff] - [dict get $parameters cref_ff]}]
+    set code 0
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        set weight [dict get $parameters bit${bit}_ff]
+        if {![string is double -strict $weight] || !($weight > 0.0 && $weight < 1e6)} {
+            error "bit $bit weighs '$weight' fF"
+        }
+        if {$charge >= $weight} {
+            set charge [expr {$charge - $weight}]
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
 }
 
 # compiles the model with its testbench and the logic

@@ -5,7 +5,7 @@ ticsense test mode: raw code with the test capacitor in place of the sensor
 .param cs=831.4f test_level={vdd}
 .include $ROOT/benches/channel.spice
 
-* cycle 54 (cycle 14 of the second frame) starts at 27.75 us
+* the second frame's code is read 100 ns after the second rise of done (27.75 us)
 .csparam supply={vdd}
 
 .control
@@ -20,9 +20,17 @@ let code = 0
 let undecided = 0
 let index = 9
 * a failed meas keeps the earlier value, so each level is cleared first
+let done_time = -1
+let half_supply = supply / 2
+meas tran done_time when v(done)=$&half_supply rise=2 > /dev/null
+let code_time = done_time + 100n
+if done_time < 0
+  let undecided = undecided + 1
+  let code_time = 0
+end
 while index >= 0
   let level = -1
-  meas tran level find v(code$&index) at=27.95u > /dev/null
+  meas tran level find v(code$&index) at=$&code_time > /dev/null
   if level > 0.8 * supply
     let code = code + 2^index
   else
@@ -36,7 +44,7 @@ while index >= 0
   let index = index - 1
 end
 let done_level = -1
-meas tran done_level find v(done) at=27.95u > /dev/null
+meas tran done_level find v(done) at=$&code_time > /dev/null
 if undecided = 0
   if done_level > 0.8 * supply
     echo "code = $&code"

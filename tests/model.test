@@ -196,5 +196,38 @@ test model-missing "a missing parameter file fails" -body {
     model::run $image [list +model_parameters=[file join $cases no_such.txt] +sensor0=900.0]
 } -returnCodes error -match glob -result "*cannot open*"
 
+# nominal array: bit i weighs 2^i fF, Cref 384 fF
+proc ideal_parameters {} {
+    set parameters [dict create cref_ff 384.0 sense_ff 0.0]
+    for {set bit 0} {$bit < 10} {incr bit} {
+        dict set parameters bit${bit}_ff [expr {double(1 << $bit)}]
+    }
+    return $parameters
+}
+
+test charge-ideal "the charge equation floors Cs less Cref in LSB" -body {
+    set parameters [ideal_parameters]
+    list [model::charge_code $parameters 831.4] [model::charge_code $parameters 640.7] \
+        [model::charge_code $parameters 1406.9]
+} -result {447 256 1022}
+
+test charge-weights "a heavier bit 9 is searched with its own weight" -body {
+    set parameters [dict replace [ideal_parameters] bit9_ff 600.0]
+    list [model::charge_code $parameters 1000.0] [model::charge_code [ideal_parameters] 1000.0]
+} -result {528 616}
+
+test charge-reference "a sensor below Cref codes 0, one above it counts up" -body {
+    set parameters [dict replace [ideal_parameters] sense_ff 2.0]
+    list [model::charge_code $parameters 381.5] [model::charge_code $parameters 385.5]
+} -result {0 3}
+
+test charge-missing "a missing bit weight fails" -body {
+    model::charge_code [dict remove [ideal_parameters] bit3_ff] 800.0
+} -returnCodes error -match glob -result "*bit3_ff*"
+
+test charge-garbled "a weight that is not a number fails" -body {
+    model::charge_code [dict replace [ideal_parameters] bit0_ff nan] 800.0
+} -returnCodes error -match glob -result "*bit 0 weighs*"
+
 removeDirectory model_build
 cleanupTests
