@@ -6,7 +6,8 @@ source [file join [file dirname [info script]] records.tcl]
 
 set root [pwd]
 set out [file join $root build mismatch]
-set jobs [expr {[info exists env(MISMATCH_JOBS)] ? $env(MISMATCH_JOBS) : 4}]
+# each sample runs its conversions on three workers of its own
+set jobs [expr {[info exists env(MISMATCH_JOBS)] ? $env(MISMATCH_JOBS) : 2}]
 
 set command [list signoff sim benches/mismatch.toml mim_units conversion --corner tt \
     --samples 8 -j $jobs --out $out]
