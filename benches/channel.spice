@@ -19,8 +19,12 @@ rreset reset_source rst_n 50
 vmode mode_source 0 {test_level}
 rmode mode_source test_mode 50
 
-* bias current
-ibias vdd ibias 5u
+* enable is held high; the standby deck gives venable its own pwl with alter
+venable enable_source 0 pwl(0 {vdd} 1 {vdd})
+renable enable_source enable 50
+
+* The chip's bias generator follows pd, so the bench's 5 uA falls to zero while pd is high.
+bbias vdd ibias i=5u * max(0, min(1, 1 - v(pd) / {vdd}))
 
 * sensor
 rsense_top sense_top sensor_top 200
@@ -29,11 +33,12 @@ csensor sensor_top sensor_bot {cs}
 csensor_top sensor_top 0 100f
 csensor_bot sensor_bot 0 300f
 
-xchannel vdd vss vref ibias clk rst_n test_mode sense_top sense_bot
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done ticsense
+xchannel vdd vss vref ibias clk rst_n test_mode enable sense_top sense_bot
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done pd ticsense
 
 * next stage on the outputs
 cload_done done 0 5f
+cload_pd pd 0 5f
 cload_code9 code9 0 5f
 cload_code8 code8 0 5f
 cload_code7 code7 0 5f

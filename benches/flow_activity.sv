@@ -9,9 +9,10 @@ module flow_activity;
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        test_mode = 1'b0;
+    logic        enable = 1'b1;
     logic        decision = 1'b0;
     logic [12:0] plate;
-    logic        reset, eq, store, strobe, done;
+    logic        reset, eq, store, strobe, done, pd;
     logic [9:0]  code;
     integer      seed = 1;
 

@@ -2,8 +2,8 @@
 
 module logic_reset;
 
-    // every input at x, 0 or 1 (27 cases), with rst_n falling from 1 or from x
-    localparam int CASES = 54;
+    // every input at x, 0 or 1 (81 cases), with rst_n falling from 1 or from x
+    localparam int CASES = 162;
 
     // Whether an asynchronous reset sees a falling edge of an rst_n that is low from time zero
     // depends on the simulator's order at time zero, so rst_n starts at 1 or x and falls at 1 ns.
@@ -18,13 +18,13 @@ module logic_reset;
     endfunction
 
     function automatic string describe(input int index);
-        return $sformatf("clk %b test_mode %b decision %b rst_n %b->0", level(index % 3),
-                         level(index / 3 % 3), level(index / 9 % 3),
-                         index / 27 ? 1'bx : 1'b1);
+        return $sformatf("clk %b test_mode %b decision %b enable %b rst_n %b->0", level(index % 3),
+                         level(index / 3 % 3), level(index / 9 % 3), level(index / 27 % 3),
+                         index / 81 ? 1'bx : 1'b1);
     endfunction
 
-    // bits unknown at either look, in the order plate, reset, eq, store, strobe, done, code
-    logic [27:0] unknown [CASES];
+    // bits unknown at either look, in the order plate, reset, eq, store, strobe, done, pd, code
+    logic [28:0] unknown [CASES];
 
     genvar index;
     generate
@@ -32,6 +32,7 @@ module logic_reset;
             logic        clk;
             logic        rst_n;
             logic        test_mode;
+            logic        enable;
             logic        decision;
             logic [12:0] plate;
             logic        reset;
@@ -39,18 +40,19 @@ module logic_reset;
             logic        store;
             logic        strobe;
             logic        done;
+            logic        pd;
             logic [9:0]  code;
 
             sar_control control (
-                .clk, .rst_n, .test_mode, .decision,
-                .plate, .reset, .eq, .store, .strobe, .done, .code
+                .clk, .rst_n, .test_mode, .enable, .decision,
+                .plate, .reset, .eq, .store, .strobe, .done, .pd, .code
             );
 
-            function automatic logic [27:0] unknown_bits();
-                logic [27:0] outputs;
-                logic [27:0] found;
-                outputs = {plate, reset, eq, store, strobe, done, code};
-                for (int bit_index = 0; bit_index < 28; bit_index++)
+            function automatic logic [28:0] unknown_bits();
+                logic [28:0] outputs;
+                logic [28:0] found;
+                outputs = {plate, reset, eq, store, strobe, done, pd, code};
+                for (int bit_index = 0; bit_index < 29; bit_index++)
                     found[bit_index] = $isunknown(outputs[bit_index]);
                 return found;
             endfunction
@@ -60,7 +62,8 @@ module logic_reset;
                 clk = level(index % 3);
                 test_mode = level(index / 3 % 3);
                 decision = level(index / 9 % 3);
-                rst_n = index / 27 ? 1'bx : 1'b1;
+                enable = level(index / 27 % 3);
+                rst_n = index / 81 ? 1'bx : 1'b1;
                 #(ASSERTED);
                 rst_n = 1'b0;
                 #1;
@@ -71,7 +74,7 @@ module logic_reset;
         end
     endgenerate
 
-    function automatic int ones(input logic [27:0] value, input int low, input int high);
+    function automatic int ones(input logic [28:0] value, input int low, input int high);
         int found;
         found = 0;
         for (int bit_index = low; bit_index <= high; bit_index++)
@@ -80,20 +83,20 @@ module logic_reset;
     endfunction
 
     initial begin
-        string names[7];
-        int lows[7];
-        int highs[7];
+        string names[8];
+        int lows[8];
+        int highs[8];
         int unknown_outputs;
         int found;
 
-        names = '{"plate", "reset", "eq", "store", "strobe", "done", "code"};
-        lows = '{15, 14, 13, 12, 11, 10, 0};
-        highs = '{27, 14, 13, 12, 11, 10, 9};
+        names = '{"plate", "reset", "eq", "store", "strobe", "done", "pd", "code"};
+        lows = '{16, 15, 14, 13, 12, 11, 10, 0};
+        highs = '{28, 15, 14, 13, 12, 11, 10, 9};
         unknown_outputs = 0;
 
         #(ASSERTED + 30.0);
         for (int case_index = 0; case_index < CASES; case_index++)
-            for (int name = 0; name < 7; name++) begin
+            for (int name = 0; name < 8; name++) begin
                 found = ones(unknown[case_index], lows[name], highs[name]);
                 if (found > 0)
                     $display("unknown: %s: %s has %0d unknown bits", describe(case_index),

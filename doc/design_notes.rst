@@ -262,3 +262,19 @@ Flow stopped under make test
    2_1_floorplan.sdc. make test starts the configurations with make -j2, and the flow's own
    make inherited that jobserver through MAKEFLAGS and raced a copy step that the stock flow
    runs serially. The flow bench drops the outer make's flags before it calls the flow.
+
+Standby
+-------
+
+Series gate starved at ss, -40 C
+   The ibias path was first opened by a lone nfet_01v8 with its gate at vdd. Its source sits
+   at the mirror's 0.77 V at ss, -40 C, so it was barely on, and the bench's current source
+   pushed the ibias pin to 2.14 V, above vdd, where no bias generator could follow. The gate
+   is now an lvt transmission gate (nfet 2/0.15, pfet 2/0.35), which drops 29 mV there and
+   4 mV at tt, and the mirror's vbn, vbp and vcasp are unchanged at tt.
+
+Trapezoidal ringing in the wake-up current
+   The current through the 0 V source in the preamplifier's vss lead alternated by about 0.7%
+   from one time step to the next under trapezoidal integration. With a 1% band that put the
+   last exit at 6.68 us at ss, -40 C, where the current had settled after 0.07 us. The wakeup
+   deck integrates with gear, which gives a smooth current.

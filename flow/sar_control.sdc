@@ -18,10 +18,10 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
-set inputs [get_ports {rst_n test_mode}]
-set outputs [get_ports {plate[*] reset store done code[*]}]
+set inputs [get_ports {rst_n test_mode enable}]
+set outputs [get_ports {plate[*] reset store done pd code[*]}]
 
-# test_mode passes a synchroniser, and rst_n is released in step with the clock, so both keep a clocked budget
+# test_mode and enable pass synchronisers, and rst_n is released in step with the clock, so all three keep a clocked budget
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max $port_budget $inputs

@@ -7,13 +7,16 @@ module model_bench;
     logic       test_mode = 1'b0;
     logic [9:0] code;
     logic       done;
+    logic       pd;
 
     ticsense_model model (
         .clk       (clk),
         .rst_n     (rst_n),
         .test_mode (test_mode),
+        .enable    (1'b1),
         .code      (code),
-        .done      (done)
+        .done      (done),
+        .pd        (pd)
     );
 
     always #250 clk = ~clk;

@@ -4,8 +4,10 @@ module ticsense_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_mode,
+    input  logic       enable,
     output logic [9:0] code,
-    output logic       done
+    output logic       done,
+    output logic       pd
 );
 
     // bench parasitic of the sensor's top plate
@@ -32,6 +34,7 @@ module ticsense_model (
         .clk       (clk),
         .rst_n     (rst_n),
         .test_mode (test_mode),
+        .enable    (enable),
         .decision  (decision),
         .plate     (plate),
         .reset     (reset),
@@ -39,6 +42,7 @@ module ticsense_model (
         .store     (store),
         .strobe    (strobe),
         .done      (done),
+        .pd        (pd),
         .code      (code)
     );
 

@@ -4,6 +4,7 @@ module sar_control (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        test_mode,
+    input  logic        enable,
     input  logic        decision,
     output logic [12:0] plate,
     output logic        reset,
@@ -11,6 +12,7 @@ module sar_control (
     output logic        store,
     output logic        strobe,
     output logic        done,
+    output logic        pd,
     output logic [9:0]  code
 );
 
@@ -23,20 +25,48 @@ module sar_control (
     logic [9:0] sar;
     logic       sync_meta;
     logic       sync_test;
+    logic       enable_meta;
+    logic       sync_enable;
+    logic       leaving;
     logic       test_active;
     logic       stepped;
     logic       step_window;
     logic       trial_window;
     logic       store_hold;
 
-    // frame counter
+    // The counter parks at cycle 14 while the taken enable is low, so reset stays closed
+    // and the frame in progress has always finished with the bias on.
+    assign leaving = pd & sync_enable;
+
+    // frame counter and park
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             cycle <= '0;
-        else if (cycle == FRAME - 1)
-            cycle <= '0;
-        else
+            pd    <= 1'b0;
+        end else if (cycle == LAST_CYCLE - 1) begin
             cycle <= cycle + 1'b1;
+            pd    <= ~sync_enable;
+        end else if (pd) begin
+            if (sync_enable) begin
+                cycle <= cycle + 1'b1;
+                pd    <= 1'b0;
+            end
+        end else if (cycle == FRAME - 1) begin
+            cycle <= '0;
+        end else begin
+            cycle <= cycle + 1'b1;
+        end
+    end
+
+    // enable synchroniser, set by rst_n so that the first frame converts
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable_meta <= 1'b1;
+            sync_enable <= 1'b1;
+        end else begin
+            enable_meta <= enable;
+            sync_enable <= enable_meta;
+        end
     end
 
     // test_mode synchroniser
@@ -63,7 +93,7 @@ module sar_control (
             stepped      <= (cycle >= STEP - 1) && (cycle < LAST_CYCLE - 1);
             step_window  <= (cycle == STEP - 1);
             trial_window <= (cycle >= FIRST_TRIAL - 1) && (cycle < LAST_CYCLE - 1);
-            if (cycle == LAST_CYCLE - 1)
+            if (cycle == LAST_CYCLE - 1 || leaving)
                 test_active <= sync_test;
         end
     end

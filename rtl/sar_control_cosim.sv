@@ -2,18 +2,19 @@
 
 // d_cosim carries one input vector and one output vector, so the ports are packed here
 module sar_control_cosim (
-    input  logic [3:0]  inputs,
-    output logic [27:0] outputs
+    input  logic [4:0]  inputs,
+    output logic [28:0] outputs
 );
 
     logic [12:0] plate;
-    logic        reset, eq, store, strobe, done;
+    logic        reset, eq, store, strobe, done, pd;
     logic [9:0]  code;
 
     sar_control control (
-        .clk       (inputs[3]),
-        .rst_n     (inputs[2]),
-        .test_mode (inputs[1]),
+        .clk       (inputs[4]),
+        .rst_n     (inputs[3]),
+        .test_mode (inputs[2]),
+        .enable    (inputs[1]),
         .decision  (inputs[0]),
         .plate     (plate),
         .reset     (reset),
@@ -21,9 +22,10 @@ module sar_control_cosim (
         .store     (store),
         .strobe    (strobe),
         .done      (done),
+        .pd        (pd),
         .code      (code)
     );
 
-    assign outputs = {plate, reset, eq, store, strobe, done, code};
+    assign outputs = {plate, reset, eq, store, strobe, done, pd, code};
 
 endmodule

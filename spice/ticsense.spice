@@ -1,19 +1,20 @@
 * ticsense top level
 
-.subckt ticsense vdd vss vref ibias clk rst_n test_mode sense_top sense_bot
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
+.subckt ticsense vdd vss vref ibias clk rst_n test_mode enable sense_top sense_bot
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done pd
 
 * logic
-aclock_in [clk rst_n test_mode decision] [d_clk d_rst_n d_test_mode d_decision] ticsense_to_logic
-aboundary [d_clk d_rst_n d_test_mode d_decision]
+aclock_in [clk rst_n test_mode enable decision] [d_clk d_rst_n d_test_mode d_enable d_decision]
++ ticsense_to_logic
+aboundary [d_clk d_rst_n d_test_mode d_enable d_decision]
 + [d_plate12 d_plate11 d_plate10 d_plate9 d_plate8 d_plate7 d_plate6 d_plate5 d_plate4
-+  d_plate3 d_plate2 d_plate1 d_plate0 d_reset d_eq d_store d_strobe d_done
++  d_plate3 d_plate2 d_plate1 d_plate0 d_reset d_eq d_store d_strobe d_done d_pd
 +  d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] ticsense_logic
 aout [d_plate12 d_plate11 d_plate10 d_plate9 d_plate8 d_plate7 d_plate6 d_plate5 d_plate4
-+     d_plate3 d_plate2 d_plate1 d_plate0 d_reset d_eq d_store d_strobe d_done
++     d_plate3 d_plate2 d_plate1 d_plate0 d_reset d_eq d_store d_strobe d_done d_pd
 +     d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 +    [l_plate12 l_plate11 l_plate10 l_plate9 l_plate8 l_plate7 l_plate6 l_plate5 l_plate4
-+     l_plate3 l_plate2 l_plate1 l_plate0 l_reset l_eq l_store l_strobe l_done
++     l_plate3 l_plate2 l_plate1 l_plate0 l_reset l_eq l_store l_strobe l_done l_pd
 +     l_code9 l_code8 l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0] ticsense_from_logic
 
 .model ticsense_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_control.vvp"]
@@ -39,6 +40,7 @@ xbuf_eq l_eq vss vss vdd vdd eq sky130_fd_sc_hd__buf_2
 xbuf_store l_store vss vss vdd vdd store sky130_fd_sc_hd__buf_2
 xbuf_strobe l_strobe vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 xbuf_done l_done vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+xbuf_pd l_pd vss vss vdd vdd pd sky130_fd_sc_hd__buf_2
 xbuf_code9 l_code9 vss vss vdd vdd code9 sky130_fd_sc_hd__buf_2
 xbuf_code8 l_code8 vss vss vdd vdd code8 sky130_fd_sc_hd__buf_2
 xbuf_code7 l_code7 vss vss vdd vdd code7 sky130_fd_sc_hd__buf_2
@@ -53,7 +55,7 @@ xbuf_code0 l_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
 * analog
 xarray p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 psense ptest pref reset sense_top hold sense_bot
 + vref vdd vss balance_array
-xbias ibias vbn vbp vcasp vdd vss bias_mirror
+xbias ibias pd vbn vbp vcasp vdd vss bias_mirror
 xpreamp sense_top hold latp latn eq decided store vref vbn vbp vcasp vdd vss preamp
 xlatch latp latn strobe decision decided vdd vss strongarm_latch
 

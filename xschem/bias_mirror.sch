@@ -4,23 +4,29 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -240 140 0 0 {name=p1 lab=ibias}
+C {ipin.sym} -240 60 0 0 {name=p1 lab=ibias}
+C {ipin.sym} -240 600 0 0 {name=p7 lab=pd}
 C {opin.sym} 360 140 0 0 {name=p2 lab=vbn}
 C {opin.sym} 860 60 0 0 {name=p3 lab=vbp}
 C {opin.sym} 860 180 0 0 {name=p4 lab=vcasp}
 C {iopin.sym} -240 -80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -240 -40 0 0 {name=p6 lab=vss}
-T {reference and tail gate filter} -240 40 0 0 0.3 0.3 {}
+T {reference and tail gate filter} -240 -140 0 0 0.3 0.3 {}
 T {pmos bias branch} 480 -140 0 0 0.3 0.3 {}
-N -240 140 20 140 {lab=ibias}
-N 20 140 170 140 {lab=ibias}
-N 230 140 360 140 {lab=vbn}
-N 20 140 20 240 {lab=ibias}
-N 20 240 20 270 {lab=ibias}
-N 20 240 -60 240 {lab=ibias}
-N -60 240 -60 300 {lab=ibias}
-N -60 300 -20 300 {lab=ibias}
-N 20 240 580 240 {lab=ibias}
+N -240 60 -100 60 {lab=ibias}
+N -100 120 -100 140 {lab=mirror}
+N -100 140 20 140 {lab=mirror}
+N 20 140 170 140 {lab=mirror}
+N 230 140 320 140 {lab=vbn}
+N 320 140 360 140 {lab=vbn}
+N 320 140 320 160 {lab=vbn}
+N 20 140 20 240 {lab=mirror}
+N 20 240 20 270 {lab=mirror}
+N 20 240 -60 240 {lab=mirror}
+N -60 240 -100 240 {lab=mirror}
+N -60 240 -60 300 {lab=mirror}
+N -60 300 -20 300 {lab=mirror}
+N 20 240 580 240 {lab=mirror}
 N 20 330 20 360 {lab=vss}
 N 20 300 40 300 {lab=vss}
 N 200 160 200 200 {lab=vss}
@@ -57,11 +63,15 @@ N 620 30 620 60 {lab=vbp}
 N 620 60 540 60 {lab=vbp}
 N 540 60 540 0 {lab=vbp}
 N 540 0 580 0 {lab=vbp}
-N 620 60 860 60 {lab=vbp}
+N 620 60 740 60 {lab=vbp}
+N 740 60 860 60 {lab=vbp}
+N 740 30 740 60 {lab=vbp}
 N 620 60 620 90 {lab=vbp}
 N 600 120 580 120 {lab=vss}
 N 620 150 620 180 {lab=vcasp}
-N 620 180 860 180 {lab=vcasp}
+N 620 180 740 180 {lab=vcasp}
+N 740 180 860 180 {lab=vcasp}
+N 740 150 740 180 {lab=vcasp}
 N 620 180 620 210 {lab=vcasp}
 N 620 270 620 300 {lab=vss}
 N 620 240 640 240 {lab=vss}
@@ -82,7 +92,7 @@ spiceprefix=X
 C {lab_pin.sym} 620 -50 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 0 0 1 {name=l5 sig_type=std_logic lab=vdd}
 T {unit of every pmos source, lvt
-so vbp stays above 0.7 V at ss 1.62 V} 760 -60 0 0 0.2 0.2 {}
+so vbp stays above 0.7 V at ss 1.62 V} 440 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 620 120 0 0 {name=drop
 L=54
 model=res_high_po_0p35
@@ -90,7 +100,7 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 580 120 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {61 kohm, 0.3 V under vbp leaves
-the folding node 0.3 V below vdd} 760 100 0 0 0.2 0.2 {}
+the folding node 0.3 V below vdd} 400 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=branch
 W=2
 L=1
@@ -107,4 +117,166 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 300 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 240 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {copy of the 5 uA reference} 760 230 0 0 0.2 0.2 {}
+T {copy of the 5 uA reference} 660 260 0 0 0.2 0.2 {}
+T {power-down switches} -240 -60 0 0 0.3 0.3 {}
+N -100 90 -80 90 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 90 0 0 {name=connect_n
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -140 90 0 0 {name=l9 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} -80 90 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {series gate, lvt on both sides because the
+mirror sits 0.77 V up at ss -40 C, 29 mV drop} -380 -20 0 0 0.2 0.2 {}
+N -100 60 20 60 {lab=ibias}
+N 20 120 20 140 {lab=mirror}
+N 20 90 40 90 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 90 0 0 {name=connect_p
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -20 90 0 0 {name=l29 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 40 90 0 1 {name=l30 sig_type=std_logic lab=vdd}
+N -100 270 -80 270 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -120 270 0 0 {name=clear_mirror
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -140 270 0 0 {name=l11 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -100 300 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 270 0 1 {name=l13 sig_type=std_logic lab=vss}
+T {minimum size, only
+discharges the gates} -380 200 0 0 0.2 0.2 {}
+N 320 190 340 190 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 190 0 0 {name=clear_vbn
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 280 190 0 0 {name=l14 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 320 220 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 190 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {minimum size, holds the tail
+gates off past the filter} 360 170 0 0 0.2 0.2 {}
+N 740 0 760 0 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=lift_vbp
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 0 0 0 {name=l17 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 740 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
+T {minimum size, regular vt
+leaks less than the lvt diode} 780 -30 0 0 0.2 0.2 {}
+N 740 120 760 120 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 720 120 0 0 {name=lift_vcasp
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 120 0 0 {name=l20 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 740 90 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 120 0 1 {name=l22 sig_type=std_logic lab=vdd}
+T {minimum size, cascode gates
+to vdd} 780 110 0 0 0.2 0.2 {}
+T {pd complement} -240 520 0 0 0.3 0.3 {}
+N -240 600 -160 600 {lab=pd}
+N -160 570 -160 600 {lab=pd}
+N -160 600 -160 630 {lab=pd}
+N -120 600 -40 600 {lab=pd_n}
+N -120 570 -100 570 {lab=vdd}
+N -120 630 -100 630 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -140 570 0 0 {name=invert_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -140 630 0 0 {name=invert_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -120 540 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 570 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 660 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 630 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -40 600 0 1 {name=l27 sig_type=std_logic lab=pd_n}
+T {minimum inverter, drives
+three switch gates} -20 560 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100 140 0 0 {name=l28 sig_type=std_logic lab=mirror}
