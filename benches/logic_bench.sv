@@ -24,8 +24,8 @@ module logic_bench;
     // pd must have been low for the rest of reset after a wake before the store opens
     localparam real BIAS_SETTLE = 26 * PERIOD;
 
-    // enable passes the same two flops as test_mode, so an edge up to cycle 11 is taken at
-    // cycle 14 of that frame, and a wake comes three edges after the edge that enable follows
+    // enable passes two flops as test_mode does, so an edge up to cycle 11 is taken at cycle 14
+    // of that frame, and the wake comes on the third edge after a rise
     localparam int WAKE_EDGES = 3;
     localparam int PARKED_EDGES = 25;
 
