@@ -24,7 +24,7 @@ logic: build/logic/sar_control.vvp
 
 layout: build/layout/balance_array.gds
 
-build/layout/balance_array.gds: layout/balance_array.tcl
+build/layout/balance_array.gds: layout/balance_array.tcl layout/bottom_switch.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(abspath $<) > magic.log 2>&1 < /dev/null

@@ -1,6 +1,6 @@
-* settle: top-plate error 100 ns after an MSB switch, balance array on the schematic
+* settle: top-plate error 100 ns after an MSB switch, balance array with its switches
 
-.param cs=481f
+.param cs=456f
 
 * supplies
 vdd vdd 0 {vdd}
@@ -83,7 +83,7 @@ let fall_small = 0
 let fall_large = 0
 let return_small = 0
 let return_large = 0
-foreach value 481f 1255f
+foreach value 456f 1193f
   alterparam cs = $value
   reset
   tran 2n 5.5u

@@ -1,4 +1,4 @@
-weights: bit weights, reference and test capacitors of the balance array, one .ac
+weights: bit weights, reference and test capacitors and the bridge node of the balance array
 
 * The top plate is driven and every plate is held by a source of its own, so by
 * reciprocity each plate's source carries the charge that the plate puts on top when it
@@ -38,9 +38,35 @@ vsense sense_bot vss 0
 cknown known top 10f
 vknown known 0 0
 
+* bridge drive, open in the weights run: through 1 Tohm the bridge still floats at 1 MHz
+rbridge_drive xarray.bridge bridge_drive 1e12
+vbridge_drive bridge_drive 0 dc {vref} ac 0
+cknown_bridge known_bridge bridge_drive 10f
+vknown_bridge known_bridge 0 0
+
 .control
-ac lin 1 1meg 1meg
 let omega = 2 * pi * 1meg
+let bridge_known = 0
+let bridge_lsb_units = 0
+let bridge_top = 0
+let bridge_parasitic = 0
+
+* bridge run: the bridge driven and every other node held, so its source carries the
+* whole bridge node and the remainder after the LSB plates and top is the parasitic
+alter rbridge_drive = 1m
+alter vtop acmag = 0
+alter vbridge_drive acmag = 1
+ac lin 1 1meg 1meg
+let bridge_known = imag(i(vknown_bridge)) / omega
+let bridge_lsb_units = (imag(i(vplate0)) + imag(i(vplate1)) + imag(i(vplate2)) + imag(i(vplate3)) + imag(i(vplate4))) / omega
+let bridge_top = imag(i(vtop)) / omega
+let bridge_parasitic = -imag(i(vbridge_drive)) / omega - bridge_known - bridge_lsb_units - bridge_top
+
+* weights run
+alter rbridge_drive = 1e12
+alter vtop acmag = 1
+alter vbridge_drive acmag = 0
+ac lin 1 1meg 1meg
 let known = imag(i(vknown)) / omega
 let w0 = imag(i(vplate0)) / omega
 let w1 = imag(i(vplate1)) / omega
@@ -66,13 +92,17 @@ let full_scale_lsb = (w9 + w8 + w7 + w6 + w5 + lsb_group) / lsb
 let test_step_lsb = (test - reference) / lsb
 
 let known_ff = known * 1e15
-if abs(known_ff - 10) < 0.01 & unit > 0
+let bridge_known_ff = bridge_known * 1e15
+if abs(known_ff - 10) < 0.01 & abs(bridge_known_ff - 10) < 0.01 & unit > 0 & bridge_top > 0
   let cu_ff = unit * 1e15
   let cref_ff = reference * 1e15
   let ctest_ff = test * 1e15
   let sense_ff = sense * 1e15
   let top_ff = total * 1e15
   let lsb_ff = lsb * 1e15
+  let cb_ff = bridge_top * 1e15
+  let bridge_ff = bridge_parasitic * 1e15
+  let cb_target_ff = cu_ff + bridge_ff / 31
   let bit0_lsb = w0 / lsb
   let bit1_lsb = w1 / lsb
   let bit2_lsb = w2 / lsb
@@ -90,6 +120,9 @@ if abs(known_ff - 10) < 0.01 & unit > 0
   echo "ctest_ff = $&ctest_ff"
   echo "sense_ff = $&sense_ff"
   echo "top_ff = $&top_ff"
+  echo "cb_ff = $&cb_ff"
+  echo "bridge_ff = $&bridge_ff"
+  echo "cb_target_ff = $&cb_target_ff"
   echo "bit0_lsb = $&bit0_lsb"
   echo "bit1_lsb = $&bit1_lsb"
   echo "bit2_lsb = $&bit2_lsb"
@@ -104,7 +137,7 @@ if abs(known_ff - 10) < 0.01 & unit > 0
   echo "test_step_lsb = $&test_step_lsb"
   echo "carry_error_lsb = $&carry_error_lsb"
 else
-  echo "weights: the known 10 fF read back as $&known_ff fF, so no figure is printed"
+  echo "weights: the known 10 fF read back as $&known_ff fF and $&bridge_known_ff fF, so no figure is printed"
 end
 .endc
 .end

@@ -174,25 +174,30 @@ Hold over the test units
 Carry error over 0.5 LSB at ff
    The first extraction read carry_error_lsb of 0.48 and 0.64 LSB at ss and ff. About 19 fF on the bridge node (routing, the reset gate and its shields) shrinks the
    LSB group through the bridge, and the share grows at cap low because the parasitic does
-   not scale with the MIM. Cb is 3.89 um square, 0.64 fF over a unit at tt (the parasitic
-   over 31), and the row reads -0.04, -0.10 and +0.04 LSB.
+   not scale with the MIM. Cb is one unit and the bridge-node parasitic over 31. The weights
+   bench measures that parasitic (bridge_ff) with the bridge driven and every other node
+   held, and it reads 17.1 fF at tt with the 3.74 um unit. Cb is 3.78 um square, 0.57 fF over
+   a unit at tt, and the row reads -0.02, -0.09 and +0.06 LSB at tt, ss and ff.
 
 Notches around the larger Cb
-   The 3.89 um Cb has its metal4 contact 0.02 um longer at each end than a unit, so the top-net
-   patch drawn for a unit's contact left two 0.02 um notches (met4.2 in both DRC decks). The
-   patch covers the longer contact, and the Cb cell is shifted 0.02 um so that its west edge
-   keeps its spacing to the grounded strip beside it.
+   Cb is 0.04 um wider than a unit, so its metal4 contact is 0.02 um longer at each end,
+   and the top-net patch drawn for a unit's contact left two 0.02 um notches (met4.2 in both
+   DRC decks). The patch covers the longer contact, and the Cb cell is shifted 0.02 um so
+   that its west edge keeps its spacing to the grounded strip beside it.
 
 Top plate over 4 pF at the first high end
    With the range first ending at 1260 fF, the noise bench's array copy carried 4001.8 fF on
-   the top plate at ss. The high end is 1255 fF (3997 fF at ss), which still leaves 18 fF
-   below the extracted full scale at cap low.
+   the top plate at ss. The high end then moved to 1255 fF (3997 fF at ss). Since the unit
+   was resized, the high end is set by the full scale at cap low instead. The weights bench
+   then gives 3.73 pF on the top plate at ss with the largest sensor and its 100 fF.
 
 Extracted unit above its MIM value
    Magic extracts 1.63 fF between the plates of a lone kit unit, from its metal4 contact over
-   the metal3 plate, and the array routing adds about 0.2 fF a unit. Cu reads 33.8 fF at tt,
-   so an LSB is 1.057 fF and Cref at ss is 470.6 fF, 21 fF above the schematic. The
-   supported range and the low test and trim values moved up with it.
+   the metal3 plate, and the array routing adds about 0.2 fF a unit. With the 3.85 um unit
+   Cu read 33.8 fF at tt, so an LSB was 1.057 fF. Every unit and dummy is 3.74 um square now,
+   on the same pitch, and Cu reads 32.0 fF at tt. The supported range is 456 to 1193 fF, from
+   the extracted Cref at ss (445.8 fF) and the extracted full scale at ff (1203.4 fF), each
+   with at least 10 fF of margin.
 
 Recorded runs
 -------------

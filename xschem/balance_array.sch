@@ -27,7 +27,7 @@ C {iopin.sym} -700 760 0 0 {name=p20 lab=vss}
 
 T {bottom-plate switches, one unit per 8 Cu of effective plate load (0.30 pF at cap high)} -200 -160 0 0 0.3 0.3 {}
 T {units on each plate: bit 9 two (16 Cu, 0.52 pF effective), reference two (12 Cu), test three (20 Cu), sensor four (up to 1.19 pF and 0.3 pF of lead parasitic), one elsewhere} -200 -120 0 0 0.2 0.2 {}
-T {array units: cap_mim_m3_1 3.85 um square, 32.0 fF at tt, 37.4 fF at cap high, 27.1 fF at cap low} -200 380 0 0 0.3 0.3 {}
+T {array units: cap_mim_m3_1 3.74 um square, so that the unit extracts to 32.0 fF at tt with its contact and routing (37.1 fF at cap high, 27.4 fF at cap low)} -200 380 0 0 0.3 0.3 {}
 
 C {bottom_switch.sym} 0 0 0 0 {name=x9[1:0]}
 C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=p9}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 80 20 0 1 {name=l4 sig_type=std_logic lab=vss}
 N -80 20 -120 20 {lab=plate9}
 N -120 20 -120 170 {lab=plate9}
 C {lab_pin.sym} -120 20 0 0 {name=l5 sig_type=std_logic lab=plate9}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -120 200 2 0 {name=Cmsb9[15:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 200 2 0 {name=Cmsb9[15:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N -120 230 -120 260 {lab=top}
 
 C {bottom_switch.sym} 300 0 0 0 {name=x8}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 380 20 0 1 {name=l9 sig_type=std_logic lab=vss}
 N 220 20 180 20 {lab=plate8}
 N 180 20 180 170 {lab=plate8}
 C {lab_pin.sym} 180 20 0 0 {name=l10 sig_type=std_logic lab=plate8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 180 200 2 0 {name=Cmsb8[7:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 200 2 0 {name=Cmsb8[7:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 180 230 180 260 {lab=top}
 
 C {bottom_switch.sym} 600 0 0 0 {name=x7}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 680 20 0 1 {name=l14 sig_type=std_logic lab=vss}
 N 520 20 480 20 {lab=plate7}
 N 480 20 480 170 {lab=plate7}
 C {lab_pin.sym} 480 20 0 0 {name=l15 sig_type=std_logic lab=plate7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 200 2 0 {name=Cmsb7[3:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 200 2 0 {name=Cmsb7[3:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 480 230 480 260 {lab=top}
 
 C {bottom_switch.sym} 900 0 0 0 {name=x6}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 980 20 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 820 20 780 20 {lab=plate6}
 N 780 20 780 170 {lab=plate6}
 C {lab_pin.sym} 780 20 0 0 {name=l20 sig_type=std_logic lab=plate6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 200 2 0 {name=Cmsb6[1:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 200 2 0 {name=Cmsb6[1:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 780 230 780 260 {lab=top}
 
 C {bottom_switch.sym} 1200 0 0 0 {name=x5}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1280 20 0 1 {name=l24 sig_type=std_logic lab=vss}
 N 1120 20 1080 20 {lab=plate5}
 N 1080 20 1080 170 {lab=plate5}
 C {lab_pin.sym} 1080 20 0 0 {name=l25 sig_type=std_logic lab=plate5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 200 2 0 {name=Cmsb5 model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 200 2 0 {name=Cmsb5 model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 1080 230 1080 260 {lab=top}
 
 C {bottom_switch.sym} 1500 0 0 0 {name=xref[1:0]}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1580 20 0 1 {name=l29 sig_type=std_logic lab=vss}
 N 1420 20 1380 20 {lab=plate_ref}
 N 1380 20 1380 170 {lab=plate_ref}
 C {lab_pin.sym} 1380 20 0 0 {name=l30 sig_type=std_logic lab=plate_ref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 200 2 0 {name=Cref[11:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 200 2 0 {name=Cref[11:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 1380 230 1380 260 {lab=top}
 
 C {bottom_switch.sym} 1800 0 0 0 {name=xtest[2:0]}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1880 20 0 1 {name=l34 sig_type=std_logic lab=vss}
 N 1720 20 1680 20 {lab=plate_test}
 N 1680 20 1680 170 {lab=plate_test}
 C {lab_pin.sym} 1680 20 0 0 {name=l35 sig_type=std_logic lab=plate_test}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 200 2 0 {name=Ctest[19:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 200 2 0 {name=Ctest[19:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 1680 230 1680 260 {lab=top}
 
 N -120 260 180 260 {lab=top}
@@ -115,9 +115,9 @@ N 1380 260 1680 260 {lab=top}
 N 1680 260 2100 260 {lab=top}
 C {lab_pin.sym} -120 260 0 0 {name=l36 sig_type=std_logic lab=top}
 
-T {bridge: 1 Cu and 0.64 fF for the 19 fF bridge-node parasitic over 31, 3.89 um square,
+T {bridge: 1 Cu and 0.57 fF for the 17.1 fF bridge-node parasitic over 31, 3.78 um square,
 bottom plate on top so that its substrate parasitic stays off the bridge node} 1960 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=Cbridge model=cap_mim_m3_1 W=3.89 L=3.89 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=Cbridge model=cap_mim_m3_1 W=3.78 L=3.78 MF=1 spiceprefix=X}
 N 2100 230 2100 260 {lab=top}
 N 2100 170 2100 140 {lab=bridge}
 N 2100 140 2200 140 {lab=bridge}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 2580 20 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 2420 20 2380 20 {lab=plate4}
 N 2380 20 2380 170 {lab=plate4}
 C {lab_pin.sym} 2380 20 0 0 {name=l41 sig_type=std_logic lab=plate4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 200 2 0 {name=Clsb4[15:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 200 2 0 {name=Clsb4[15:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 2380 230 2380 260 {lab=bridge}
 
 C {bottom_switch.sym} 2800 0 0 0 {name=x3}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 2880 20 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 2720 20 2680 20 {lab=plate3}
 N 2680 20 2680 170 {lab=plate3}
 C {lab_pin.sym} 2680 20 0 0 {name=l46 sig_type=std_logic lab=plate3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 200 2 0 {name=Clsb3[7:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 200 2 0 {name=Clsb3[7:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 2680 230 2680 260 {lab=bridge}
 
 C {bottom_switch.sym} 3100 0 0 0 {name=x2}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 3180 20 0 1 {name=l50 sig_type=std_logic lab=vss}
 N 3020 20 2980 20 {lab=plate2}
 N 2980 20 2980 170 {lab=plate2}
 C {lab_pin.sym} 2980 20 0 0 {name=l51 sig_type=std_logic lab=plate2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2980 200 2 0 {name=Clsb2[3:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2980 200 2 0 {name=Clsb2[3:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 2980 230 2980 260 {lab=bridge}
 
 C {bottom_switch.sym} 3400 0 0 0 {name=x1}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 3480 20 0 1 {name=l55 sig_type=std_logic lab=vss}
 N 3320 20 3280 20 {lab=plate1}
 N 3280 20 3280 170 {lab=plate1}
 C {lab_pin.sym} 3280 20 0 0 {name=l56 sig_type=std_logic lab=plate1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3280 200 2 0 {name=Clsb1[1:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3280 200 2 0 {name=Clsb1[1:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 3280 230 3280 260 {lab=bridge}
 
 C {bottom_switch.sym} 3700 0 0 0 {name=x0}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 3780 20 0 1 {name=l60 sig_type=std_logic lab=vss}
 N 3620 20 3580 20 {lab=plate0}
 N 3580 20 3580 170 {lab=plate0}
 C {lab_pin.sym} 3580 20 0 0 {name=l61 sig_type=std_logic lab=plate0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 200 2 0 {name=Clsb0 model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 200 2 0 {name=Clsb0 model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 N 3580 230 3580 260 {lab=bridge}
 
 N 2200 260 2380 260 {lab=bridge}
@@ -194,12 +194,12 @@ C {lab_pin.sym} 4180 20 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {sensor plate: the MEMS capacitor outside the block} 3940 60 0 0 0.2 0.2 {}
 
 T {hold: 16 Cu, the preamplifier's reference input} -200 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Chold[15:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Chold[15:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l68 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 0 630 0 1 {name=l69 sig_type=std_logic lab=vss}
 
 T {dummies as drawn: 98 units, both plates on vss. The ring around the array, the row between the array and hold, the two columns between the top-plate group and Cb, the rest of the Cb column, the four corners of the bridge group and the site at the end of the hold row} 400 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=Cdummy[97:0] model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=Cdummy[97:0] model=cap_mim_m3_1 W=3.74 L=3.74 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 630 0 1 {name=l71 sig_type=std_logic lab=vss}
 
