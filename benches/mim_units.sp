@@ -1,13 +1,13 @@
 * mim_units: eight cap_mim_m3_1 array units, each read from its ac current at 1 MHz
 
-xunit0 node0 0 sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1
-xunit1 node1 0 sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1
-xunit2 node2 0 sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1
-xunit3 node3 0 sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1
-xunit4 node4 0 sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1
-xunit5 node5 0 sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1
-xunit6 node6 0 sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1
-xunit7 node7 0 sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1
+xunit0 node0 0 sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74 MF=1
+xunit1 node1 0 sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74 MF=1
+xunit2 node2 0 sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74 MF=1
+xunit3 node3 0 sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74 MF=1
+xunit4 node4 0 sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74 MF=1
+xunit5 node5 0 sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74 MF=1
+xunit6 node6 0 sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74 MF=1
+xunit7 node7 0 sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74 MF=1
 vunit0 node0 0 dc 0 ac 1
 vunit1 node1 0 dc 0 ac 1
 vunit2 node2 0 dc 0 ac 1

@@ -8,7 +8,7 @@ set cases [file join $root tests cases]
 test cases-read "the project's case file gives two trims and eight tests" -body {
     set found [measure::read_cases [file join $cases conversion.cases]]
     list [dict get $found trims] [llength [dict get $found tests]] [lindex [dict get $found tests] 2]
-} -result {{497.3 1170.5} 8 677.2}
+} -result {{470.4 1170.5} 8 640.7}
 
 test cases-missing "a missing case file fails" -body {
     measure::read_cases [file join $cases no_such.cases]
