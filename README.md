@@ -124,8 +124,10 @@ over the 1 fF of the specification, until the array unit is resized to about 3.7
 | test_mode | input | steps the test capacitor in place of the sensor; synchronised by two flops and taken at cycle 14 for the next frame |
 | sense_top | analog | sensor top plate, the summing node |
 | sense_bot | analog output | sensor bottom-plate drive |
+| enable | input | 1 converts frame after frame, 0 parks the channel in standby after the frame in progress; synchronised by two flops that reset to 1, and taken at cycle 14 |
+| pd | output | high while the channel is parked, with the bias mirror off; the chip's bias generator that feeds ibias must follow pd |
 | code[9:0] | output | result of the last conversion |
-| done | output | high for cycle 14 of every frame, when code is registered |
+| done | output | high for the cycle 14 that registers a code |
 
 ## Frame
 
@@ -140,9 +142,22 @@ A frame is 40 cycles (20 us). Cycle n starts at rising edge n.
 | 3, falling edge | equalize closes |
 | 4 to 13, rising edge | equalize opens, the previous decision is applied, the next trial bit is pulled to vss |
 | 4 to 13, falling edge | strobe; the decided latch closes equalize until the next rising edge |
-| 14, rising edge | bit 0 decided, code registered, done high, test_mode taken for the next frame |
+| 14, rising edge | bit 0 decided, code registered, done high, test_mode and enable taken for the next frame |
 
 After rst_n rises the frame starts at cycle 0, so the first conversion gets two cycles of reset.
+The enable synchroniser resets to 1, so that conversion runs with the bias on even when enable
+is low, and the channel parks after it.
+
+## Standby
+
+When the taken enable is low, the counter stops at cycle 14 and pd rises. Reset stays closed,
+so top, bridge and hold sit at vref, the sensor and test plates at vss, and the reference and
+array plates at vref. pd pulls the bias mirror's NMOS gates to vss and its PMOS gates to vdd and
+opens the ibias path, so no DC path is left in the mirror or the preamplifier. The latch is
+precharged and the switches and buffers are static CMOS. When the synchronised enable is high
+again, the counter runs on from cycle 15 and pd falls on the same edge, so the bias has the rest
+of reset (27 cycles, 13.5 us) before the store at cycle 2. test_mode is taken on that edge too.
+A frame in progress always finishes with the bias on, and every done carries a whole conversion.
 rst_n must be held low for at least 1 us after power-up, so that the reset gates settle the
 top plate (0.1 us time constant at ss, -40 C).
 
