@@ -8,19 +8,33 @@ C {ipin.sym} -320 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} 320 -300 0 1 {name=p2 lab=inn}
 C {iopin.sym} 1800 40 0 0 {name=p3 lab=latp}
 C {iopin.sym} 1800 300 0 0 {name=p4 lab=latn}
-C {ipin.sym} -1120 -720 0 0 {name=p5 lab=eq}
-C {ipin.sym} -1120 -680 0 0 {name=p6 lab=dec}
+C {ipin.sym} -1700 -720 0 0 {name=p5 lab=eq}
+C {ipin.sym} -1700 -680 0 0 {name=p6 lab=dec}
 C {ipin.sym} 1480 620 0 0 {name=p7 lab=store}
-C {iopin.sym} -1120 -640 0 0 {name=p8 lab=vref}
-C {ipin.sym} -1120 -600 0 0 {name=p9 lab=vbn}
-C {ipin.sym} -1120 -560 0 0 {name=p10 lab=vbp}
-C {ipin.sym} -1120 -520 0 0 {name=p11 lab=vcasp}
-C {iopin.sym} -1120 -480 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -1120 -440 0 0 {name=p13 lab=vss}
+C {iopin.sym} -1700 -640 0 0 {name=p8 lab=vref}
+C {ipin.sym} -1700 -600 0 0 {name=p9 lab=vbn}
+C {ipin.sym} -1700 -560 0 0 {name=p10 lab=vbp}
+C {ipin.sym} -1700 -520 0 0 {name=p11 lab=vcasp}
+C {iopin.sym} -1700 -480 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -1700 -440 0 0 {name=p13 lab=vss}
 
 T {folding sources and cascodes} -780 -760 0 0 0.3 0.3 {}
-T {four reference units give 20 uA} -780 -720 0 0 0.2 0.2 {}
-T {four reference units give 20 uA} 780 -720 0 1 0.2 0.2 {}
+T {seven reference units give 35 uA,
+the pair's 30 uA and the 5 uA fold} -1380 -720 0 0 0.2 0.2 {}
+T {seven reference units give 35 uA,
+the pair's 30 uA and the 5 uA fold} 1380 -720 0 1 0.2 0.2 {}
+N -1360 -620 -1160 -620 {lab=vdd}
+N -1160 -620 -960 -620 {lab=vdd}
+N -960 -620 -760 -620 {lab=vdd}
+N 760 -620 960 -620 {lab=vdd}
+N 960 -620 1160 -620 {lab=vdd}
+N 1160 -620 1360 -620 {lab=vdd}
+N -1360 -590 -1360 -620 {lab=vdd}
+N -1160 -590 -1160 -620 {lab=vdd}
+N -960 -590 -960 -620 {lab=vdd}
+N 960 -590 960 -620 {lab=vdd}
+N 1160 -590 1160 -620 {lab=vdd}
+N 1360 -590 1360 -620 {lab=vdd}
 N -760 -620 -560 -620 {lab=vdd}
 N -560 -620 -360 -620 {lab=vdd}
 N -360 -620 -160 -620 {lab=vdd}
@@ -111,6 +125,60 @@ N -200 -560 -220 -560 {lab=vbp}
 C {lab_pin.sym} -220 -560 0 0 {name=l8 sig_type=std_logic lab=vbp}
 N -160 -560 -140 -560 {lab=vdd}
 C {lab_pin.sym} -140 -560 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -980 -560 0 0 {name=source_n5
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N -1000 -560 -1020 -560 {lab=vbp}
+C {lab_pin.sym} -1020 -560 0 0 {name=l73 sig_type=std_logic lab=vbp}
+N -960 -560 -940 -560 {lab=vdd}
+C {lab_pin.sym} -940 -560 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1180 -560 0 0 {name=source_n6
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N -1200 -560 -1220 -560 {lab=vbp}
+C {lab_pin.sym} -1220 -560 0 0 {name=l75 sig_type=std_logic lab=vbp}
+N -1160 -560 -1140 -560 {lab=vdd}
+C {lab_pin.sym} -1140 -560 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1380 -560 0 0 {name=source_n7
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N -1400 -560 -1420 -560 {lab=vbp}
+C {lab_pin.sym} -1420 -560 0 0 {name=l77 sig_type=std_logic lab=vbp}
+N -1360 -560 -1340 -560 {lab=vdd}
+C {lab_pin.sym} -1340 -560 0 1 {name=l78 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -560 0 1 {name=source_p1
 W=2
 L=1
@@ -183,7 +251,67 @@ N 200 -560 220 -560 {lab=vbp}
 C {lab_pin.sym} 220 -560 0 1 {name=l16 sig_type=std_logic lab=vbp}
 N 160 -560 140 -560 {lab=vdd}
 C {lab_pin.sym} 140 -560 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -560 0 1 {name=source_p5
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1000 -560 1020 -560 {lab=vbp}
+C {lab_pin.sym} 1020 -560 0 1 {name=l79 sig_type=std_logic lab=vbp}
+N 960 -560 940 -560 {lab=vdd}
+C {lab_pin.sym} 940 -560 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -560 0 1 {name=source_p6
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1200 -560 1220 -560 {lab=vbp}
+C {lab_pin.sym} 1220 -560 0 1 {name=l81 sig_type=std_logic lab=vbp}
+N 1160 -560 1140 -560 {lab=vdd}
+C {lab_pin.sym} 1140 -560 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -560 0 1 {name=source_p7
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1400 -560 1420 -560 {lab=vbp}
+C {lab_pin.sym} 1420 -560 0 1 {name=l83 sig_type=std_logic lab=vbp}
+N 1360 -560 1340 -560 {lab=vdd}
+C {lab_pin.sym} 1340 -560 0 0 {name=l84 sig_type=std_logic lab=vdd}
 
+N -1360 -530 -1360 -480 {lab=foldn}
+N -1160 -530 -1160 -480 {lab=foldn}
+N -960 -530 -960 -480 {lab=foldn}
+N -1360 -480 -1160 -480 {lab=foldn}
+N -1160 -480 -960 -480 {lab=foldn}
+N -960 -480 -760 -480 {lab=foldn}
 N -760 -530 -760 -480 {lab=foldn}
 N -560 -530 -560 -480 {lab=foldn}
 N -360 -530 -360 -480 {lab=foldn}
@@ -192,6 +320,12 @@ N -760 -480 -560 -480 {lab=foldn}
 N -560 -480 -360 -480 {lab=foldn}
 N -360 -480 -160 -480 {lab=foldn}
 C {lab_pin.sym} -360 -480 0 1 {name=l18 sig_type=std_logic lab=foldn}
+N 1360 -530 1360 -480 {lab=foldp}
+N 1160 -530 1160 -480 {lab=foldp}
+N 960 -530 960 -480 {lab=foldp}
+N 1360 -480 1160 -480 {lab=foldp}
+N 1160 -480 960 -480 {lab=foldp}
+N 960 -480 760 -480 {lab=foldp}
 N 760 -530 760 -480 {lab=foldp}
 N 560 -530 560 -480 {lab=foldp}
 N 360 -530 360 -480 {lab=foldp}
@@ -244,15 +378,16 @@ C {lab_pin.sym} 740 -400 0 0 {name=l23 sig_type=std_logic lab=vdd}
 T {matches cascode_n} 740 -350 0 1 0.2 0.2 {}
 
 T {input pair and tail} -120 -460 0 0 0.3 0.3 {}
-T {weak inversion, gm 265 uS at 15 uA,
-20 um2 against 1/f,
-cgg 0.1 pF on the top plate} -120 -420 0 0 0.2 0.2 {}
+T {W/L 125 keeps 30 uA near weak inversion,
+gm 0.61 mS, twice the noise gm at 15 uA.
+20 um2 as before, so 1/f and offset hold,
+cgg 88 fF on the top plate} -120 -420 0 0 0.2 0.2 {}
 N -160 -480 -160 -330 {lab=foldn}
 N -320 -300 -200 -300 {lab=inp}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -300 0 0 {name=input_p
-W=20
-L=1
-nf=2
+W=50
+L=0.4
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -268,9 +403,9 @@ C {lab_pin.sym} -140 -300 0 1 {name=l24 sig_type=std_logic lab=vss}
 N 160 -480 160 -330 {lab=foldp}
 N 320 -300 200 -300 {lab=inn}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -300 0 1 {name=input_n
-W=20
-L=1
-nf=2
+W=50
+L=0.4
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -291,30 +426,52 @@ N -160 -220 0 -220 {lab=tail}
 N 0 -220 160 -220 {lab=tail}
 N 0 -220 0 -160 {lab=tail}
 C {lab_pin.sym} -160 -220 0 0 {name=l26 sig_type=std_logic lab=tail}
-N -500 -160 -300 -160 {lab=tail}
-N -300 -160 -100 -160 {lab=tail}
+N -500 -160 -400 -160 {lab=tail}
+N -400 -160 -300 -160 {lab=tail}
+N -300 -160 -200 -160 {lab=tail}
+N -200 -160 -100 -160 {lab=tail}
 N -100 -160 0 -160 {lab=tail}
 N 0 -160 100 -160 {lab=tail}
-N 100 -160 300 -160 {lab=tail}
-N 300 -160 500 -160 {lab=tail}
+N 100 -160 200 -160 {lab=tail}
+N 200 -160 300 -160 {lab=tail}
+N 300 -160 400 -160 {lab=tail}
+N 400 -160 500 -160 {lab=tail}
+N 500 -160 600 -160 {lab=tail}
 N -500 -130 -500 -160 {lab=tail}
+N -400 -130 -400 -160 {lab=tail}
 N -300 -130 -300 -160 {lab=tail}
+N -200 -130 -200 -160 {lab=tail}
 N -100 -130 -100 -160 {lab=tail}
+N 0 -130 0 -160 {lab=tail}
 N 100 -130 100 -160 {lab=tail}
+N 200 -130 200 -160 {lab=tail}
 N 300 -130 300 -160 {lab=tail}
+N 400 -130 400 -160 {lab=tail}
 N 500 -130 500 -160 {lab=tail}
+N 600 -130 600 -160 {lab=tail}
 N -500 -70 -500 -40 {lab=vss}
+N -400 -70 -400 -40 {lab=vss}
 N -300 -70 -300 -40 {lab=vss}
+N -200 -70 -200 -40 {lab=vss}
 N -100 -70 -100 -40 {lab=vss}
+N 0 -70 0 -40 {lab=vss}
 N 100 -70 100 -40 {lab=vss}
+N 200 -70 200 -40 {lab=vss}
 N 300 -70 300 -40 {lab=vss}
+N 400 -70 400 -40 {lab=vss}
 N 500 -70 500 -40 {lab=vss}
-N -500 -40 -300 -40 {lab=vss}
-N -300 -40 -100 -40 {lab=vss}
+N 600 -70 600 -40 {lab=vss}
+N -500 -40 -400 -40 {lab=vss}
+N -400 -40 -300 -40 {lab=vss}
+N -300 -40 -200 -40 {lab=vss}
+N -200 -40 -100 -40 {lab=vss}
 N -100 -40 0 -40 {lab=vss}
 N 0 -40 100 -40 {lab=vss}
-N 100 -40 300 -40 {lab=vss}
-N 300 -40 500 -40 {lab=vss}
+N 100 -40 200 -40 {lab=vss}
+N 200 -40 300 -40 {lab=vss}
+N 300 -40 400 -40 {lab=vss}
+N 400 -40 500 -40 {lab=vss}
+N 500 -40 600 -40 {lab=vss}
 N 0 -40 0 -10 {lab=vss}
 C {lab_pin.sym} 0 -10 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -520 -100 0 0 {name=tail1
@@ -425,7 +582,116 @@ N 460 -100 440 -100 {lab=vbn}
 C {lab_pin.sym} 440 -100 0 0 {name=l38 sig_type=std_logic lab=vbn}
 N 500 -100 520 -100 {lab=vss}
 C {lab_pin.sym} 520 -100 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {six reference units give 30 uA} 120 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -420 -100 0 0 {name=tail7
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -440 -100 -460 -100 {lab=vbn}
+C {lab_pin.sym} -460 -100 0 0 {name=l85 sig_type=std_logic lab=vbn}
+N -400 -100 -380 -100 {lab=vss}
+C {lab_pin.sym} -380 -100 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -220 -100 0 0 {name=tail8
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -240 -100 -260 -100 {lab=vbn}
+C {lab_pin.sym} -260 -100 0 0 {name=l87 sig_type=std_logic lab=vbn}
+N -200 -100 -180 -100 {lab=vss}
+C {lab_pin.sym} -180 -100 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -100 0 0 {name=tail9
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -40 -100 -60 -100 {lab=vbn}
+C {lab_pin.sym} -60 -100 0 0 {name=l89 sig_type=std_logic lab=vbn}
+N 0 -100 20 -100 {lab=vss}
+C {lab_pin.sym} 20 -100 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -100 0 0 {name=tail10
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 160 -100 140 -100 {lab=vbn}
+C {lab_pin.sym} 140 -100 0 0 {name=l91 sig_type=std_logic lab=vbn}
+N 200 -100 220 -100 {lab=vss}
+C {lab_pin.sym} 220 -100 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -100 0 0 {name=tail11
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 360 -100 340 -100 {lab=vbn}
+C {lab_pin.sym} 340 -100 0 0 {name=l93 sig_type=std_logic lab=vbn}
+N 400 -100 420 -100 {lab=vss}
+C {lab_pin.sym} 420 -100 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -100 0 0 {name=tail12
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 560 -100 540 -100 {lab=vbn}
+C {lab_pin.sym} 540 -100 0 0 {name=l95 sig_type=std_logic lab=vbn}
+N 600 -100 620 -100 {lab=vss}
+C {lab_pin.sym} 620 -100 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {twelve reference units give 60 uA,
+twice the pair's first current for twice its gm} 120 0 0 0 0.2 0.2 {}
 
 T {loads and common-mode feedback} -660 480 0 0 0.3 0.3 {}
 N -760 -370 -760 40 {lab=outn}
@@ -469,8 +735,8 @@ N 420 160 560 160 {lab=cm}
 N 560 160 680 160 {lab=cm}
 C {lab_pin.sym} 0 160 0 1 {name=l43 sig_type=std_logic lab=cm}
 T {load_n and lead_n match load_p and lead_p} -640 180 0 0 0.2 0.2 {}
-T {315 kohm for a gain near 45,
-also senses the output common mode} 640 180 0 1 0.2 0.2 {}
+T {315 kohm senses the output common
+mode, shunt_p and shunt_n set the gain} 640 180 0 1 0.2 0.2 {}
 T {9.5 fF lead across load_p lifts the
 common-mode phase margin above 60 deg} 320 60 0 1 0.2 0.2 {}
 
@@ -546,24 +812,54 @@ N -880 40 -880 520 {lab=outn}
 N -880 520 900 520 {lab=outn}
 N 900 520 900 300 {lab=outn}
 N 900 300 920 300 {lab=outn}
-N 920 300 1100 300 {lab=outn}
-N 1100 300 1320 300 {lab=outn}
+N 920 300 1010 300 {lab=outn}
+N 1010 300 1100 300 {lab=outn}
+N 1100 300 1210 300 {lab=outn}
+N 1210 300 1320 300 {lab=outn}
 N 1320 300 1450 300 {lab=outn}
 N 760 40 900 40 {lab=outp}
 N 900 40 920 40 {lab=outp}
-N 920 40 1100 40 {lab=outp}
-N 1100 40 1320 40 {lab=outp}
+N 920 40 1010 40 {lab=outp}
+N 1010 40 1100 40 {lab=outp}
+N 1100 40 1210 40 {lab=outp}
+N 1210 40 1320 40 {lab=outp}
 N 1320 40 1450 40 {lab=outp}
 C {lab_pin.sym} 900 40 0 0 {name=l52 sig_type=std_logic lab=outp}
 
 T {band limit} 880 70 0 0 0.3 0.3 {}
 N 920 40 920 140 {lab=outp}
 N 920 200 920 300 {lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 170 0 0 {name=band model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {27 fF across the outputs
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 170 0 0 {name=band model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+T {120 fF across the outputs
 narrows the noise band,
 store-phase time constant
-55 ns at ss} 900 340 0 0 0.2 0.2 {}
+57 ns at ss} 900 340 0 0 0.2 0.2 {}
+
+N 1010 40 1010 80 {lab=outp}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1010 110 0 0 {name=shunt_p
+L=280
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 990 110 970 110 {lab=vss}
+C {lab_pin.sym} 970 110 0 0 {name=l97 sig_type=std_logic lab=vss}
+N 1010 140 1010 170 {lab=shunt_mid}
+N 1010 170 1010 200 {lab=shunt_mid}
+C {lab_pin.sym} 1010 170 0 1 {name=l98 sig_type=std_logic lab=shunt_mid}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1010 230 0 0 {name=shunt_n
+L=280
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 990 230 970 230 {lab=vss}
+C {lab_pin.sym} 970 230 0 0 {name=l99 sig_type=std_logic lab=vss}
+N 1010 260 1010 300 {lab=outn}
+T {two load units in series across
+the outputs halve the differential
+load, so the gain stays near 50 at
+twice the gm. The common mode
+never sees them, so the loop and
+its lead capacitors are unchanged} 620 580 0 0 0.2 0.2 {}
 
 T {equalize} 1080 70 0 0 0.3 0.3 {}
 N 1100 40 1100 140 {lab=outp}
@@ -586,8 +882,124 @@ N 1060 170 1040 170 {lab=eq}
 C {lab_pin.sym} 1040 170 0 0 {name=l53 sig_type=std_logic lab=eq}
 N 1100 170 1120 170 {lab=vss}
 C {lab_pin.sym} 1120 170 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {minimum, 10 kohm class
-against the 300 kohm loads} 1060 340 0 0 0.2 0.2 {}
+T {minimum, 10 kohm class at tt,
+off near the 0.85 V common
+mode at ss, -40 C} 1060 340 0 0 0.2 0.2 {}
+N 1210 40 1210 140 {lab=outp}
+N 1210 200 1210 300 {lab=outn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1190 170 0 0 {name=equalize_pmos
+W=4
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1170 170 1150 170 {lab=equalize_b}
+C {lab_pin.sym} 1150 170 0 0 {name=l100 sig_type=std_logic lab=equalize_b}
+N 1210 170 1230 170 {lab=vdd}
+C {lab_pin.sym} 1230 170 0 1 {name=l101 sig_type=std_logic lab=vdd}
+T {4 um lvt, pulls a clipped trial
+together within the equalize window
+at ss, -40 C, where the nmos are off.
+The 43 ns open time constant needs it} 1140 460 0 0 0.2 0.2 {}
+
+T {equalize drive} 1060 600 0 0 0.3 0.3 {}
+N 1120 670 1120 650 {lab=vdd}
+C {lab_pin.sym} 1120 650 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 700 0 0 {name=drive_eq_p
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1080 700 1060 700 {lab=eq}
+C {lab_pin.sym} 1060 700 0 0 {name=l103 sig_type=std_logic lab=eq}
+N 1120 700 1140 700 {lab=vdd}
+C {lab_pin.sym} 1140 700 0 1 {name=l104 sig_type=std_logic lab=vdd}
+N 1120 730 1120 750 {lab=drive_mid}
+N 1120 750 1120 770 {lab=drive_mid}
+C {lab_pin.sym} 1120 750 0 1 {name=l114 sig_type=std_logic lab=drive_mid}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=drive_dec_p
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1080 800 1060 800 {lab=dec}
+C {lab_pin.sym} 1060 800 0 0 {name=l105 sig_type=std_logic lab=dec}
+N 1120 800 1140 800 {lab=vdd}
+C {lab_pin.sym} 1140 800 0 1 {name=l106 sig_type=std_logic lab=vdd}
+N 1120 830 1120 860 {lab=equalize_b}
+N 1120 860 1120 890 {lab=equalize_b}
+N 1120 860 1280 860 {lab=equalize_b}
+N 1280 860 1280 890 {lab=equalize_b}
+C {lab_pin.sym} 1280 860 0 1 {name=l107 sig_type=std_logic lab=equalize_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 920 0 0 {name=drive_eq_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1080 920 1060 920 {lab=eq}
+C {lab_pin.sym} 1060 920 0 0 {name=l108 sig_type=std_logic lab=eq}
+N 1120 920 1140 920 {lab=vss}
+C {lab_pin.sym} 1140 920 0 1 {name=l109 sig_type=std_logic lab=vss}
+N 1120 950 1120 970 {lab=vss}
+C {lab_pin.sym} 1120 970 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 920 0 0 {name=drive_dec_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1240 920 1220 920 {lab=dec}
+C {lab_pin.sym} 1220 920 0 0 {name=l111 sig_type=std_logic lab=dec}
+N 1280 920 1300 920 {lab=vss}
+C {lab_pin.sym} 1300 920 0 1 {name=l112 sig_type=std_logic lab=vss}
+N 1280 950 1280 970 {lab=vss}
+C {lab_pin.sym} 1280 970 0 1 {name=l113 sig_type=std_logic lab=vss}
+T {minimum nor, equalize_b low while
+eq or dec is high, series pmos
+at twice the inverter width} 1340 760 0 0 0.2 0.2 {}
 N 1320 40 1320 140 {lab=outp}
 N 1320 200 1320 300 {lab=outn}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 170 0 0 {name=equalize_decided
