@@ -262,3 +262,68 @@ Flow stopped under make test
    2_1_floorplan.sdc. make test starts the configurations with make -j2, and the flow's own
    make inherited that jobserver through MAKEFLAGS and raced a copy step that the stock flow
    runs serially. The flow bench drops the outer make's flags before it calls the flow.
+
+Preamplifier noise sizing
+-------------------------
+
+The noise estimate is thermal noise over the preamplifier's own band, so its input-referred
+power goes as 1/(gm x time constant) whatever the load. The store-phase time constant (at most
+60 ns at ss, -40 C) therefore fixes the closed sample, and only the input pair's gm can lower
+both samples together. The tail has twelve reference units (60 uA), each fold seven (35 uA),
+and the pair is W = 50 um, L = 0.4 um, nf = 4, the same 20 um2 as before at five times the
+W/L, so that 30 uA stays near weak inversion. The band capacitor is 7.6 um square (120 fF at
+tt), and two load units in series across the outputs halve the differential load.
+
+Gain doubled with the pair current
+   At the 315 kohm loads the doubled gm would double the gain, and the pair's offset stored
+   on Cos would take twice its share of the output swing. Halving the loads to L = 140 um
+   keeps the gain, but it also halves the common-mode sense resistance. In hand-run copies
+   of the stability deck the margin without the lead capacitors rose to 65 degrees at every
+   corner, so the lead capacitors no longer had a purpose, and the stability bench's
+   replica length would have had to follow. The
+   loads stay at L = 280 um, and shunt_p and shunt_n (two more L = 280 um units in series,
+   midpoint floating) set the differential gain. The common mode never sees them, so the
+   loop keeps 70.3 to 71.3 degrees, and 58.1 to 58.7 degrees without its lead capacitors.
+
+Larger input pair lost to the bias noise
+   A 40 um2 pair cut the flicker noise but not the total at ff. The pair's gate capacitance
+   couples the tail node into the 0.5 pF hold node, which makes the tail current's noise
+   differential, and the bias mirror's reference device rose from 5% of the output noise at
+   20 um2 to 13% at 40 um2 (21% with W = 100 um, L = 0.4 um). At L = 1 um the pair also sat
+   further from weak inversion. The pair keeps its 20 um2 at L = 0.4 um, which also keeps the
+   offset and the top-plate load (88 fF of cgg at tt).
+
+Clipped trial not cleared at ss, -40 C
+   With the 120 fF band the open time constant is 43 ns at ss, and hand-run copies of the
+   resolve deck read 1000 at both temperatures. After the -250 mV trial the outputs were
+   still 0.78 V apart at the end of the equalize window, because equalize and
+   equalize_decided are off at ss,
+   -40 C: with the gate at 1.62 V and the source at 0.81 V, a W = 0.42 um nfet_01v8 passes
+   13 nA at 0.5 V, and even a W = 2 um lvt device only 6 uA. The first design recovered only
+   because its open time constant was 27 ns, and without a working equalize the band could
+   not pass 6 um square (29 ns at ss, 0.291 fF at ff). equalize_pmos, a W = 4 um,
+   L = 0.35 um lvt pmos across the outputs driven by a nor of eq and dec, brings the outputs
+   within 24 mV by the end of the window, and resolve reads 152.8 ns at -40 C and 85 C.
+
+Noise figures
+   From `signoff sim signoff/ticsense.toml noise --corner tt` (and ss, ff), at commit 70914a3
+   before the resize and at commit 78ea9b3 after it. The stability, resolve and power figures
+   are from the same commands for those benches.
+
+   ============================= ================== ==================
+   figure                        before (tt/ss/ff)  after (tt/ss/ff)
+   ============================= ================== ==================
+   input_ff (fF)                 0.355/0.314/0.405  0.243/0.235/0.260
+   vn_open_uv                    76.0/60.4/95.6     47.7/41.8/56.2
+   vn_closed_uv                  60.1/49.3/74.2     44.4/39.2/52.1
+   tau_open_ns                   21.8/26.6/17.3     35.4/42.8/28.2
+   tau_closed_ns                 42.8/54.1/33.0     46.0/56.7/36.3
+   gain                          52.6/63.8/42.4     51.3/60.9/40.9
+   top_ff                        3648/3997/3336     3688/4039/3369
+   phase_margin_deg              70.7/71.7/69.7     71.0/71.3/70.3
+   ============================= ================== ==================
+
+   Resolve at ss reads 152.9 ns at -40 C and 152.8 ns at 85 C before, 152.8 ns at both after.
+   The supply current at tt reads 48.0 uA before and 76.5 uA after. The offset bench
+   (`signoff sim signoff/ticsense.toml offset`, 30 samples at tt) reads a sigma of
+   0.086 mV at commit 78ea9b3, against 0.088 mV in the CI run of commit ae4cdef.
