@@ -280,10 +280,10 @@ Gain doubled with the pair current
    keeps the gain, but it also halves the common-mode sense resistance. In hand-run copies
    of the stability deck the margin without the lead capacitors rose to 65 degrees at every
    corner, so the lead capacitors no longer had a purpose, and the stability bench's
-   replica length would have had to follow. The
-   loads stay at L = 280 um, and shunt_p and shunt_n (two more L = 280 um units in series,
-   midpoint floating) set the differential gain. The common mode never sees them, so the
-   loop keeps 70.3 to 71.3 degrees, and 58.1 to 58.7 degrees without its lead capacitors.
+   replica length would have had to follow. The loads stay at L = 280 um, and shunt_p and
+   shunt_n (two more L = 280 um units in series, midpoint floating) set the differential
+   gain. The common mode never sees them, so the loop keeps 70.3 to 71.3 degrees, and 58.1
+   to 58.7 degrees without its lead capacitors.
 
 Larger input pair lost to the bias noise
    A 40 um2 pair cut the flicker noise but not the total at ff. The pair's gate capacitance
