@@ -10,7 +10,7 @@ set crossing_list {
     passives_low  "ss transistors, 1.62 V, -40 C, res and cap low"  {--corner ss_passives_low}
     passives_high "ff transistors, 1.98 V, 85 C, res and cap high"  {--corner ff_passives_high}
 }
-set bench_list {settle resolve stability testmode}
+set bench_list {settle resolve stability wakeup testmode}
 
 if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {
     set root [pwd]

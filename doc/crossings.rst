@@ -45,7 +45,7 @@ stopped working or missed a row at any crossing, so none was mended and no row w
 
 .. begin crossings
 
-Run at commit 280b004: 16 rows, 0 not met.
+Run at commit d8a2420 with uncommitted changes: 24 rows, 0 not met.
 
 .. list-table::
    :header-rows: 1
@@ -62,13 +62,23 @@ Run at commit 280b004: 16 rows, 0 not met.
      - met on the schematic, ss temp=-40.0 vdd=1.62
    * - ss, 1.62 V, -40 C
      - resolve
-     - 152.91 ns
+     - 152.763 ns
      - at most 200
      - met on the schematic, ss temp=-40.0 vdd=1.62
    * - ss, 1.62 V, -40 C
+     - resolve
+     - 152.763 ns
+     - at most 170
+     - met on the schematic, ss temp=-40.0 vdd=1.62
+   * - ss, 1.62 V, -40 C
      - stability
-     - 71.6751 deg
+     - 71.3502 deg
      - at least 60
+     - met on the schematic, ss temp=-40.0 vdd=1.62
+   * - ss, 1.62 V, -40 C
+     - wakeup
+     - 0.0902388 us
+     - at most 6.5
      - met on the schematic, ss temp=-40.0 vdd=1.62
    * - ss, 1.62 V, -40 C
      - testmode
@@ -82,17 +92,27 @@ Run at commit 280b004: 16 rows, 0 not met.
      - met on the schematic, ff temp=85.0 vdd=1.62
    * - ff, 1.62 V, 85 C
      - resolve
-     - 152.238 ns
+     - 152.151 ns
      - at most 200
      - met on the schematic, ff temp=85.0 vdd=1.62
    * - ff, 1.62 V, 85 C
+     - resolve
+     - 152.151 ns
+     - at most 170
+     - met on the schematic, ff temp=85.0 vdd=1.62
+   * - ff, 1.62 V, 85 C
      - stability
-     - 70.4106 deg
+     - 71.1966 deg
      - at least 60
      - met on the schematic, ff temp=85.0 vdd=1.62
    * - ff, 1.62 V, 85 C
+     - wakeup
+     - 0.0693525 us
+     - at most 6.5
+     - met on the schematic, ff temp=85.0 vdd=1.62
+   * - ff, 1.62 V, 85 C
      - testmode
-     - 254 LSB
+     - 255 LSB
      - at least 252, at most 260
      - met on the schematic, ff temp=85.0 vdd=1.62
    * - ss transistors, 1.62 V, -40 C, res and cap low
@@ -102,14 +122,24 @@ Run at commit 280b004: 16 rows, 0 not met.
      - met on the schematic, ss_passives_low temp=-40; 2 values from 2 to 3
    * - ss transistors, 1.62 V, -40 C, res and cap low
      - resolve
-     - 153.024 ns
+     - 152.876 ns
      - at most 200
-     - met on the schematic, ss_passives_low temp=-40; 2 values from 152.88 to 153.02
+     - met on the schematic, ss_passives_low temp=-40; 2 values from 152.78 to 152.88
+   * - ss transistors, 1.62 V, -40 C, res and cap low
+     - resolve
+     - 152.876 ns
+     - at most 170
+     - met on the schematic, ss_passives_low temp=-40; 2 values from 152.78 to 152.88
    * - ss transistors, 1.62 V, -40 C, res and cap low
      - stability
-     - 68.2371 deg
+     - 68.5726 deg
      - at least 60
      - met on the schematic, ss_passives_low
+   * - ss transistors, 1.62 V, -40 C, res and cap low
+     - wakeup
+     - 0.0798955 us
+     - at most 6.5
+     - met on the schematic, ss_passives_low temp=85; 2 values from 0.076975 to 0.079895
    * - ss transistors, 1.62 V, -40 C, res and cap low
      - testmode
      - 255 LSB
@@ -117,19 +147,29 @@ Run at commit 280b004: 16 rows, 0 not met.
      - met on the schematic, ss_passives_low
    * - ff transistors, 1.98 V, 85 C, res and cap high
      - settle
-     - 4 uV
+     - 3 uV
      - at most 65
-     - met on the schematic, ff_passives_high temp=-40; 2 values from 3 to 4
+     - met on the schematic, ff_passives_high temp=-40; 2 values from 3 to 3
    * - ff transistors, 1.98 V, 85 C, res and cap high
      - resolve
-     - 151.937 ns
+     - 151.849 ns
      - at most 200
-     - met on the schematic, ff_passives_high temp=-40; 2 values from 151.94 to 151.94
+     - met on the schematic, ff_passives_high temp=85; 2 values from 151.82 to 151.85
+   * - ff transistors, 1.98 V, 85 C, res and cap high
+     - resolve
+     - 151.849 ns
+     - at most 170
+     - met on the schematic, ff_passives_high temp=85; 2 values from 151.82 to 151.85
    * - ff transistors, 1.98 V, 85 C, res and cap high
      - stability
-     - 71.7488 deg
+     - 73.1067 deg
      - at least 60
      - met on the schematic, ff_passives_high
+   * - ff transistors, 1.98 V, 85 C, res and cap high
+     - wakeup
+     - 0.0738611 us
+     - at most 6.5
+     - met on the schematic, ff_passives_high temp=-40; 2 values from 0.072924 to 0.073861
    * - ff transistors, 1.98 V, 85 C, res and cap high
      - testmode
      - 255 LSB

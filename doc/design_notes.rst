@@ -226,6 +226,20 @@ First conversion after rst_n offset by 28 codes at ss
    (26 kohm at ss, -40 C, 0.1 us), whose leakage is still junction leakage of 0.46 pA at ff,
    85 C. The same case then reads code 18.
 
+Main conversion on the schematic array
+   make converted 831.4 fF on the schematic array and printed 446, where the charge equation
+   gives 447. Cb is sized for the bridge-node parasitic of the drawn array, which the schematic
+   does not carry, so the schematic's major carry sits about 0.6 LSB off. make now converts on
+   Magic's extraction of the array, as sign-off does, and prints beside the code the charge
+   equation's code from a weights run of the same netlist.
+
+Trip point of the offset row by binary search
+   The offset deck searched the trip point over twelve transients of one frame each, 155 s of
+   CPU a sample and 78 minutes for the 30 samples. The row now reads the trip point from the
+   model's staircase run, one transient of 19 trials in each sample, at 30 to 46 s. The
+   staircase resolves 0.02 mV within 0.1 mV of zero and 0.1 mV out to 0.5 mV, where a trip
+   point outside it fails the sample.
+
 sar_control and its flow
 ------------------------
 
