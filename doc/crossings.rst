@@ -5,8 +5,9 @@ The locked corners pair slow transistors with low supply, cold, and high resista
 capacitance, and fast transistors with high supply, heat and low passives. The ranges of the
 specification also allow other crossings. Each block's shortest bench was run once at four of
 them, outside CI, with ``make crossings``: the settle bench for the array and its switches, the
-resolve bench for the preamplifier and latch, the stability bench for the common-mode loop and
-the testmode bench for the whole channel.
+resolve bench for the preamplifier and latch, the stability bench for the common-mode loop, the
+wakeup bench for the bias mirror's power-down switches and the testmode bench for the whole
+channel.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +42,9 @@ The table between the markers below is written by ``make crossings`` (benches/cr
 Each state is the one that signoff sim printed for the row. signoff says "on the schematic"
 whenever any block of a bench is a schematic. The settle and testmode benches simulate the
 extracted balance array, and the preamplifier, latch and bias mirror as schematics. No block
-stopped working or missed a row at any crossing, so none was mended and no row was added.
+stopped working or missed a row at any crossing, so none was mended and no row was added. The
+run below had one uncommitted change, the wakeup bench added to the crossings' bench list, which
+was then committed as 4d8c447.
 
 .. begin crossings
 
