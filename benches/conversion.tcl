@@ -23,15 +23,19 @@ set stop_time 8.0e-6
 # runs side by side, each ngspice with one thread in a folder of its own
 set worker_count 3
 
-# ngspice does not expand $ROOT, so the top level and its bench are copied with it resolved
+# ngspice does not expand $ROOT, so the top level and its bench are copied with it resolved.
+# It lowers the case of the d_cosim model's arguments, so the logic is named by a relative
+# path to a copy in each run's own folder.
+set logic_image [file join $root build logic sar_control.vvp]
 set top [file join $run_dir ticsense.spice]
-model::write_text $top [string map [list {$ROOT} $root] [model::read_text [file join $root spice ticsense.spice]]]
+model::write_text $top [string map [list {$ROOT/build/logic/sar_control.vvp} ./sar_control.vvp {$ROOT} $root] \
+    [model::read_text [file join $root spice ticsense.spice]]]
 set environment [string map [list {$ROOT/spice/ticsense.spice} $top {$ROOT} $root] \
     [model::read_text [file join $root benches channel.spice]]]
 
 # deck of one conversion, as a job for the workers
 proc conversion_job {name cs} {
-    global run_dir env environment code_delay stop_time vdd
+    global run_dir env environment code_delay stop_time vdd logic_image
 
     set bits {}
     set names {}
@@ -41,6 +45,7 @@ proc conversion_job {name cs} {
     }
     set folder [file join $run_dir $name]
     file mkdir $folder
+    file copy -force $logic_image $folder
     set deck [file join $folder $name.sp]
 
     # A failed meas keeps an earlier value, so done_time starts where the test refuses it.

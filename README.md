@@ -171,14 +171,14 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, compiles the logic for d_cosim, builds the array's GDS with Magic and converts one sensor value (`SENSOR_FF`, default 831.4 fF) at tt on the schematic array, printing the code |
-| `make layout` | runs layout/balance_array.tcl in Magic and writes build/layout/balance_array.gds |
+| `make` | netlists the xschem leaves, compiles the logic for d_cosim, builds the array's GDS with Magic, extracts it, and converts one sensor value (`SENSOR_FF`, default 831.4 fF) at tt on the extracted array, printing the code beside the charge equation's code from the extracted weights |
+| `make layout` | runs layout/balance_array.tcl in Magic, which sources layout/bottom_switch.tcl for the switch cell, and writes build/layout/balance_array.gds |
 | `make test` | runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, the configurations at the same time |
-| `make crossings` | the shortest bench of each block at four crossings of supply, temperature and passives, written into doc/crossings.rst (outside CI, about 10 minutes on 4 cores) |
-| `make mismatch` | the conversion bench over 8 fixed-seed mismatch samples at tt, written into doc/crossings.rst (outside CI, about 30 minutes on 3 cores) |
+| `make crossings` | the shortest bench of each block at four crossings of supply, temperature and passives, written into doc/crossings.rst (outside CI, 6.2 minutes on 4 cores at commit d8a2420) |
+| `make mismatch` | the conversion bench over 8 fixed-seed mismatch samples at tt, two samples at a time with three workers each, written into doc/crossings.rst (outside CI) |
 | `signoff sim signoff/ticsense.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `signoff extract signoff/balance_array.toml balance_array` | extraction and LVS of the array in seconds, into build/extracted |
-| `make plots` | the datasheet's plots from the last `signoff run` of ticsense (gnuplot), and the layout picture from the built GDS (`$PYTHON_EXE` with the klayout module) |
+| `make plots` | the datasheet's plots from the last `signoff run` of ticsense (gnuplot, Debian's gnuplot-nox, which CI does not need), and the layout picture from the built GDS (`$PYTHON_EXE` with the klayout module) |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, prints the pending list and
 calls `make test`.
@@ -225,12 +225,13 @@ and the LVS of the array, in seconds.
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics and their symbols, each drawn by hand |
-| `layout/balance_array.tcl` | the Magic script that draws the balance array with its switch and reset cells |
+| `layout/balance_array.tcl` | the Magic script that draws the balance array with its reset gates and places the switch cells |
+| `layout/bottom_switch.tcl` | the Magic script that draws the bottom-switch cell |
 | `spice/ticsense.spice` | top level: leaves, boundary buffers, logic through d_cosim, estimated loads of the wiring between blocks |
-| `rtl/sar_control.sv` | frame counter, successive-approximation register, test-mode synchroniser |
+| `rtl/sar_control.sv` | frame counter with its park, successive-approximation register, test-mode and enable synchronisers |
 | `model/` | the channel's real-number model around sar_control, and its conversion testbench |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for sar_control |
-| `benches/` | ngspice decks, the Tcl conversion, linearity, logic and flow benches with their measurement code, the logic's testbenches, and the crossings and mismatch runs with their configurations |
+| `benches/` | ngspice decks, the Tcl conversion, offset, linearity, logic and flow benches with their measurement code and the workers that run ngspice side by side, the logic's testbenches, and the crossings and mismatch runs with their configurations |
 | `tests/` | unit tests, case files and the planted faults |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes, crossings and mismatch record, and the plots with their scripts |
