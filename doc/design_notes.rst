@@ -240,6 +240,15 @@ Trip point of the offset row by binary search
    staircase resolves 0.02 mV within 0.1 mV of zero and 0.1 mV out to 0.5 mV, where a trip
    point outside it fails the sample.
 
+Logic image not found in a run folder with capitals
+   The first clean-clone run of the three-worker conversion bench was made in a folder whose
+   name had capitals. Every conversion failed at tt and ff, and at ss three ngspice runs
+   waited with no CPU until the run was stopped. ngspice lowers the case of the d_cosim
+   model's sim_args, so Icarus looked for the logic's image under a path that did not exist.
+   The bench now copies the image into each run's folder and names it ./sar_control.vvp, as
+   signoff does for its own decks. The same bench then converted 831.4 fF to code 447 in a
+   clone under such a folder.
+
 sar_control and its flow
 ------------------------
 
