@@ -41,7 +41,7 @@ production tester reads it with no pressure applied.
     sense_top ═ top                                                        │
     ibias ──► bias_mirror ──► preamp (folded cascode, resistive CMFB, equalize, Cos)
                                 └──► strongarm_latch ──► decision, decided
-    clk, rst_n, test_mode ──► sar_control ──► plates, reset, eq, store, strobe, code[9:0], done
+    clk, rst_n, test_mode, enable ──► sar_control ──► plates, reset, eq, store, strobe, code[9:0], done, pd
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -50,7 +50,7 @@ production tester reads it with no pressure applied.
    * - block
      - contents
    * - balance_array
-     - cap_mim_m3_1 units of 3.85 um (Cb 3.89 um) in a 19 by 11 common-centroid array with 98
+     - cap_mim_m3_1 units of 3.74 um (Cb 3.78 um) in a 19 by 11 common-centroid array with 98
        grounded dummies, 20 transmission-gate bottom-switch cells with non-overlap drivers, and
        reset gates for top, bridge and hold. Drawn in Magic.
    * - preamp
@@ -59,10 +59,11 @@ production tester reads it with no pressure applied.
    * - strongarm_latch
      - StrongARM latch with a NAND set-reset latch and output buffers
    * - bias_mirror
-     - mirrors the 5 uA bench current into the preamplifier's tail, sources and cascodes
+     - mirrors the 5 uA bench current into the preamplifier's tail, sources and cascodes, with
+       power-down switches driven by pd
    * - sar_control
-     - frame counter, successive-approximation register, test-mode synchroniser and control
-       phases, in SystemVerilog
+     - frame counter with its park, successive-approximation register, test-mode and enable
+       synchronisers and control phases, in SystemVerilog
 
 Pins
 ----
@@ -95,6 +96,14 @@ Pins
      - input
      - 1 steps the test capacitor in place of the sensor. It passes two flops and is taken at
        cycle 14 for the next frame, so a change never corrupts a conversion in progress.
+   * - enable
+     - input
+     - 1 converts frame after frame, 0 parks the channel in standby after the frame in
+       progress. It passes two flops that reset to 1 and is taken at cycle 14.
+   * - pd
+     - output
+     - high while the channel is parked. The chip's bias generator that feeds ibias must
+       follow pd.
    * - sense_top
      - analog
      - sensor top plate, the summing node
@@ -106,7 +115,7 @@ Pins
      - result of the last conversion, registered at the start of cycle 14
    * - done
      - output
-     - high for cycle 14 of every frame
+     - high for the cycle 14 that registers a code
 
 Frame timing
 ------------
@@ -136,17 +145,30 @@ cycles 0 to 13.
    * - 4 to 13, falling edge
      - strobe; the decided latch closes equalize until the next rising edge
    * - 14, rising edge
-     - bit 0 decided, code registered, done high, test_mode taken for the next frame
+     - bit 0 decided, code registered, done high, test_mode and enable taken for the next
+       frame
 
 After rst_n rises the frame starts at cycle 0, so the first conversion after a reset gets two
-cycles of reset.
+cycles of reset. The enable synchroniser resets to 1, so that conversion runs with the bias on
+whatever enable is.
+
+Standby
+-------
+
+When the taken enable is low, the counter stops at cycle 14 and pd rises. Reset stays closed,
+so the top plate, the bridge and hold sit at vref. pd pulls the bias mirror's NMOS gates to vss
+and its PMOS gates to vdd and opens the ibias path, so no DC path is left in the mirror or the
+preamplifier. When the synchronised enable is high again, the counter runs on from cycle 15 and
+pd falls on the same edge, so the bias has 27 cycles of reset (13.5 us) before the next
+conversion, against a wake-up of 0.09 us at ss. test_mode is taken on that edge too. Every done
+carries a whole conversion with the bias on.
 
 .. figure:: plots/conversion.png
 
    One test-mode conversion at tt on the extracted array: the top plate against its reset level,
-   with the strobe and the latch decision. The step puts the test capacitor's 270 fF over Cref on
+   with the strobe and the latch decision. The step puts the test capacitor's 256 fF over Cref on
    the top plate, and each trial halves the remainder. From the testmode bench of the CI run of
-   commit ae4cdef.
+   commit 8744b98.
 
 Electrical characteristics
 --------------------------
@@ -157,7 +179,7 @@ column says which netlist made the figure. "Extracted" is Magic's capacitance ex
 drawn balance array with the preamplifier, latch, bias mirror and kit buffers as schematics,
 "schematic" has no drawn block in its path, and "model" is the real-number model with
 parameters from block simulations at the same corner. Every figure is from the CI run of commit
-ae4cdef (`.ci/run` on a clean clone) unless the row says otherwise.
+8744b98 (`.ci/run` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -186,29 +208,29 @@ ae4cdef (`.ci/run` on a clean clone) unless the row says otherwise.
      -
    * - LSB (Cu / 32)
      - ff / tt / ss
-     - 0.905
-     - 1.057
-     - 1.226
+     - 0.855
+     - 1.000
+     - 1.161
      - fF
      - weights, extracted
    * - Cref
      - ff / tt / ss
-     - 347.6
-     - 405.9
-     - 470.6
+     - 328.4
+     - 384.0
+     - 445.8
      - fF
      - weights, extracted
    * - supported sensor range
      - codes inside 0 to 1023 at every corner
-     - 481
+     - 456
      -
-     - 1255
+     - 1193
      - fF
      - weights and conversion, extracted
    * - code error after two-point trim
      - 8 sensor values, tt
      -
-     - 0.72
+     - 0.50
      - 2 (limit)
      - LSB
      - conversion, extracted
@@ -216,7 +238,7 @@ ae4cdef (`.ci/run` on a clean clone) unless the row says otherwise.
      - 8 sensor values, tt / ss / ff
      -
      -
-     - 0.83
+     - 0.79
      - LSB
      - conversion, extracted
    * - raw code in test mode
@@ -228,9 +250,9 @@ ae4cdef (`.ci/run` on a clean clone) unless the row says otherwise.
      - testmode, extracted
    * - carry error at the major carry
      - tt / ss / ff
-     - -0.10
+     - -0.09
      -
-     - 0.04
+     - 0.06
      - LSB
      - weights, extracted array alone
    * - coupling of a switched plate to hold
@@ -243,7 +265,7 @@ ae4cdef (`.ci/run` on a clean clone) unless the row says otherwise.
    * - residual offset at the top plate, sigma
      - 30 mismatch samples, before trim
      -
-     - 0.088
+     - 0.103
      - 0.3 (limit)
      - mV
      - offset, extracted
@@ -258,56 +280,70 @@ ae4cdef (`.ci/run` on a clean clone) unless the row says otherwise.
      - ss, 1.62 V, -40 C and 85 C
      -
      -
-     - 152.9
+     - 152.8
      - ns
      - resolve, schematic
    * - phase margin of the common-mode loop
      - tt / ss / ff
-     - 69.7
-     - 70.7
+     - 70.3
+     - 71.0
      -
      - deg
      - stability, schematic
    * - supply current, analog
      - tt, whole frames at 50 kS/s
      -
-     - 48.0
+     - 76.5
      -
      - uA
      - power, extracted
    * - logic power
      - tt library, routed netlist, five frames
      -
-     - 8.73
+     - 9.55
      -
      - uW
      - flow
    * - supply current with the logic
      - tt, analog current plus logic power / 1.8 V
      -
-     - 52.9
+     - 81.8
      - 120 (limit)
      - uA
      - power and flow
+   * - standby current, analog
+     - parked with clk running, tt / ss / ff
+     -
+     - 0.006
+     - 0.69
+     - uA
+     - standby, extracted. The logic's parked clock power is not included.
+   * - wake-up of the bias
+     - pd falling to the preamplifier current within 1%, ss, -40 C and 85 C
+     -
+     -
+     - 0.09
+     - us
+     - wakeup, schematic
    * - input-referred noise, estimate
      - tt / ss / ff
      -
-     - 0.36
-     - 0.41
+     - 0.231
+     - 0.248
      - fF rms
-     - noise, extracted. Misses the 0.3 fF stretch row at every corner.
+     - noise, extracted
    * - INL over all codes, model
      - 30 mismatch samples of the extracted array
      -
      -
-     - 0.38
+     - 0.43
      - LSB
      - linearity, model
    * - model agreement, raw codes
      - 8 sensor values, tt / ss / ff
      -
      -
-     - 1
+     - 0
      - LSB
      - conversion, model and extracted
 
@@ -315,28 +351,24 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
 silent in transient, so the noise bench adds the preamplifier's .noise, sampled twice (when the
 store opens and at each strobe), and the latch's noise over the gain, and refers the sum to the
 top plate through the total capacitance that an array copy at the bench's corner carries with the
-largest supported sensor. Reset kT/C is stored and cancels. This estimate misses the 0.3 fF
-stretch row of the specification at every corner.
-
-The LSB is 1.057 fF at tt on the extracted array, 5.7% above the 1 fF of the specification,
-because Magic extracts each unit 1.8 fF above its MIM value. The trim removes this gain error,
-and the test-mode code does not see it. Restoring 1 fF at tt needs a unit of about 3.74 um,
-which is not drawn yet.
+largest supported sensor. Reset kT/C is stored and cancels.
 
 The logic draws no current in the transistor simulation, where it runs through d_cosim. Its
 power comes from the routed netlist of the OpenROAD flow, with activity from a gate-level
-simulation of five frames, and is added to the analog supply current at 1.8 V.
+simulation of five frames, and is added to the analog supply current at 1.8 V. Its clock power
+while parked is not known yet, because the clock gate that stops its flops in standby is not
+built.
 
 .. figure:: plots/code_vs_sensor.png
 
    Raw code against sensor capacitance at tt, ss and ff: the transistor channel on the extracted
    array (points) and the real-number model with its parameters from the blocks at the same
-   corner (lines). Conversion bench of the CI run of commit ae4cdef.
+   corner (lines). Conversion bench of the CI run of commit 8744b98.
 
 .. figure:: plots/code_error.png
 
-   Code error after the two-point trim at 497.3 and 1170.5 fF, on the transistor channel with the
-   extracted array. Conversion bench of the CI run of commit ae4cdef.
+   Code error after the two-point trim at 470.4 and 1170.5 fF, on the transistor channel with the
+   extracted array. Conversion bench of the CI run of commit 8744b98.
 
 The three plots are drawn by doc/plots/plots.tcl (``make plots``) from the outputs that signoff
 leaves in build/signoff/ticsense.
@@ -346,7 +378,7 @@ Trim
 
 The channel is trimmed at two sensor values. With raw codes c1 and c2 at Cs1 and Cs2, the gain
 is (Cs2 - Cs1) / (c2 - c1) fF per code and a code c reads gain (c - c1) + Cs1 - 384 fF above the
-nominal reference. The trim points of the benches are 497.3 and 1170.5 fF, at code centres at tt
+nominal reference. The trim points of the benches are 470.4 and 1170.5 fF, at code centres at tt
 and away from a 32-code carry. The two trim points carry their own quantisation, so the error
 after trim reaches 0.5 LSB at tt and about 1 LSB at the other corners from quantisation alone.
 
@@ -389,11 +421,11 @@ only at a rising edge, 250 ns before the low phase that they gate.
      - flow
    * - worst setup slack, slow and fast
      - at least 0 ns
-     - 46.29 ns
+     - 47.08 ns
      - flow
    * - worst hold slack, slow and fast
      - at least 0 ns
-     - 0.159 ns
+     - 0.157 ns
      - flow
    * - failed checks of the logic bench
      - 0

@@ -92,7 +92,9 @@ Missing equalize switch not seen by any bench
    estimate, so a clipped trial has decayed long before the next strobe. The switch stays,
    because it costs nothing and keeps the storage and every trial starting from the same
    state. The planted circuit fault is the pair of lead capacitors instead, whose absence the
-   stability bench sees at every corner (51.6 to 52.9 degrees).
+   stability bench sees at every corner (51.6 to 52.9 degrees). This held for the first
+   preamplifier only: with the noise sizing's 120 fF band capacitor the recovery case needs
+   the pmos equalize switch (see the noise sizing below).
 
 strongarm_latch
 ---------------

@@ -186,3 +186,62 @@ Review of the floorplan and the later stages
      - Cb on the cluster's edge facing the top-plate group, behind grounded dummies.
      - weights deck carry_error_lsb
      - covered: no LSB plate couples to top in the extracted netlist
+
+Review of standby, the drawn comparator and decimation
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - U1
+     - enable falls in cycle 20 and the bias source follows the pin, so the next frame's store
+       and trials run with the tail current cut, and done rises with code 0 or 1023.
+     - major
+     - pd is a pin, high only while parked, and the bias generator and the bench's source
+       follow pd. The frame in progress finishes with the bias on.
+     - standby bench, wakeup_code
+     - covered: with enable falling in cycle 20, the codes before and after the park were
+       447, 332 and 588 at tt, ss and ff, each the same on both sides (CI run of commit
+       8744b98)
+   * - U2
+     - After rst_n with enable low the counter converts with the bias off, and benches that
+       read at fixed times lose their figures if cycle 14 moves.
+     - major
+     - The enable synchroniser resets to 1. Every whole-channel bench reads its code at the
+       rising edge of done.
+     - logic bench cases of rst_n with enable low and while parked; conversion, testmode and
+       standby decks
+     - covered: logic_bench 0 failures with those cases and enable changed at each of the 40
+       cycles; the three whole-channel decks read 100 to 200 ns after done rises (CI run of
+       commit 8744b98)
+   * - U3
+     - test_mode rising in the sixth frame of an average mixes test-capacitor codes into
+       result, and ready marks it.
+     - major
+     - A change of the taken test_mode or osr discards the partial sum; both are taken on the
+       edge that leaves the park.
+     - logic bench, decimation cases
+     - open: the decimator is not built. test_mode is already taken on the edge that leaves
+       the park, which the logic bench checks
+   * - U4
+     - A sensor value on a code transition averages to a spread of 0.125 fF whatever the
+       noise, so a row at one value passes or fails by where it sits.
+     - major
+     - Decimation rows at the worst of 8 values spread over one LSB, at osr 6.
+     - decimation bench on the model
+     - open: waits for the decimator and the model's noise term
+   * - U5
+     - With clk running while parked the logic's flops draw about 4 uA, which d_cosim can't
+       see.
+     - major
+     - The logic gates its own clock while parked with the kit's clock-gate cell.
+     - flow bench figure logic_parked_uw
+     - open: the clock gate is built with the decimator, and logic_parked_power stands in
+       signoff/pending
