@@ -324,8 +324,8 @@ Gain doubled with the pair current
    At the 315 kohm loads the doubled gm would double the gain, and the pair's offset stored
    on Cos would take twice its share of the output swing. Halving the loads to L = 140 um
    keeps the gain, but it also halves the common-mode sense resistance. In hand-run copies
-   of the stability deck the margin without the lead capacitors rose to 65 degrees at every
-   corner, so the lead capacitors no longer had a purpose, and the stability bench's
+   of the stability deck the margin without its lead capacitors rose to 65 degrees at every
+   corner, so its lead capacitors no longer had a purpose, and the stability bench's
    replica length would have had to follow. The loads stay at L = 280 um, and shunt_p and
    shunt_n (two more L = 280 um units in series, midpoint floating) set the differential
    gain. The common mode never sees them, so the loop keeps 70.3 to 71.3 degrees, and 58.1
