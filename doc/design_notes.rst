@@ -323,9 +323,9 @@ tt), and two load units in series across the outputs halve the differential load
 Gain doubled with the pair current
    At the 315 kohm loads the doubled gm would double the gain, and the pair's offset stored
    on Cos would take twice its share of the output swing. Halving the loads to L = 140 um
-   keeps the gain, but it also halves the common-mode sense resistance. In hand-run copies
-   of the stability deck the margin without its lead capacitors rose to 65 degrees at every
-   corner, so its lead capacitors no longer had a purpose, and the stability bench's
+   keeps the gain, but it also halves the common-mode sense resistance. In copies of the
+   stability deck run outside sign-off, the margin without its lead capacitors rose to 65
+   degrees at every corner, so its lead capacitors no longer had a purpose, and the stability bench's
    replica length would have had to follow. The loads stay at L = 280 um, and shunt_p and
    shunt_n (two more L = 280 um units in series, midpoint floating) set the differential
    gain. The common mode never sees them, so the loop keeps 70.3 to 71.3 degrees, and 58.1
@@ -340,7 +340,7 @@ Larger input pair lost to the bias noise
    offset and the top-plate load (88 fF of cgg at tt).
 
 Clipped trial not cleared at ss, -40 C
-   With the 120 fF band the open time constant is 43 ns at ss, and hand-run copies of the
+   With the 120 fF band the open time constant is 43 ns at ss, and copies of the
    resolve deck read 1000 at both temperatures. After the -250 mV trial the outputs were
    still 0.78 V apart at the end of the equalize window, because equalize and
    equalize_decided are off at ss,
