@@ -4,7 +4,6 @@
 set root [pwd]
 source [file join $root benches measure.tcl]
 source [file join $root benches model.tcl]
-source [file join $root benches workers.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists env($name)] || $env($name) eq ""} {

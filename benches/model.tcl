@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] workers.tcl]
+
 namespace eval model {
     variable weight_names {known_ff cu_ff lsb_ff cref_ff ctest_ff sense_ff top_ff
         bit0_lsb bit1_lsb bit2_lsb bit3_lsb bit4_lsb bit5_lsb bit6_lsb bit7_lsb bit8_lsb bit9_lsb
@@ -27,14 +29,9 @@ proc model::write_text {path text} {
     close $handle
 }
 
-# ngspice in batch mode; returns the CPU seconds it used
-proc model::simulate {deck log} {
-    set command "TIMEFORMAT='%3U %3S'; time ngspice -b '$deck' > '$log' 2>&1"
-    if {[catch {exec bash -c $command 2>@1} timing]
-            || ![regexp {^([0-9.]+) ([0-9.]+)$} [string trim $timing] -> user system]} {
-        error "ngspice failed on $deck, see $log"
-    }
-    return [expr {$user + $system}]
+# one job on one worker; returns the CPU seconds that ngspice used
+proc model::simulate {name folder deck log} {
+    return [dict get [workers::run [list [list $name $folder $deck $log]] 1] $name]
 }
 
 # "name = number" lines of a log, for each name asked for; a missing or garbled one fails
@@ -94,8 +91,9 @@ proc model::read_weights {log} {
 }
 
 proc model::weights {run_dir header netlist root} {
-    lassign [weights_job $run_dir $header $netlist $root] name folder deck log
-    set seconds [simulate $deck $log]
+    set job [weights_job $run_dir $header $netlist $root]
+    set seconds [simulate {*}$job]
+    set log [lindex $job 3]
     return [list [read_weights $log] $seconds]
 }
 
@@ -284,8 +282,9 @@ proc model::read_trip {log vdd} {
 }
 
 proc model::trip {run_dir header netlist top_ff vdd} {
-    lassign [trip_job $run_dir $header $netlist $top_ff] name folder deck log
-    set seconds [simulate $deck $log]
+    set job [trip_job $run_dir $header $netlist $top_ff]
+    set seconds [simulate {*}$job]
+    set log [lindex $job 3]
     return [list [read_trip $log $vdd] $seconds]
 }
 
