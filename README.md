@@ -241,6 +241,9 @@ The two configurations run at the same time. The longest bench is the conversion
 specification group took 937 s of wall time in ticsense, and the conversions carry the most CPU.
 The five faults rerun only the stability row, the logic bench, the wakeup row, the carry_error
 row and the LVS of the array, in seconds.
+At commit 7cbef2b, whose only change to the benches is that the model's block runs go
+through the same workers, `.ci/run` on a clean clone took 15.4 minutes (103.2 minutes of CPU)
+and ended with both configurations at SIGNOFF PASS again.
 
 ## Sources
 
