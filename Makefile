@@ -22,13 +22,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 
 logic: build/logic/sar_control.vvp
 
-layout: build/layout/balance_array.gds
+layout: $(LEAVES:%=build/layout/%.gds)
 
-build/layout/balance_array.gds: layout/balance_array.tcl layout/bottom_switch.tcl
+build/layout/balance_array.gds: layout/bottom_switch.tcl
+
+# each script writes CELL.gds in its working folder
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  $(abspath $<) > magic.log 2>&1 < /dev/null
-	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/magic.log"; exit 1; }
+	  $(abspath $<) > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/$*.log"; exit 1; }
 
 build/logic/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
 	@mkdir -p $(@D)
@@ -74,7 +77,9 @@ mismatch: netlists logic layout
 # datasheet plots from the last signoff run of ticsense, and the layout picture
 plots: layout
 	tclsh doc/plots/plots.tcl build/signoff/ticsense doc/plots
-	$(PYTHON_EXE) doc/plots/layout.py build/layout/balance_array.gds doc/plots/balance_array_layout.png
+	for cell in $(LEAVES); do \
+	  $(PYTHON_EXE) doc/plots/layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

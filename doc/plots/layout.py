@@ -1,12 +1,13 @@
-"""PNG of the built balance array layout, drawn with the PDK's layer colours."""
+"""PNG of a built layout, drawn with the PDK's layer colours."""
 
 import os
 import sys
 
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/balance_array.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/balance_array_layout.png"
+if len(sys.argv) != 3:
+    sys.exit("usage: layout.py CELL.gds PICTURE.png")
+gds, png = sys.argv[1], sys.argv[2]
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 if not os.path.isfile(gds):
