@@ -26,7 +26,9 @@ N 20 240 -60 240 {lab=mirror}
 N -60 240 -100 240 {lab=mirror}
 N -60 240 -60 300 {lab=mirror}
 N -60 300 -20 300 {lab=mirror}
-N 20 240 580 240 {lab=mirror}
+N 20 240 540 240 {lab=mirror}
+N 540 240 540 420 {lab=mirror}
+N 540 420 580 420 {lab=mirror}
 N 20 330 20 360 {lab=vss}
 N 20 300 40 300 {lab=vss}
 N 200 160 200 200 {lab=vss}
@@ -68,13 +70,18 @@ N 740 60 860 60 {lab=vbp}
 N 740 30 740 60 {lab=vbp}
 N 620 60 620 90 {lab=vbp}
 N 600 120 580 120 {lab=vss}
-N 620 150 620 180 {lab=vcasp}
-N 620 180 740 180 {lab=vcasp}
+N 620 150 620 180 {lab=net1}
+N 600 210 580 210 {lab=vss}
+N 620 240 620 270 {lab=net2}
+N 600 300 580 300 {lab=vss}
+N 620 330 620 360 {lab=vcasp}
+N 620 360 740 360 {lab=vcasp}
+N 740 180 740 360 {lab=vcasp}
 N 740 180 860 180 {lab=vcasp}
 N 740 150 740 180 {lab=vcasp}
-N 620 180 620 210 {lab=vcasp}
-N 620 270 620 300 {lab=vss}
-N 620 240 640 240 {lab=vss}
+N 620 360 620 390 {lab=vcasp}
+N 620 450 620 480 {lab=vss}
+N 620 420 640 420 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=diode
 W=2
 L=1
@@ -93,15 +100,29 @@ C {lab_pin.sym} 620 -50 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 0 0 1 {name=l5 sig_type=std_logic lab=vdd}
 T {unit of every pmos source, lvt
 so vbp stays above 0.7 V at ss 1.62 V} 440 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 120 0 0 {name=drop
-L=54
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 120 0 0 {name=drop_a
+L=17.65
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 580 120 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {61 kohm, 0.3 V under vbp leaves
-the folding node 0.3 V below vdd} 400 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=branch
+the folding node 0.3 V below vdd,
+drawn as three equal strips, 17.65 um
+each with its end contact} 380 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 210 0 0 {name=drop_b
+L=17.65
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 580 210 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 300 0 0 {name=drop_c
+L=17.65
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 580 300 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=branch
 W=2
 L=1
 nf=1
@@ -115,9 +136,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 300 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 240 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {copy of the 5 uA reference} 660 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 480 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 420 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {copy of the 5 uA reference} 660 440 0 0 0.2 0.2 {}
 T {power-down switches} -240 -60 0 0 0.3 0.3 {}
 N -100 90 -80 90 {lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 90 0 0 {name=connect_n
@@ -280,3 +301,101 @@ C {lab_pin.sym} -40 600 0 1 {name=l27 sig_type=std_logic lab=pd_n}
 T {minimum inverter, drives
 three switch gates} -20 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 140 0 0 {name=l28 sig_type=std_logic lab=mirror}
+T {dummies at both ends of the
+branch and reference row} 100 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 330 0 0 {name=dummy_n1
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 160 330 180 330 {lab=vss}
+C {lab_pin.sym} 160 300 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 330 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 160 360 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 330 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 240 330 0 0 {name=dummy_n2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 330 280 330 {lab=vss}
+C {lab_pin.sym} 260 300 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 330 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 360 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 330 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 330 0 0 {name=dummy_n3
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 360 330 380 330 {lab=vss}
+C {lab_pin.sym} 360 300 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 330 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 360 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 330 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {dummies either side of the diode} 1040 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=dummy_p1
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1100 0 1120 0 {lab=vdd}
+C {lab_pin.sym} 1100 -30 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 0 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 30 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 0 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 0 0 0 {name=dummy_p2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1200 0 1220 0 {lab=vdd}
+C {lab_pin.sym} 1200 -30 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 0 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 30 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
