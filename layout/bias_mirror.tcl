@@ -53,7 +53,8 @@ proc label_on {name layer x0 y0 x1 y1} {
     port make
 }
 
-# one generator cell, placed later by its centre
+# one generator cell, placed later by its centre; the guard rings stay on
+# local interconnect, so that metal1 wires leave a device across its ring
 proc device {device args} {
     box values 0 0 0 0
     set parameters [dict merge [sky130::sky130_fd_pr__${device}_defaults] \
