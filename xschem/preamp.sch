@@ -381,13 +381,14 @@ T {input pair and tail} -120 -460 0 0 0.3 0.3 {}
 T {W/L 125 keeps 30 uA near weak inversion,
 gm 0.61 mS, twice the noise gm at 15 uA.
 20 um2 as before, so 1/f and offset hold,
-cgg 88 fF on the top plate} -120 -420 0 0 0.2 0.2 {}
+cgg 88 fF on the top plate. Each side is
+two 25 um halves, placed A B B A} -120 -420 0 0 0.2 0.2 {}
 N -160 -480 -160 -330 {lab=foldn}
 N -320 -300 -200 -300 {lab=inp}
-C {sky130_fd_pr/nfet_01v8.sym} -180 -300 0 0 {name=input_p
-W=50
+C {sky130_fd_pr/nfet_01v8.sym} -180 -300 0 0 {name=input_p[1:0]
+W=25
 L=0.4
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -402,10 +403,10 @@ N -160 -300 -140 -300 {lab=vss}
 C {lab_pin.sym} -140 -300 0 1 {name=l24 sig_type=std_logic lab=vss}
 N 160 -480 160 -330 {lab=foldp}
 N 320 -300 200 -300 {lab=inn}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -300 0 1 {name=input_n
-W=50
+C {sky130_fd_pr/nfet_01v8.sym} 180 -300 0 1 {name=input_n[1:0]
+W=25
 L=0.4
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -698,34 +699,34 @@ N -760 -370 -760 40 {lab=outn}
 N -760 40 -760 230 {lab=outn}
 N -760 40 -560 40 {lab=outn}
 N -560 40 -420 40 {lab=outn}
-N -560 40 -560 70 {lab=outn}
+C {lab_pin.sym} -560 70 0 0 {name=l115 sig_type=std_logic lab=outn,load_n_tap[8:0]}
 N -420 40 -420 70 {lab=outn}
 C {lab_pin.sym} -760 40 0 0 {name=l40 sig_type=std_logic lab=outn}
 N 760 -370 760 40 {lab=outp}
 N 760 40 760 230 {lab=outp}
 N 760 40 560 40 {lab=outp}
 N 560 40 420 40 {lab=outp}
-N 560 40 560 70 {lab=outp}
+C {lab_pin.sym} 560 70 0 1 {name=l116 sig_type=std_logic lab=outp,load_p_tap[8:0]}
 N 420 40 420 70 {lab=outp}
-C {sky130_fd_pr/res_high_po_0p35.sym} -560 100 0 0 {name=load_n
-L=280
+C {sky130_fd_pr/res_high_po_0p35.sym} -560 100 0 0 {name=load_n[9:0]
+L=27.52
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N -580 100 -600 100 {lab=vss}
 C {lab_pin.sym} -600 100 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -420 100 0 0 {name=lead_n model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 560 100 0 1 {name=load_p
-L=280
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 100 0 1 {name=load_p[9:0]
+L=27.52
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 580 100 600 100 {lab=vss}
 C {lab_pin.sym} 600 100 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 100 0 1 {name=lead_p model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-N -560 130 -560 160 {lab=cm}
+C {lab_pin.sym} -560 130 0 0 {name=l117 sig_type=std_logic lab=load_n_tap[8:0],cm}
 N -420 130 -420 160 {lab=cm}
-N 560 130 560 160 {lab=cm}
+C {lab_pin.sym} 560 130 0 1 {name=l118 sig_type=std_logic lab=load_p_tap[8:0],cm}
 N 420 130 420 160 {lab=cm}
 N -680 160 -560 160 {lab=cm}
 N -560 160 -420 160 {lab=cm}
@@ -736,7 +737,10 @@ N 560 160 680 160 {lab=cm}
 C {lab_pin.sym} 0 160 0 1 {name=l43 sig_type=std_logic lab=cm}
 T {load_n and lead_n match load_p and lead_p} -640 180 0 0 0.2 0.2 {}
 T {315 kohm senses the output common
-mode, shunt_p and shunt_n set the gain} 640 180 0 1 0.2 0.2 {}
+mode, shunt_p and shunt_n set the gain.
+Each is ten 27.52 um segments in series,
+the resistance of one 280 um strip with
+its nine extra contacts} 640 180 0 1 0.2 0.2 {}
 T {9.5 fF lead across load_p lifts the
 common-mode phase margin above 60 deg} 320 60 0 1 0.2 0.2 {}
 
@@ -835,25 +839,24 @@ narrows the noise band,
 store-phase time constant
 57 ns at ss} 900 340 0 0 0.2 0.2 {}
 
-N 1010 40 1010 80 {lab=outp}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1010 110 0 0 {name=shunt_p
-L=280
+C {lab_pin.sym} 1010 80 0 1 {name=l119 sig_type=std_logic lab=outp,shunt_p_tap[8:0]}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1010 110 0 0 {name=shunt_p[9:0]
+L=27.52
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 990 110 970 110 {lab=vss}
 C {lab_pin.sym} 970 110 0 0 {name=l97 sig_type=std_logic lab=vss}
-N 1010 140 1010 170 {lab=shunt_mid}
-N 1010 170 1010 200 {lab=shunt_mid}
-C {lab_pin.sym} 1010 170 0 1 {name=l98 sig_type=std_logic lab=shunt_mid}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1010 230 0 0 {name=shunt_n
-L=280
+C {lab_pin.sym} 1010 140 0 1 {name=l120 sig_type=std_logic lab=shunt_p_tap[8:0],shunt_mid}
+C {lab_pin.sym} 1010 200 0 1 {name=l121 sig_type=std_logic lab=shunt_mid,shunt_n_tap[8:0]}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1010 230 0 0 {name=shunt_n[9:0]
+L=27.52
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 990 230 970 230 {lab=vss}
 C {lab_pin.sym} 970 230 0 0 {name=l99 sig_type=std_logic lab=vss}
-N 1010 260 1010 300 {lab=outn}
+C {lab_pin.sym} 1010 260 0 1 {name=l122 sig_type=std_logic lab=shunt_n_tap[8:0],outn}
 T {two load units in series across
 the outputs halve the differential
 load, so the gain stays near 50 at
@@ -1174,3 +1177,114 @@ C {lab_pin.sym} 1660 680 0 1 {name=l71 sig_type=std_logic lab=vss}
 N 1640 710 1640 730 {lab=vss}
 C {lab_pin.sym} 1640 730 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {minimum inverter} 1740 680 0 0 0.2 0.2 {}
+
+T {dummies at both ends of every matched row} -1700 -360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1580 -560 0 0 {name=source_dummy[1:0]
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -1600 -560 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1560 -560 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1560 -590 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1560 -530 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -980 -400 0 0 {name=cascode_dummy[1:0]
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -1000 -400 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -960 -400 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -960 -430 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -960 -370 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -420 -300 0 0 {name=input_dummy[1:0]
+W=25
+L=0.4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -440 -300 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -400 -300 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -400 -330 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -400 -270 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -720 -100 0 0 {name=tail_dummy[1:0]
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -740 -100 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -700 -100 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -700 -130 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -700 -70 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 260 0 0 {name=sink_dummy[1:0]
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1020 260 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -980 260 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -980 230 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -980 290 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1000 100 0 0 {name=load_dummy[1:0]
+L=27.52
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -1000 70 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1000 130 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1020 100 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1000 420 0 0 {name=degeneration_dummy[1:0]
+L=25
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -1000 390 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1000 450 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1020 420 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -300 0 0 {name=storage_dummy[1:0] model=cap_mim_m3_1 W=6.88 L=6.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1480 -330 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 -270 0 1 {name=l150 sig_type=std_logic lab=vss}
