@@ -6,8 +6,22 @@ ticsense preamplifier common-mode feedback loop gain
 * to a return node, which leaves cm as the forward side and return as the
 * return side of a clean break. Middlebrook's double injection (a voltage
 * copy and a current copy) then gives the loop gain with both sides loaded.
-* rload_l must equal the length of load_p and load_n in the preamp.
-.param rload_l=280
+* Each load of the preamp is ten segments of rload_l in series, and every
+* copy of a load below is built the same way.
+.param rload_l=27.52
+
+.subckt load_copy a b
+xsegment1 a tap1 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xsegment2 tap1 tap2 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xsegment3 tap2 tap3 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xsegment4 tap3 tap4 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xsegment5 tap4 tap5 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xsegment6 tap5 tap6 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xsegment7 tap6 tap7 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xsegment8 tap7 tap8 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xsegment9 tap8 tap9 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xsegment10 tap9 b 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+.ends
 
 vsupply vdd 0 {vdd}
 
@@ -42,19 +56,19 @@ clatn latn 0 20f
 
 .subckt opened outp outn cm return
 ecancel_p cancel_p 0 outp cm 1
-xcancel_p cancel_p cancel_p_end 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xcancel_p cancel_p cancel_p_end load_copy
 vcancel_p cancel_p_end 0 0
 fcancel_p cm outp vcancel_p 1
 ecancel_n cancel_n 0 outn cm 1
-xcancel_n cancel_n cancel_n_end 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xcancel_n cancel_n cancel_n_end load_copy
 vcancel_n cancel_n_end 0 0
 fcancel_n cm outn vcancel_n 1
 ereturn_p return_p 0 outp return 1
-xreturn_p return_p return_p_end 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xreturn_p return_p return_p_end load_copy
 vreturn_p return_p_end 0 0
 freturn_p outp return vreturn_p 1
 ereturn_n return_n 0 outn return 1
-xreturn_n return_n return_n_end 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xreturn_n return_n return_n_end load_copy
 vreturn_n return_n_end 0 0
 freturn_n outn return vreturn_n 1
 .ends
@@ -81,7 +95,7 @@ iinject_si 0 xstore_i.xpreamp.cm dc 0 ac 1
 * parallel, and 50 nA through a lone replica gives the same drop
 xmeasure lp5 ln5 vdd copy
 imeasure 0 xmeasure.xpreamp.cm 100n
-xreplica replica 0 0 sky130_fd_pr__res_high_po_0p35 L={rload_l} mult=1 m=1
+xreplica replica 0 load_copy
 ireplica 0 replica 50n
 
 .control
