@@ -70,10 +70,10 @@ proc place {cell x y {orient 0}} {
 }
 
 # substrate and well taps as horizontal rails on metal1
-proc tap_rail {kind x0 x1 y0 y1 metal_x0 metal_x1} {
+proc tap_rail {kind x0 x1 y0 y1 metal_x} {
     set diff [dict get {p ptap n ntap} $kind]
     set contact [dict get {p psc n nsc} $kind]
-    rect metal1 $metal_x0 $y0 $metal_x1 $y1
+    rect metal1 -$metal_x $y0 $metal_x $y1
     rect $diff $x0 [expr {$y0 + 0.07}] $x1 [expr {$y1 - 0.07}]
     rect locali $x0 [expr {$y0 + 0.07}] $x1 [expr {$y1 - 0.07}]
     rect $contact [expr {$x0 + 0.2}] [expr {$y0 + 0.155}] [expr {$x1 - 0.2}] [expr {$y1 - 0.155}]
@@ -194,8 +194,8 @@ set vcasp_pin [list -0.16 [expr {$y_cascode + 2.9}] 0.16 [expr {$y_cascode + 3.2
 
 # well and taps of the pmos rows
 rect nwell -22.0 [expr {$y_cascode - 3.7}] 22.0 [expr {$y_source + 2.6}]
-tap_rail n -21.5 21.5 [expr {$y_source + 1.8}] [expr {$y_source + 2.28}] -21.5 [expr {$x_vdd + 0.2}]
-tap_rail n -21.5 21.5 [expr {$y_cascode - 3.4}] [expr {$y_cascode - 2.92}] -21.5 [expr {$x_vdd + 0.2}]
+tap_rail n -21.5 21.5 [expr {$y_source + 1.8}] [expr {$y_source + 2.28}] [expr {$x_vdd + 0.2}]
+tap_rail n -21.5 21.5 [expr {$y_cascode - 3.4}] [expr {$y_cascode - 2.92}] [expr {$x_vdd + 0.2}]
 
 # input pair, halves placed A B B A between dummies
 set input_buses {tail 0.0 foldn 2.0 foldp -2.0}
@@ -266,9 +266,9 @@ hbus metal1 [expr {[lindex $xs 1] - 0.48}] [expr {[lindex $xs 2] + 0.48}] [expr 
 stack12 0 [expr {$y_sink + 1.275}]
 
 # substrate taps of the nmos rows
-tap_rail p -21.5 21.5 [expr {$y_input + 7.6}] [expr {$y_input + 8.08}] -21.5 [expr {$x_vss + 0.2}]
-tap_rail p -21.5 21.5 [expr {$y_tail + 3.4}] [expr {$y_tail + 3.88}] -21.5 [expr {$x_vss + 0.2}]
-tap_rail p -21.5 21.5 [expr {$y_sink - 2.2}] [expr {$y_sink - 1.72}] -21.5 [expr {$x_vss + 0.2}]
+tap_rail p -21.5 21.5 [expr {$y_input + 7.6}] [expr {$y_input + 8.08}] [expr {$x_vss + 0.2}]
+tap_rail p -21.5 21.5 [expr {$y_tail + 3.4}] [expr {$y_tail + 3.88}] [expr {$x_vss + 0.2}]
+tap_rail p -21.5 21.5 [expr {$y_sink - 2.2}] [expr {$y_sink - 1.72}] [expr {$x_vss + 0.2}]
 
 # degeneration strips on their side: dummy, degeneration_n, degeneration_p, dummy
 place $degeneration 0 $y_degeneration 90
@@ -358,9 +358,9 @@ set y_vdd_rail -11.0
 set y_p_bottom -21.5
 set y_n_top -25.9
 set y_vss_rail -31.8
-set top_tracks {latn -11.8 vref -12.4 store_b -13.0 drive_mid -13.6 equalize_b -14.2 outn -14.8 outp -15.4 latp -16.0}
+set top_tracks {latn -11.8 latp -11.8 vref -12.4 store_b -13.0 drive_mid -13.6 equalize_b -14.2 outn -14.8 outp -15.4}
 set gate_tracks {store_b -22.6 equalize_b -23.2 eq -23.8 dec -24.4 store -25.0}
-set bottom_tracks {latn -26.9 vref -27.5 store_b -28.1 equalize_b -28.7 outp -29.3 outn -29.9 latp -30.5}
+set bottom_tracks {latn -26.9 latp -26.9 vref -27.5 store_b -28.1 equalize_b -28.7 outp -29.3 outn -29.9}
 
 proc logic_device {kind x left right gate} {
     global logic logic_width logic_strip top_tracks gate_tracks bottom_tracks
@@ -423,14 +423,14 @@ hbus metal2 -21.18 21.18 [dict get $bottom_tracks vref] 0.16
 hbus metal2 -6.3 -4.78 [dict get $top_tracks store_b] 0.16
 hbus metal2 -6.3 -4.78 [dict get $bottom_tracks store_b] 0.16
 hbus metal2 -2.78 -1.82 [dict get $top_tracks drive_mid] 0.16
-hbus metal2 -1.38 0.9 [dict get $top_tracks equalize_b] 0.16
-hbus metal2 -2.78 0.9 [dict get $bottom_tracks equalize_b] 0.16
+hbus metal2 -2.3 -1.38 [dict get $top_tracks equalize_b] 0.16
+hbus metal2 -2.78 -1.82 [dict get $bottom_tracks equalize_b] 0.16
 hbus metal2 -$x_out 2.38 [dict get $top_tracks outn] 0.16
 hbus metal2 3.02 $x_out [dict get $top_tracks outp] 0.16
 hbus metal2 -$x_out 3.62 [dict get $bottom_tracks outn] 0.16
 hbus metal2 2.22 $x_out [dict get $bottom_tracks outp] 0.16
 hbus metal2 -21.5 21.5 [dict get $gate_tracks store_b] 0.16
-hbus metal2 0.9 2.7 [dict get $gate_tracks equalize_b] 0.16
+hbus metal2 -2.3 2.7 [dict get $gate_tracks equalize_b] 0.16
 hbus metal2 -3.0 2.0 [dict get $gate_tracks eq] 0.16
 hbus metal2 -1.6 3.4 [dict get $gate_tracks dec] 0.16
 hbus metal2 -21.5 21.5 [dict get $gate_tracks store] 0.16
@@ -444,15 +444,15 @@ proc link {x tracks} {
     vbus metal3 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}]
 }
 link -6.3 [list [dict get $top_tracks store_b] [dict get $gate_tracks store_b] [dict get $bottom_tracks store_b]]
-link 0.9 [list [dict get $top_tracks equalize_b] [dict get $gate_tracks equalize_b] [dict get $bottom_tracks equalize_b]]
+link -2.3 [list [dict get $top_tracks equalize_b] [dict get $gate_tracks equalize_b] [dict get $bottom_tracks equalize_b]]
 foreach side {-1 1} {
     link [expr {$side * 20.3}] [list [dict get $top_tracks vref] [dict get $bottom_tracks vref]]
 }
 
 # well and taps of the logic row
 rect nwell -23.4 [expr {$y_p_bottom - 0.9}] 23.4 [expr {$y_vdd_rail + 0.6}]
-tap_rail n -23.0 23.0 [expr {$y_vdd_rail - 0.24}] [expr {$y_vdd_rail + 0.24}] -23.0 [expr {$x_vdd + 0.2}]
-tap_rail p -23.0 23.0 [expr {$y_vss_rail - 0.24}] [expr {$y_vss_rail + 0.24}] -23.0 [expr {$x_vss + 0.2}]
+tap_rail n -23.0 23.0 [expr {$y_vdd_rail - 0.24}] [expr {$y_vdd_rail + 0.24}] [expr {$x_vdd + 0.2}]
+tap_rail p -23.0 23.0 [expr {$y_vss_rail - 0.24}] [expr {$y_vss_rail + 0.24}] [expr {$x_vss + 0.2}]
 
 # capacitor row: dummy, storage_n, lead_n, band, lead_p, storage_p, dummy;
 # the n side is mirrored, so that both bottom-plate contacts of each pair
