@@ -107,7 +107,8 @@ set degeneration [device res_high_po_0p35 {l 25 nx 4 guard 0}]
 
 set cap(storage) [device cap_mim_m3_1 {w 6.88 l 6.88}]
 set cap(lead) [device cap_mim_m3_1 {w 2 l 2}]
-set cap(band) [device cap_mim_m3_1 {w 7.6 l 7.6}]
+set band_size 7.0
+set cap(band) [device cap_mim_m3_1 [list w $band_size l $band_size]]
 
 # vertical plan
 set y_source 70.0
@@ -466,7 +467,7 @@ set row {
     storage_p storage 16.2 0
     dummy storage 27.5 0
 }
-array set cap_size {storage 6.88 lead 2 band 7.6}
+array set cap_size [list storage 6.88 lead 2 band $band_size]
 set y_bus [expr {$y_mim + 5.2}]
 set y_cm [expr {$y_mim + 6.3}]
 foreach {name kind x orient} $row {
@@ -503,7 +504,7 @@ foreach {name kind x orient} $row {
         }
     }
 }
-hbus metal4 -$x_out [expr {-4.73 + 0.26}] $y_bus 0.3
+hbus metal4 -$x_out [expr {-($band_size + 1.86) / 2 + 0.26}] $y_bus 0.3
 hbus metal4 1.5 $x_out $y_bus 0.3
 hbus metal3 [expr {-8.2 - 1.93}] [expr {8.2 + 1.93}] $y_cm 0.2
 
