@@ -107,7 +107,7 @@ set degeneration [device res_high_po_0p35 {l 25 nx 4 guard 0}]
 
 set cap(storage) [device cap_mim_m3_1 {w 6.88 l 6.88}]
 set cap(lead) [device cap_mim_m3_1 {w 2 l 2}]
-set band_size 7.0
+set band_size 4.85
 set cap(band) [device cap_mim_m3_1 [list w $band_size l $band_size]]
 
 # vertical plan
@@ -124,9 +124,9 @@ set y_mim -38.6
 set x_fold 17.5
 set x_out 19.0
 set x_tail 16.0
-set x_vss 24.0
+set x_vss 24.4
 set x_vdd 25.0
-set x_lat 21.25
+set x_lat 22.82
 
 # a row of units under metal2 buses: each unit is {left right gate}, a
 # dummy is "-"; via1 lands on each strip at its net's bus
@@ -455,21 +455,24 @@ rect nwell -23.4 [expr {$y_p_bottom - 0.9}] 23.4 [expr {$y_vdd_rail + 0.6}]
 tap_rail n -23.0 23.0 [expr {$y_vdd_rail - 0.24}] [expr {$y_vdd_rail + 0.24}] [expr {$x_vdd + 0.2}]
 tap_rail p -23.0 23.0 [expr {$y_vss_rail - 0.24}] [expr {$y_vss_rail + 0.24}] [expr {$x_vss + 0.2}]
 
-# capacitor row: dummy, storage_n, lead_n, band, lead_p, storage_p, dummy;
-# the n side is mirrored, so that both bottom-plate contacts of each pair
-# face outwards, and the band's bottom plate (outn) faces lead_n
+# capacitor row: dummy, storage_n, lead_n, band_n, band_p, lead_p,
+# storage_p, dummy; the n side is mirrored, so that the bottom-plate
+# contacts of the storage and lead pairs face outwards and those of the
+# band halves face each other
 set row {
-    dummy storage -27.5 h
-    storage_n storage -16.2 h
-    lead_n lead -8.2 h
-    band band 0 h
-    lead_p lead 8.2 0
-    storage_p storage 16.2 0
-    dummy storage 27.5 0
+    dummy storage -28.7 h
+    storage_n storage -18.71 h
+    lead_n lead -10.81 h
+    band_n band -3.9 0
+    band_p band 3.9 h
+    lead_p lead 10.81 0
+    storage_p storage 18.71 0
+    dummy storage 28.7 0
 }
 array set cap_size [list storage 6.88 lead 2 band $band_size]
 set y_bus [expr {$y_mim + 5.2}]
 set y_cm [expr {$y_mim + 6.3}]
+set y_cross [expr {$y_mim + 4.1}]
 foreach {name kind x orient} $row {
     place $cap($kind) $x $y_mim $orient
     set size $cap_size($kind)
@@ -491,22 +494,34 @@ foreach {name kind x orient} $row {
             vbus metal4 $plate [expr {$y_mim + $half - 0.3}] $y_bus 0.5
             set link_x [expr {$flip * $x_lat}]
             set lat [dict get {storage_n latn storage_p latp} $name]
-            rect metal3 $contact [expr {$y_mim + $half - 1.5}] $link_x [expr {$y_mim + $half - 0.5}]
             link $link_x [list [expr {$y_mim + $half - 1.0}] [dict get $bottom_tracks $lat] [dict get $top_tracks $lat]]
         }
         lead_* {
             vbus metal4 $plate [expr {$y_mim + $half - 0.3}] $y_bus 0.4
             rect metal3 [expr {$contact - 0.3}] [expr {$y_mim + $half - 0.5}] [expr {$contact + 0.3}] [expr {$y_cm + 0.2}]
         }
-        band {
-            vbus metal4 [expr {$plate + 2.0}] [expr {$y_mim + $half - 0.6}] $y_bus 0.5
+        band_n {
+            vbus metal4 $plate [expr {$y_mim + $half - 0.6}] $y_bus 0.5
+            vbus metal4 $contact [expr {$y_mim + $half - 0.3}] [expr {$y_cross + 0.17}] 0.24
+            via3 $contact $y_cross
+            set band_cross $contact
+        }
+        band_p {
+            vbus metal4 $plate [expr {$y_mim + $half - 0.6}] $y_bus 0.5
             vbus metal4 $contact [expr {$y_mim + $half - 0.3}] $y_bus 0.24
+            via3 $plate $y_cross
+            set outn_end $contact
+            set outp_start $plate
         }
     }
 }
-hbus metal4 -$x_out [expr {-($band_size + 1.86) / 2 + 0.26}] $y_bus 0.3
-hbus metal4 1.5 $x_out $y_bus 0.3
-hbus metal3 [expr {-8.2 - 1.93}] [expr {8.2 + 1.93}] $y_cm 0.2
+
+# the outp contact of band_n dips under the outn bus to the top plate of band_p
+hbus metal3 $band_cross $outp_start $y_cross 0.2
+hbus metal4 -$x_out $outn_end $y_bus 0.3
+hbus metal4 $outp_start $x_out $y_bus 0.3
+set lead_contact [expr {10.81 + 1.93 - 0.26}]
+hbus metal3 [expr {-$lead_contact - 0.3}] [expr {$lead_contact + 0.3}] $y_cm 0.2
 
 # cm down the axis, from the sink gates over the bank to the lead capacitors
 vbus metal3 0 [expr {$y_cm - 0.2}] [expr {$y_sink + 1.9}]

@@ -833,13 +833,19 @@ C {lab_pin.sym} 900 40 0 0 {name=l52 sig_type=std_logic lab=outp}
 T {band limit} 880 70 0 0 0.3 0.3 {}
 N 920 40 920 140 {lab=outp}
 N 920 200 920 300 {lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 170 0 0 {name=band model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 170 0 0 {name=band_p model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 170 2 0 {name=band_n model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 860 140 0 0 {name=l151 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 860 200 0 0 {name=l152 sig_type=std_logic lab=outn}
 T {103 fF across the outputs
 narrows the noise band, and
 the drawn outputs add about
 20 fF of their own, so the
 store-phase time constant
-stays at 57 ns at ss} 900 340 0 0 0.2 0.2 {}
+stays at 57 ns at ss. Two
+halves in anti-parallel put
+one bottom plate on each
+output} 900 340 0 0 0.2 0.2 {}
 
 C {lab_pin.sym} 1010 80 0 1 {name=l119 sig_type=std_logic lab=outp,shunt_p_tap[8:0]}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1010 110 0 0 {name=shunt_p[9:0]
