@@ -242,10 +242,12 @@ N -100 10 -100 40 {lab=tail}
 N 100 10 100 40 {lab=tail}
 N -100 40 0 40 {lab=tail}
 N 0 40 100 40 {lab=tail}
-N 0 40 0 70 {lab=tail}
 C {lab_pin.sym} -100 40 0 0 {name=l22 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} -20 100 0 0 {name=M_tail
-W=2
+N -100 40 -100 70 {lab=tail}
+N 100 40 100 70 {lab=tail}
+T {tail in two equal units, one each side of the axis} -300 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -120 100 0 0 {name=M_tail_left
+W=1
 L=0.15
 nf=1
 mult=1
@@ -258,13 +260,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N -40 100 -60 100 {lab=strobe}
-C {lab_pin.sym} -60 100 0 0 {name=l23 sig_type=std_logic lab=strobe}
-N 0 100 20 100 {lab=vss}
-C {lab_pin.sym} 20 100 0 1 {name=l24 sig_type=std_logic lab=vss}
-N 0 130 0 150 {lab=vss}
-C {lab_pin.sym} 0 150 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {2 mV resolves in 1.3 ns at ss} 60 140 0 0 0.2 0.2 {}
+N -140 100 -160 100 {lab=strobe}
+C {lab_pin.sym} -160 100 0 0 {name=l23 sig_type=std_logic lab=strobe}
+N -100 100 -80 100 {lab=vss}
+C {lab_pin.sym} -80 100 0 1 {name=l24 sig_type=std_logic lab=vss}
+N -100 130 -100 150 {lab=vss}
+C {lab_pin.sym} -100 150 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 120 100 0 1 {name=M_tail_right
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 140 100 160 100 {lab=strobe}
+C {lab_pin.sym} 160 100 0 1 {name=l91 sig_type=std_logic lab=strobe}
+N 100 100 80 100 {lab=vss}
+C {lab_pin.sym} 80 100 0 0 {name=l92 sig_type=std_logic lab=vss}
+N 100 130 100 150 {lab=vss}
+C {lab_pin.sym} 100 150 0 1 {name=l93 sig_type=std_logic lab=vss}
+T {2 mV resolves in 1.3 ns at ss} 180 140 0 0 0.2 0.2 {}
 
 N -440 -240 -440 -700 {lab=left_out}
 N -440 -700 560 -700 {lab=left_out}
