@@ -146,17 +146,18 @@ pair locali -0.97 6.99 -0.80 8.085
 pair locali -0.97 7.915 -0.21 8.085
 pair locali -0.38 7.915 -0.21 8.45
 
-# cross-coupling on metal2, right_out low and left_out high
-rect locali -1.285 7.115 -0.80 7.285
-mcon -1.2 7.2
-via1 -1.2 7.2
+# cross-coupling on metal2: both far contacts at one height, right_out
+# crossing low and left_out high, each with a riser at the far contact
+pair locali -1.285 7.115 -0.80 7.285
+foreach x {-1.2 1.2} {
+    mcon $x 7.2
+    via1 $x 7.2
+}
+pair metal2 -1.34 7.2 -1.06 7.84
 via1 0.59 7.2
 rect metal2 -1.36 7.06 0.75 7.34
-rect locali 0.80 7.615 1.285 7.785
-mcon 1.2 7.7
-via1 1.2 7.7
 via1 -0.59 7.7
-rect metal2 -0.75 7.56 1.36 7.84
+rect metal2 -0.75 7.56 1.34 7.84
 
 # precharge pfets, gates up on one strobe bar
 foreach x {-2.37 -1.37 1.37 2.37} {
@@ -285,6 +286,11 @@ rect metal1 -0.115 [expr {$track_low - 0.115}] 0.115 [abs_y 3.55]
 hop 0 0.72 $track_low
 rect metal1 0.605 [abs_y 5.28] 0.835 $track_low
 
+# a mirror of the jog over to pb, so that decided_bar loads the two hit
+# inputs alike
+hop 0 -0.72 $track_low
+rect metal1 -0.835 [abs_y 5.13] -0.605 $track_low
+
 # set and clear gates (nand): pmos in parallel with the output between them,
 # nmos in series with the stack node between them
 foreach side {-1 1} {
@@ -293,7 +299,6 @@ foreach side {-1 1} {
     set a_in [expr {$a - 0.22 * $side}]
     set a_out [expr {$a + 0.22 * $side}]
     set b_in [expr {$b - 0.22 * $side}]
-    set b_out [expr {$b + 0.22 * $side}]
     to_vdd $a [expr {-$side}] 0.84
     to_vdd $b $side 0.84
     to_vss $b $side 0.84
