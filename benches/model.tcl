@@ -154,6 +154,7 @@ proc model::trip_deck {header netlist top_ff levels_mv} {
         "trip point of preamp and latch at the top plate, staircase of [llength $levels_mv] trials" \
         ".include $header" \
         ".include $netlist" \
+        ".options klu" \
         "vsupply vdd 0 {vdd}" \
         "vground vss 0 0" \
         "vreference ref_source 0 {vref}" \

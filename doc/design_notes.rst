@@ -251,6 +251,98 @@ Logic image not found in a run folder with capitals
    signoff does for its own decks. The same bench then converted 831.4 fF to code 447 in a
    clone under such a folder.
 
+preamp layout
+-------------
+
+Segmented loads low by their contacts
+   Each load and shunt resistor is ten strips in series, so nine extra end contacts add to a
+   280 um strip. The strips are 27.52 um long, which gives the 280 um strip's resistance.
+   The stability bench's replicas copy the ten segments, because its check compares them to
+   the loads within 0.2%. The segments' own end capacitance lowers the phase margin on the
+   schematic from 71.0 to 68.3 deg at tt.
+
+Store-phase time constant over 60 ns
+   With the first extraction the store-phase time constant read 62.9 ns at ss, against
+   56.9 ns on the schematic. The drawn outputs carry about 20 fF more, 5.7 fF of it the
+   fringe of the band capacitor's plates. The band capacitor is now two 4.85 um halves in
+   anti-parallel, so each output carries one bottom plate. The time constant reads 57.4 ns
+   at ss and the noise 0.233 fF at tt, from `signoff sim signoff/ticsense.toml noise` at
+   commit 82a415d with the preamplifier extracted.
+
+Outputs unequal
+   The band capacitor's single bottom plate sat on outn, so outn carried 3.7 fF more than
+   outp. The anti-parallel halves bring it to 1.9 fF, which is left by the logic row's outn
+   tracks across the centre devices and the cm trunk.
+
+latp and latn on different tracks
+   The two links from the storage capacitors to the store switches ran at different heights
+   and read 11.6 and 12.4 fF. They share the same tracks now and read 11.7 fF each, and each
+   couples about 0.1 fF to store and to store_b. No store, store_b, eq, dec or equalize_b
+   wire passes over either storage capacitor.
+
+cm beside equalize_b
+   The equalize_b link ran beside the cm trunk (1.4 fF). It was moved, and 0.62 fF is left.
+
+Dummy resistors shorted to the bank
+   A sign error drew the tie of the bank's dummy strips across the whole bank, joining the
+   dummies to every strip. Notch errors in DRC showed it, and the coordinate was corrected.
+
+Spacing and area at the devices
+   The input pair's gate via sat 0.115 um from its drain strip and was moved up the joined
+   gate contacts. The lone spare gate contacts of the nf = 2 halves were under the metal1
+   area and are joined by a bar. The logic row's generator well stood out below the drawn
+   well and the drawn well was extended. The latp and latn links passed within 1.34 um of
+   the dummy capacitors (capm.11), and the dummies were moved out. The left supply spines
+   were left open because the rails ran only to the right, and the rails are now symmetric.
+
+strongarm_latch layout
+----------------------
+
+Devices off by half a micron
+   A Tcl integer division of W = 1 placed the back-end devices 0.5 um off, so gates touched
+   drains on local interconnect and LVS found shorts. The division is in floating point.
+
+Input pair twice its width
+   The generator's w is the width of one finger, so W = 4 with nf = 2 drew 8 um. It is given
+   2 um a finger.
+
+Unequal drains of the input pair
+   The two far cross-coupling contacts sat at different heights, and left_drain and
+   right_drain differed by 23 aF. Both contacts sit at one height, and the decided_bar jog,
+   which passed beside right_hit's input alone, has a mirror stub on the left. left_out and
+   right_out read 3.86 and 3.84 fF, the drains 1.558 fF each, and inp and inn 1.057 fF each.
+
+Notch at the nor
+   A 0.05 um metal1 notch between the nor's decided_bar riser and its nmos drains failed
+   met1.2 in both decks. The joining bar is wider.
+
+Resolve bench without a decision at the default tolerance
+   At ngspice's default reltol the resolve bench read 1000 ns, on the original schematic too,
+   because a 0.1 mV step is under the solver's tolerance and the latch followed the kickback
+   at the strobe edge. The latch's and the mirror's configurations run at reltol = 1e-4, as
+   the channel's does.
+
+bias_mirror layout
+------------------
+
+Half-width units
+   Splitting the reference and the branch into W = 1 um halves would put the reference in the
+   middle of a common-centroid row, but a W = 1 um unit mirrors into the preamplifier's
+   W = 2 um tail units at 5.30 uA each at tt against 4.80 uA, about 10% more tail current, in
+   a deck outside sign-off. Every unit stays W = 2 um, L = 1 um, in the order dummy, branch,
+   reference, dummy, dummy, so the row has a first-order gradient error between the two units.
+
+Drop resistor in three strips
+   The vcasp drop is three 17.65 um strips in series. Their extra end contacts give about
+   1.6% more drop at the high-resistance corner (vcasp 0.430 V against 0.434 V at ss, -40 C).
+
+Spacing at the switches and rings
+   Spare gate contacts were under the metal1 area and their pads were grown outwards. Stub
+   ends came within 0.13 um of the switches' drain stripes and now start at the pad. A metal2
+   notch where a via pad met a jog was removed by drawing horizontal metal2 as wide as the
+   pads. Neighbouring guard-ring implants sat 0.35 um apart against 0.38 um, and the rings
+   are 0.8 um apart.
+
 sar_control and its flow
 ------------------------
 
