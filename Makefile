@@ -37,16 +37,16 @@ build/logic/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s sar_control_cosim $^
 
-# one conversion at the typical corner on the extracted array, outside sign-off
+# one conversion at the typical corner on the extracted blocks, outside sign-off
 build/convert/header.spice:
 	@mkdir -p $(@D)
 	printf '%s\n' '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' \
 	  '.temp 27' '.param vdd=1.8' '.param vref=1.0' > $@
 
-build/extracted/balance_array.spice: build/layout/balance_array.gds build/xschem/balance_array.spice
-	signoff extract signoff/balance_array.toml balance_array
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
+	signoff extract signoff/$*.toml $*
 
-build/convert/cells.spice: build/extracted/balance_array.spice $(filter-out build/xschem/balance_array.spice,$(NETLISTS))
+build/convert/cells.spice: $(LEAVES:%=build/extracted/%.spice)
 	@mkdir -p $(@D)
 	cat $^ > $@
 	sed -n '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/p' $(KIT_CELLS) >> $@
