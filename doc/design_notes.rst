@@ -251,6 +251,28 @@ Logic image not found in a run folder with capitals
    signoff does for its own decks. The same bench then converted 831.4 fF to code 447 in a
    clone under such a folder.
 
+Conversion CPU over 120 s with the extracted comparator
+   The CI run of commit b26a9ec, the first with all four blocks extracted, cost 174.1, 179.1
+   and 174.5 s of CPU per conversion at tt, ss and ff, and 36.2 minutes of wall time, against
+   85.4 s and 15.7 minutes in the CI run of commit 8744b98 on an earlier machine. The
+   extraction itself costs little. The 456.0 fF deck of that run, run twice side by side at
+   the same load with the comparator's schematics from commit b41be21 in place of the
+   extractions, took 128.1 s against 129.4 s, and the trip staircase 87.9 s against 87.3 s.
+   The rest is this machine under load, where the same deck costs 110 s with one other ngspice run
+   beside it and 184 s with three. Three changes were run on that deck, each against an
+   unchanged copy at the same load:
+
+   * KLU in place of the default sparse solver: 96.3 s against 109.6 s, and 56.5 s against
+     66.4 s on the trip staircase, with the same codes and the same staircase levels. It is
+     in benches/channel.spice and the staircase deck, and the CI run above has it.
+   * Gear integration with KLU: 157.2 s against 129.4 s, with 6187 time points against 4739.
+     Not kept.
+   * trtol of 10 with KLU: the same 4739 time points, 169.3 s against 156.0 s. Not kept.
+
+   Run alone on the machine, a conversion of 831.4 fF (`make` at commit 9445194) costs
+   84.0 s. The conversion CPU under CI load and the CI length stand in the pending list with
+   these figures.
+
 preamp layout
 -------------
 

@@ -31,11 +31,26 @@ enable pin, parks the channel after the frame in progress and turns its bias off
 
 ## Layout
 
-The balance array and its switches are drawn (layout/balance_array.tcl, with the switch cell
-from layout/bottom_switch.tcl), and every whole-channel bench simulates its extraction. Magic
-extracts each cap_mim_m3_1 unit about 1.8 fF above its MIM value, so the units are 3.74 um
-square, and the extracted Cu is 32.00 fF at tt (LSB 1.000 fF) in the weights bench of the CI
-run of commit 8744b98. The supported sensor range is 456 to 1193 fF. Its low end is the
+Every analog block is drawn, each by one Magic Tcl script that places the kit's device
+generators and draws the wires between them, and every whole-channel bench simulates Magic's
+extraction of all four (capacitance only). The wiring between the blocks (latp, latn, decided,
+decision, the plate drives and the control lines from the boundary buffers) is still an
+estimated load in spice/ticsense.spice, and stays so until the channel is drawn.
+
+| block | script | area | extracted wiring | matching |
+|---|---|---|---|---|
+| balance_array | layout/balance_array.tcl, with layout/bottom_switch.tcl | 20377 um2 | 1343 fF | common-centroid top-plate group, hold behind dummies and a grounded floor |
+| preamp | layout/preamp.tcl | 7596 um2 | 404 fF | common-centroid input quad with dummies, interdigitated sources, segmented loads side by side, one MIM row with dummies |
+| strongarm_latch | layout/strongarm_latch.tcl | 290 um2 | 49 fF | mirror-symmetric about the vertical axis, strobe on the axis |
+| bias_mirror | layout/bias_mirror.tcl | 469 um2 | 44 fF | reference unit in the middle of the mirror row, with dummies |
+
+The areas and wiring capacitances are signoff's figures in the CI run of commit b26a9ec.
+
+### Balance array
+
+Magic extracts each cap_mim_m3_1 unit about 1.8 fF above its MIM value, so the units are
+3.74 um square, and the extracted Cu is 32.00 fF at tt (LSB 1.000 fF) in the weights bench of
+the CI run of commit b26a9ec. The supported sensor range is 456 to 1193 fF. Its low end is the
 extracted Cref at cap high (445.8 fF at ss) with 10 fF of margin. Its high end leaves 10 fF
 below the extracted full scale at cap low (1203.4 fF at ff), and the top plate then carries
 3.73 pF at cap high, under 4 pF.
@@ -51,44 +66,93 @@ grounded metal4 floor. Cb is 3.78 um square, 0.57 fF over a unit at tt, to make 
 17.1 fF of parasitic on the bridge node over 31, which the weights bench measures with a second
 .ac that drives the bridge. The 20 bottom-switch units and the reset gates form the row below.
 
+### Preamplifier
+
+The preamplifier is drawn in rows, about 66 by 115 um. From the top, the PMOS source units
+alternate between the two folds in n p p n order with dummies, and the two cascodes sit side by
+side between dummies. The input pair is four 25 um halves in A B B A order with a dummy half at
+each end. The twelve tail units and the two sinks follow, each row with dummies, then the two
+degeneration strips between dummy strips. One resistor bank in its own guard ring holds
+shunt_n, load_n, load_p and shunt_p side by side between dummy strips, each resistor ten
+27.52 um segments in series, which together give the 280 um strip's resistance with the extra
+contacts. The switch row has the store switches mirrored about the centre, the store inverter,
+the equalize nor and the equalize switches. The lead capacitors, the band capacitor as two
+4.85 um halves in anti-parallel, and the two Cos form one MIM row with a dummy at each end,
+symmetric about the centre. No store, store_b, eq, dec or equalize_b wire passes over either
+Cos, and latp and latn run on the same tracks (11.7 fF each). cm, outp and outn are labelled in
+the top cell for the stability and noise benches.
+
+![preamplifier layout](doc/plots/preamp_layout.png)
+
+Seven source units a side can't share one centroid in a single row, and the n p p n order leaves
+the two folds a seventh of a pitch apart. The cascodes and sinks are one unit a side, placed side
+by side. outn carries 1.9 fF more than outp (40.5 against 38.6 fF), from the switch row's outn
+tracks that cross the centre devices.
+
+### Latch
+
+The latch is mirror-symmetric about the vertical axis, with strobe on metal3 along the axis.
+From the bottom, the two tail halves, the input pair, the cross-coupled nmos pair and the
+cross-coupled pmos pair each sit beside their partner across the axis, with the four precharge
+devices outside. The hit inverters, the set and clear latch, the output buffers and the spare
+pair form a row of mirrored columns above, with the nor on the axis. left_out and right_out
+extract at 3.86 and 3.84 fF, the drains of the input pair at 1.558 fF each, and inp and inn at
+1.057 fF each.
+
+![latch layout](doc/plots/strongarm_latch_layout.png)
+
+### Bias mirror
+
+The mirror's nmos units are one row in the order dummy, branch, reference, dummy, dummy, every
+unit W = 2 um, L = 1 um like the preamplifier's tail and source units, and the lvt pmos diode
+sits between two dummies. clear_mirror and clear_vbn sit beside the nmos gates and the filter
+resistor, and lift_vbp and lift_vcasp beside the pmos diode and the drop resistor, which is
+three strips in series. With one branch unit the row is not common centroid, so a gradient
+across it reaches the branch's current in full.
+
+![bias mirror layout](doc/plots/bias_mirror_layout.png)
+
 ## Results
 
-Every figure below is from the CI run of commit 8744b98 (`.ci/run` on a clean clone, which ran
-`signoff run` on both configurations). balance_array and ticsense both ended SIGNOFF PASS. In
-the whole-channel rows the balance array is Magic's extraction of the drawn layout
-(capacitance only), and the preamplifier, latch, bias mirror and the kit buffers are schematics
-with estimated loads on the wiring between blocks. signoff labels such a row "schematic"
-because some of its blocks are. The rows of balance_array simulate the extracted array alone.
-The model rows use the real-number model with its parameters from block simulations at the
-same corner. Rows marked (project) are the project's own, with the limits of the plan's
-"Beyond the specification".
+Every figure below is from the CI run of commit b26a9ec (`.ci/run` on a clean clone, which ran
+`signoff run` on all five configurations). balance_array, preamp, strongarm_latch, bias_mirror
+and ticsense all ended SIGNOFF PASS. In every whole-channel row the balance array, the
+preamplifier, the latch and the bias mirror are Magic's extractions of their drawn layouts
+(capacitance only), with estimated loads on the wiring between the blocks. signoff still labels
+a whole-channel row "schematic", because the kit's buffer cells are simulated from the kit's
+SPICE netlist. Each block's own configuration simulates its rows with the other drawn blocks
+extracted too. The model rows use the real-number model with its parameters from block
+simulations of the extracted blocks at the same corner. Rows marked (project) are the
+project's own, with the limits of the plan's "Beyond the specification".
 
 | row | limit | figure | bench, corner | netlist |
 |---|---|---|---|---|
-| code_error_typ | 2 LSB at tt | 0.50 LSB | conversion, tt | extracted array |
-| code_error | 3 LSB | 0.50 / 0.79 / 0.72 LSB at tt / ss / ff | conversion, tt ss ff | extracted array |
-| settle (ticsense) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted array |
+| code_error_typ | 2 LSB at tt | 0.60 LSB | conversion, tt | extracted blocks |
+| code_error | 3 LSB | 0.60 / 0.79 / 0.72 LSB at tt / ss / ff | conversion, tt ss ff | extracted blocks |
+| settle (ticsense) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted blocks |
 | settle (balance_array) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted array alone |
 | unit_capacitance (balance_array, project) | 31.68 to 32.32 fF at tt | 32.00 fF | weights, tt | extracted array alone |
-| carry_error (balance_array, project) | within 0.5 LSB | -0.02 / -0.09 / +0.06 LSB at tt / ss / ff | weights, tt ss ff | extracted array alone |
-| hold_coupling (balance_array, project) | 30 aF | 16.4 / 16.5 / 16.4 aF at tt / ss / ff | coupling, tt ss ff | extracted array alone |
-| drc, lvs (balance_array) | zero errors, match | no error in KLayout or Magic, LVS match | balance_array configuration | layout |
-| offset | sigma 0.3 mV | 0.103 mV, 30 samples | offset, tt under mismatch | extracted array |
-| resolve | 200 ns | 152.8 ns at -40 C and at 85 C | resolve, ss 1.62 V | schematic |
-| resolve_margin (project) | 170 ns | 152.8 ns at -40 C and at 85 C | resolve, ss 1.62 V | schematic |
-| testmode_code | 256 +- 4 | 255 / 255 / 255 at tt / ss / ff | testmode, tt ss ff | extracted array |
-| supply_current | 120 uA | 76.5 uA, and 81.8 uA with the logic's 9.55 uW at 1.8 V | power, tt; flow | extracted array; routed logic |
-| supply_margin (project) | 90 uA at tt | 76.5 uA | power, tt | extracted array |
-| cmfb_stability | at least 60 deg | 71.0 / 71.4 / 70.3 deg at tt / ss / ff | stability, tt ss ff | schematic |
-| model_agreement | 1 LSB | 0 / 0 / 0 LSB at tt / ss / ff | conversion, tt ss ff | model against extracted array |
+| carry_error (balance_array, project) | within 0.5 LSB | -0.09 to +0.06 LSB over tt, ss and ff | weights, tt ss ff | extracted array alone |
+| hold_coupling (balance_array, project) | 30 aF | 16.4 to 16.5 aF over tt, ss and ff | coupling, tt ss ff | extracted array alone |
+| offset | sigma 0.3 mV | 0.124 mV, 30 samples | offset, tt under mismatch | extracted blocks |
+| resolve | 200 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted blocks |
+| resolve_margin (project) | 170 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted blocks |
+| resolve (strongarm_latch) | 200 ns | 153.38 to 153.42 ns at -40 and 85 C | resolve, ss 1.62 V | extracted blocks |
+| resolve (bias_mirror) | 200 ns | 153.38 to 153.42 ns at -40 and 85 C | resolve, ss 1.62 V | extracted blocks |
+| testmode_code | 256 +- 4 | 255 / 255 / 255 at tt / ss / ff | testmode, tt ss ff | extracted blocks |
+| supply_current | 120 uA | 76.6 uA, and 81.9 uA with the logic's 9.55 uW at 1.8 V | power, tt; flow | extracted blocks; routed logic |
+| supply_margin (project) | 90 uA at tt | 76.6 uA | power, tt | extracted blocks |
+| cmfb_stability (ticsense and preamp) | at least 60 deg | 66.6 / 66.9 / 66.3 deg at tt / ss / ff | stability, tt ss ff | extracted preamplifier and bias mirror |
+| model_agreement | 1 LSB | 1 / 0 / 1 LSB at tt / ss / ff | conversion, tt ss ff | model against extracted blocks |
 | inl (stretch) | 1 LSB | 0.43 LSB, worst of 30 samples (0.10 to 0.43) | linearity, tt under mismatch | model, weights of the extracted array |
-| noise (stretch) | 0.3 fF | 0.231 / 0.224 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted array |
-| noise_margin (project) | 0.27 fF | 0.231 / 0.224 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted array |
-| store_time_constant (project) | 60 ns at ss, -40 C | 56.7 ns | noise, ss | schematic |
-| standby_current (project) | 0.1 uA at tt | 0.0062 uA | standby, tt | extracted array |
-| standby_current_corners (project) | 1 uA at ss and ff | 0.0026 / 0.69 uA at ss / ff | standby, ss ff | extracted array |
-| wakeup_code (project) | 0 or 1 LSB | 0 / 0 / 0 LSB at tt / ss / ff | standby, tt ss ff | extracted array |
-| wakeup (project) | 6.5 us | 0.090 us at -40 C and at 85 C | wakeup, ss 1.62 V | schematic |
+| noise (stretch) | 0.3 fF | 0.233 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
+| noise_margin (project) | 0.27 fF | 0.233 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
+| store_time_constant (project) | 60 ns at ss, -40 C | 57.5 ns | noise, ss | extracted blocks |
+| standby_current (project) | 0.1 uA at tt | 0.0064 uA | standby, tt | extracted blocks |
+| standby_current_corners (project) | 1 uA at ss and ff | 0.0028 / 0.69 uA at ss / ff | standby, ss ff | extracted blocks |
+| wakeup_code (project) | 0 or 1 LSB | 0 / 0 / 0 LSB at tt / ss / ff | standby, tt ss ff | extracted blocks |
+| wakeup (project) | 6.5 us | 0.118 us at -40 C, 0.111 us at 85 C | wakeup, ss 1.62 V | extracted blocks |
+| drc, lvs (each block) | zero errors, match | no error in KLayout or Magic, LVS match, for all four blocks | each block's configuration | layout |
 | logic_bench | 0 failures | 0 | logic | RTL and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow | routed sar_control |
@@ -96,17 +160,21 @@ same corner. Rows marked (project) are the project's own, with the limits of the
 | flow_hold_slack | at least 0 ns | 0.157 ns | flow | routed sar_control |
 
 The model's parameters at tt are Cu 32.00 fF, Cref 384.0 fF, 2105.0 fF on the top plate
-besides the sensor, and a residual offset of -0.010 mV at the top plate, and the model reads
-the transistors' code at every test value of every corner. At tt the 640.7, 831.4 and 895.3 fF
-cases read 256, 447 and 511. The extreme raw codes sat 72, 8 and 149 codes above 0 and 214, 380
-and 13 codes below 1023 at tt, ss and ff.
+besides the sensor, and a residual offset of 0.028 mV at the top plate. The model reads the
+transistors' code at every test value of every corner but two, each one code apart: at tt the
+456.0 fF case reads 71 on the transistors and 72 in the model, and at ff the 640.7 fF case reads
+365 against 364. At tt the 640.7, 831.4 and 895.3 fF cases read 256, 447 and 511. The extreme
+raw codes sat 71, 8 and 149 codes above 0 and 215, 380 and 13 codes below 1023 at tt, ss and
+ff.
 
 The preamplifier's noise was cut by doubling the input pair's current (a 60 uA tail, seven
 source units a side) at the same 20 um2 of pair area, with a 120 fF band capacitor and two load
 units in series across the outputs, which halve the differential load and keep the gain near
-50. A pmos equalize switch brings clipped outputs back within the equalize window at ss,
--40 C, where the nmos switches hardly conduct. doc/design_notes.rst gives the steps and the
-figures before and after.
+50. Once drawn, the band capacitor became two 4.85 um halves in anti-parallel, because the
+drawn outputs carry about 20 fF more and the store-phase time constant had read 62.9 ns at ss.
+A pmos equalize switch brings clipped outputs back within the equalize window at ss, -40 C,
+where the nmos switches hardly conduct. doc/design_notes.rst gives the steps and the figures
+before and after.
 
 In standby the vdd current at ff (0.69 uA) is mostly leakage of the latch, the array's switch
 drivers and reset gates, and the preamplifier. The standby figures do not hold the logic's
@@ -116,22 +184,24 @@ typical library and the activity of a gate-level simulation of five frames. The 
 refers the preamplifier's noise to the top plate through the total that an array copy at the
 bench's corner carries with the largest supported sensor.
 
-All five planted faults are caught: one unit of bit 9 drawn on the bit 8 plate fails LVS of
-balance_array; the bridge capacitor drawn as two units in the schematic and the layout alike
-still passes LVS and fails carry_error; the preamplifier without its lead capacitors misses
-cmfb_stability; test_mode taken straight into the plate select, without its synchroniser,
-fails the logic bench; and the bias mirror's pmos pull-ups driven by pd instead of its
-complement, which pulls the bias off in normal operation, leaves the wakeup bench with no
-figure.
+All six planted faults are caught. One unit of bit 9 drawn on the bit 8 plate fails LVS of
+balance_array. The bridge capacitor drawn as two units in the schematic and the layout alike
+still passes LVS and fails carry_error (-29.4 LSB). The preamplifier drawn and netlisted without
+its lead capacitors still passes LVS and misses cmfb_stability in the preamp configuration
+(59.35 to 59.57 deg, under 1 deg from the limit). test_mode taken straight into the plate select,
+without its synchroniser, fails the logic bench (94 failures). The bias mirror's pmos pull-ups
+driven by pd instead of its complement, in the schematic and the layout alike, leave the wakeup
+bench with no figure. The mirror's drain-to-gate strap drawn on the branch unit instead of the
+reference fails LVS of bias_mirror.
 
 The four crossings of supply, temperature and passives are recorded in doc/crossings.rst for
-commit d8a2420, with the wakeup bench added: every crossing row was met. The whole conversion
-over 8 mismatch samples there is from commit 946aa5d on the schematic array and was not rerun
-after the array and the preamplifier changed.
+commit d8a2420, on the schematic comparator, with the wakeup bench added: every crossing row was
+met. The whole conversion over 8 mismatch samples there is from commit 946aa5d on the schematic
+array and was not rerun after the array and the preamplifier changed.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
-prints. It holds the layouts of the preamplifier, the latch and the bias mirror, which are not
-drawn yet, and logic_parked_power.
+prints. It holds logic_parked_power, the CPU time of one whole-channel conversion and the
+length of the CI run.
 
 ## Pins
 
@@ -192,71 +262,79 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, compiles the logic for d_cosim, builds the array's GDS with Magic, extracts it, and converts one sensor value (`SENSOR_FF`, default 831.4 fF) at tt on the extracted array, printing the code beside the charge equation's code from the extracted weights |
-| `make layout` | runs layout/balance_array.tcl in Magic, which sources layout/bottom_switch.tcl for the switch cell, and writes build/layout/balance_array.gds |
+| `make` | netlists the xschem leaves, compiles the logic for d_cosim, builds the four blocks' GDS with Magic, extracts them, and converts one sensor value (`SENSOR_FF`, default 831.4 fF) at tt on the extracted blocks, printing the code beside the charge equation's code from the extracted weights |
+| `make layout` | runs each block's script in layout/ in Magic and writes build/layout/BLOCK.gds for balance_array (whose script sources layout/bottom_switch.tcl), preamp, strongarm_latch and bias_mirror |
 | `make test` | runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, the configurations at the same time |
 | `make crossings` | the shortest bench of each block at four crossings of supply, temperature and passives, written into doc/crossings.rst (outside CI, 6.2 minutes on 4 cores at commit d8a2420) |
 | `make mismatch` | the conversion bench over 8 fixed-seed mismatch samples at tt, two samples at a time with three workers each, written into doc/crossings.rst (outside CI) |
 | `signoff sim signoff/ticsense.toml BENCH --corner tt` | one bench at one corner, while designing |
-| `signoff extract signoff/balance_array.toml balance_array` | extraction and LVS of the array in seconds, into build/extracted |
-| `make plots` | the datasheet's plots from the last `signoff run` of ticsense (gnuplot, Debian's gnuplot-nox, which CI does not need), and the layout picture from the built GDS (`$PYTHON_EXE` with the klayout module) |
+| `signoff extract signoff/BLOCK.toml BLOCK` | extraction and LVS of one drawn block in seconds, into build/extracted |
+| `make plots` | the datasheet's plots from the last `signoff run` of ticsense (gnuplot, Debian's gnuplot-nox, which CI does not need), and the four layout pictures from the built GDS (`$PYTHON_EXE` with the klayout module) |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, prints the pending list and
 calls `make test`.
 
 ## Run time
 
-One whole-channel conversion on the extracted array (reset to cycle 15, 8 us of transient) cost
-85.4, 88.3 and 81.2 s of CPU at tt, ss and ff in the CI run of commit 8744b98, the mean over the
-ten conversions of each corner (figure cpu_seconds_per_conversion), with all 8 cores busy. The
-conversion bench runs the model's trip-point run and its ten conversions on three workers, each
-ngspice with one thread in a folder of its own, after the weights .ac (about 5 s). The
-trip-point run cost 43.1, 39.3 and 45.7 s in the same run.
+One whole-channel conversion on the extracted blocks (reset to cycle 15, 8 us of transient)
+cost 174.1, 179.1 and 174.5 s of CPU at tt, ss and ff in the CI run of commit b26a9ec, the mean
+over the ten conversions of each corner (figure cpu_seconds_per_conversion), with all 8 cores
+busy. That is over the plan's 120 s, and the row stands in the pending list. The conversion
+bench runs the model's trip-point run and its ten conversions on three workers, each ngspice
+with one thread and the KLU solver in a folder of its own, after the weights .ac (about 5 s).
+The trip-point run cost 105.4, 99.3 and 102.3 s in the same run. The extracted comparator
+itself adds about 1%: run side by side at the same load, the 456.0 fF deck took 129.4 s with
+the extractions and 128.1 s with the comparator's schematics of commit b41be21. The same
+conversion cost 85.4 s in the CI run of commit 8744b98 on an earlier machine, and its CPU here
+grows with the number of ngspice runs beside it (110 s with one, 184 s with three). Alone on
+the machine, `make` converted 831.4 fF on the four extracted blocks to code 447 (the charge
+equation's code too) in 84.0 s of CPU at commit 9445194, whose Makefile extracts every block for
+it.
 
-CPU time of each bench at the corners its row runs, from one `signoff sim` of that bench under
-`/usr/bin/time`, at the commit named:
+CPU time of each bench at the corners given, from one `signoff sim` of that bench under
+`/usr/bin/time` at commit b26a9ec, three benches at a time, except the conversion and offset
+benches, whose figures are their own from the CI run:
 
-| bench | configuration | corners | CPU | commit |
+| bench | configuration | corners | CPU | wall |
 |---|---|---|---|---|
-| conversion | ticsense | tt, ss, ff | about 15 min at each corner, 5.8 min of wall time at tt on three workers | d8a2420 |
-| offset | ticsense | tt, 30 samples | about 17 min (30 to 37 s a sample, from 2 samples) | e156880 |
-| standby | ticsense | tt, ss, ff | 255, 273 and 250 s | bd38039 |
-| linearity | ticsense | tt, 30 samples | about 8 min (15 s a sample, from 2 samples) | ae4cdef |
-| power | ticsense | tt | 308 s | 78ea9b3 |
-| testmode | ticsense | tt | 132 s | e156880 |
-| flow | ticsense | none | 105 s (73 s of wall time) | 3e5a3bd |
-| settle | ticsense | ss at -40 and 85 C | 136 s | bc8875a |
-| settle | balance_array | ss at -40 and 85 C | 115 s | 47db312 |
-| resolve | ticsense | ss at -40 and 85 C | 35 s | 78ea9b3 |
-| noise | ticsense | tt, ss, ff | 18 s | 78ea9b3 |
-| coupling | balance_array | tt | 15 s | 47db312 |
-| weights | balance_array | tt, ss, ff | 5 to 8 s a corner | 47db312 |
-| wakeup | ticsense | ss at -40 and 85 C | 2.5 s each | bd38039 |
-| stability | ticsense | tt, ss, ff | 3 s | 78ea9b3 |
-| logic | ticsense | none | 1.8 s | 3e5a3bd |
+| conversion | ticsense | tt, ss, ff | about 1860 s at each corner (trip run and ten conversions) | 21 min at each corner in the CI run |
+| offset | ticsense | tt, 30 samples | 2870 s (95.7 s a sample) | in the CI run |
+| linearity | ticsense | tt, 30 samples | 1049 s | 208 s |
+| power | ticsense | tt | 593 s | 597 s |
+| standby | ticsense | tt | 535 s | 539 s |
+| settle | ticsense | ss at -40 and 85 C | 327 s | 167 s |
+| settle | balance_array | ss at -40 and 85 C | 328 s | 235 s |
+| testmode | ticsense | tt | 296 s | 298 s |
+| flow | ticsense | none | 245 s | 210 s |
+| resolve | ticsense, strongarm_latch and bias_mirror alike | ss at -40 and 85 C | 159 s | 84 s |
+| coupling | balance_array | tt | 40 s | 51 s |
+| noise | ticsense | tt | 31 s | 31 s |
+| wakeup | ticsense | ss at -40 and 85 C | 18 s | 12 s |
+| weights | balance_array | tt | 14 s | 14 s |
+| stability | ticsense and preamp alike | tt | 9.5 s | 9.6 s |
+| logic | ticsense | none | 3.2 s | 2.7 s |
 
-The whole CI run, `.ci/run` on a clean clone of commit 8744b98 with an empty HOME, took 15.7
-minutes on 8 cores (105.6 minutes of CPU) and ended with both configurations at SIGNOFF PASS.
-The two configurations run at the same time. The longest bench is the conversion, whose
-specification group took 937 s of wall time in ticsense, and the conversions carry the most CPU.
-The five faults rerun only the stability row, the logic bench, the wakeup row, the carry_error
-row and the LVS of the array, in seconds.
-At commit 7cbef2b, whose only change to the benches is that the model's block runs go
-through the same workers, `.ci/run` on a clean clone took 15.4 minutes (103.2 minutes of CPU)
-and ended with both configurations at SIGNOFF PASS again.
+The whole CI run, `.ci/run` on a clean clone of commit b26a9ec with an empty HOME, took 36.2
+minutes on 8 cores (242.6 minutes of user CPU) and ended with all five configurations at SIGNOFF
+PASS. That is over the plan's 30 minutes, and the row stands in the pending list. The five
+configurations run at the same time. The longest part is the specification group of ticsense
+(2147 s of wall time), where the conversions, the 30 offset samples and the standby bench carry
+the most CPU. The six faults rerun only the stability row, the logic bench, the wakeup row, the
+carry_error row and the LVS of the array and of the bias mirror, in seconds.
 
 ## Sources
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics and their symbols, each drawn by hand |
+| `xschem/` | leaf schematics and their symbols |
 | `layout/balance_array.tcl` | the Magic script that draws the balance array with its reset gates and places the switch cells |
 | `layout/bottom_switch.tcl` | the Magic script that draws the bottom-switch cell |
+| `layout/preamp.tcl`, `layout/strongarm_latch.tcl`, `layout/bias_mirror.tcl` | the Magic scripts that draw the preamplifier, the latch and the bias mirror |
 | `spice/ticsense.spice` | top level: leaves, boundary buffers, logic through d_cosim, estimated loads of the wiring between blocks |
 | `rtl/sar_control.sv` | frame counter with its park, successive-approximation register, test-mode and enable synchronisers |
 | `model/` | the channel's real-number model around sar_control, and its conversion testbench |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for sar_control |
 | `benches/` | ngspice decks, the Tcl conversion, offset, linearity, logic and flow benches with their measurement code and the workers that run ngspice side by side, the logic's testbenches, and the crossings and mismatch runs with their configurations |
 | `tests/` | unit tests, case files and the planted faults |
-| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `signoff/` | the five sign-off configurations (ticsense and one for each drawn block), their locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes, crossings and mismatch record, and the plots with their scripts |
