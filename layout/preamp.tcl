@@ -523,7 +523,7 @@ hbus metal4 $outp_start $x_out $y_bus 0.3
 set lead_contact [expr {10.81 + 1.93 - 0.26}]
 hbus metal3 [expr {-$lead_contact - 0.3}] [expr {$lead_contact + 0.3}] $y_cm 0.2
 
-# cm down the axis, from the sink gates over the bank to the lead capacitors
+# cm down the axis, from the sink gates over the bank to both lead capacitors
 vbus metal3 0 [expr {$y_cm - 0.2}] [expr {$y_sink + 1.9}]
 
 # trunks

@@ -76,7 +76,7 @@ degeneration strips between dummy strips. One resistor bank in its own guard rin
 shunt_n, load_n, load_p and shunt_p side by side between dummy strips, each resistor ten
 27.52 um segments in series, which together give the 280 um strip's resistance with the extra
 contacts. The switch row has the store switches mirrored about the centre, the store inverter,
-the equalize nor and the equalize switches. The lead capacitors, the band capacitor as two
+the equalize nor and the equalize switches. Both lead capacitors, the band capacitor as two
 4.85 um halves in anti-parallel, and the two Cos form one MIM row with a dummy at each end,
 symmetric about the centre. No store, store_b, eq, dec or equalize_b wire passes over either
 Cos, and latp and latn run on the same tracks (11.7 fF each). cm, outp and outn are labelled in
