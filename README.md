@@ -321,6 +321,11 @@ configurations run at the same time. The longest part is the specification group
 (2147 s of wall time), where the conversions, the 30 offset samples and the standby bench carry
 the most CPU. The six faults rerun only the stability row, the logic bench, the wakeup row, the
 carry_error row and the LVS of the array and of the bias mirror, in seconds.
+At commit 43f22c2, whose changes to the tree since b26a9ec are the Makefile's conversion on
+every extracted block and the wording of comments, `.ci/run` on a clean clone with the shared
+lock beside it took 34.6 minutes on 8 cores (236.9 minutes of user CPU) and ended with all five
+configurations at SIGNOFF PASS again, the lock check passing in each. Its conversions cost
+171.6, 186.5 and 172.1 s of CPU at tt, ss and ff, with the same code errors.
 
 ## Sources
 
