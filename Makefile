@@ -33,9 +33,12 @@ build/layout/%.gds: layout/%.tcl
 	  $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/$*.log"; exit 1; }
 
+# the clock gate is the kit's cell, simulated from the kit's functional model
+KIT_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 build/logic/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ -s sar_control_cosim $^
+	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ -s sar_control_cosim $^ \
+	  $(KIT_MODELS)/primitives.v $(KIT_MODELS)/sky130_fd_sc_hd.v
 
 # one conversion at the typical corner on the extracted blocks, outside sign-off
 build/convert/header.spice:

@@ -1,4 +1,4 @@
-* whole-channel bench environment: sensor {cs}, test_mode level {test_level}, rst_n released at 1.1 us
+* whole-channel bench environment: sensor {cs}, test_mode level {test_level}, rst_n released at 0.1 us
 
 .include $ROOT/spice/ticsense.spice
 
@@ -17,7 +17,7 @@ rreference_block vref_pin vref 1
 * clock, reset, mode
 vclock clock_source 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
 rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 1.1u 0 1.102u {vdd})
+vreset reset_source 0 pwl(0 0 0.1u 0 0.102u {vdd})
 rreset reset_source rst_n 50
 vmode mode_source 0 {test_level}
 rmode mode_source test_mode 50

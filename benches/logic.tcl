@@ -45,8 +45,13 @@ proc logic::read_result {text figure prefix {weight {}}} {
     return [list $value $items]
 }
 
+# the clock gate is the kit's own cell, simulated from the kit's functional model
 proc logic::compile {output top sources} {
-    if {[catch {exec iverilog -g2012 -Wall -o $output -s $top {*}$sources 2>@1} log]} {
+    global env
+    set models [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    lappend sources [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]
+    if {[catch {exec iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#1 -o $output -s $top \
+            {*}$sources 2>@1} log]} {
         error "iverilog failed for $top:\n$log"
     }
     if {$log ne ""} {

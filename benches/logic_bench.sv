@@ -25,8 +25,16 @@ module logic_bench;
     localparam real BIAS_SETTLE = 26 * PERIOD;
 
     // enable passes two flops as test_mode does, so an edge up to cycle 11 is taken at cycle 14
-    // of that frame, and the wake comes on the third edge after a rise
-    localparam int WAKE_EDGES = 3;
+    // of that frame. The park is left one gated edge after the taken enable, on the fourth edge
+    // after a rise.
+    localparam int WAKE_EDGES = 4;
+
+    // test_mode passes two flops on the gated clock, which runs from the second edge after the
+    // rise of enable, so a change up to three edges before the wake sets the first frame after it
+    localparam int MODE_LEAD_EDGES = 3;
+
+    // the reset synchroniser releases the logic on the second rising edge after rst_n rises
+    localparam int RELEASE_EDGES = 2;
     localparam int PARKED_EDGES = 25;
 
     logic       clk = 1'b0;
@@ -48,7 +56,7 @@ module logic_bench;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // rising edges since the release of rst_n, so cycle n of frame f follows edge 40 f + n
+    // rising edges since the logic's own release, so cycle n of frame f follows edge 40 f + n
     always @(posedge clk) if (rst_n === 1'b1) edges++;
 
     function automatic int cycle_of(int count);
@@ -172,7 +180,12 @@ module logic_bench;
         wake_edge = NEVER;
         repeat (2) @(negedge clk);
         #50;
-        edges = 0;
+        release_reset();
+    endtask
+
+    // edges count from the logic's own release, RELEASE_EDGES after rst_n rises
+    task automatic release_reset();
+        edges = -RELEASE_EDGES;
         rst_n = 1'b1;
     endtask
 
@@ -277,9 +290,8 @@ module logic_bench;
         park_edge = NEVER;
         @(negedge clk);
         #50;
-        edges = 0;
         park_edge = DONE_CYCLE;
-        rst_n = 1'b1;
+        release_reset();
         check_code("rst_n while parked", DONE_CYCLE, 1'b0, 895.3);
         wait_edge(3 * FRAME);
         #100;
@@ -290,8 +302,7 @@ module logic_bench;
         park_edge = NEVER;
         repeat (2) @(negedge clk);
         #50;
-        edges = 0;
-        rst_n = 1'b1;
+        release_reset();
         for (int frame = 0; frame < 3; frame++)
             check_code("rst_n while parked, released with enable high", frame * FRAME + DONE_CYCLE,
                        1'b0, 895.3);
@@ -308,7 +319,7 @@ module logic_bench;
         restart(from, TOGGLE_SENSOR_FF, 1'b0);
         park_edge = DONE_CYCLE;
         wake_edge = rise + WAKE_EDGES;
-        first_mode = offset <= 0 ? ~from : from;
+        first_mode = rise + offset <= wake_edge - MODE_LEAD_EDGES ? ~from : from;
         fork
             begin
                 wait_edge(rise + offset);
@@ -454,8 +465,7 @@ module logic_bench;
         model.sensor_ff = 1010.2;
         @(negedge clk);
         #50;
-        edges = 0;
-        rst_n = 1'b1;
+        release_reset();
         read_code(0, value);
         if (value !== expected_code(1'b0, 1010.2))
             fail($sformatf("%s: first frame after release codes %0d, expected %0d",

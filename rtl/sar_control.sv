@@ -33,34 +33,26 @@ module sar_control (
     logic       step_window;
     logic       trial_window;
     logic       store_hold;
+    logic       release_meta;
+    logic       released;
+    logic       wake;
+    logic       clock_on;
+    logic       gated_clk;
 
-    // The counter parks at cycle 14 while the taken enable is low, so reset stays closed
-    // and the frame in progress has always finished with the bias on.
-    assign leaving = pd & sync_enable;
-
-    // frame counter and park
-    always_ff @(posedge clk or negedge rst_n) begin
+    // reset synchroniser, released on the second rising edge after rst_n
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle <= '0;
-            pd    <= 1'b0;
-        end else if (cycle == LAST_CYCLE - 1) begin
-            cycle <= cycle + 1'b1;
-            pd    <= ~sync_enable;
-        end else if (pd) begin
-            if (sync_enable) begin
-                cycle <= cycle + 1'b1;
-                pd    <= 1'b0;
-            end
-        end else if (cycle == FRAME - 1) begin
-            cycle <= '0;
+            release_meta <= 1'b0;
+            released     <= 1'b0;
         end else begin
-            cycle <= cycle + 1'b1;
+            release_meta <= 1'b1;
+            released     <= release_meta;
         end
     end
 
-    // enable synchroniser, set by rst_n so that the first frame converts
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // enable synchroniser on the free-running clock, set by reset so that the first frame converts
+    always_ff @(posedge clk or negedge released) begin
+        if (!released) begin
             enable_meta <= 1'b1;
             sync_enable <= 1'b1;
         end else begin
@@ -69,9 +61,44 @@ module sar_control (
         end
     end
 
+    // The gate stays open for the edge after the park, which lowers done, and opens again as
+    // soon as the first enable flop is high. The park is left one gated edge after the taken
+    // enable is seen (wake), so the test_mode synchroniser has had two gated edges by then.
+    assign clock_on = ~pd | done | wake | enable_meta | sync_enable;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.GATE(clock_on), .CLK(clk), .GCLK(gated_clk));
+
+    // The counter parks at cycle 14 while the taken enable is low, so reset stays closed
+    // and the frame in progress has always finished with the bias on.
+    assign leaving = pd & wake;
+
+    // frame counter and park
+    always_ff @(posedge gated_clk or negedge released) begin
+        if (!released) begin
+            cycle <= '0;
+            pd    <= 1'b0;
+            wake  <= 1'b0;
+        end else begin
+            wake <= pd & sync_enable;
+            if (cycle == LAST_CYCLE - 1) begin
+                cycle <= cycle + 1'b1;
+                pd    <= ~sync_enable;
+            end else if (pd) begin
+                if (wake) begin
+                    cycle <= cycle + 1'b1;
+                    pd    <= 1'b0;
+                end
+            end else if (cycle == FRAME - 1) begin
+                cycle <= '0;
+            end else begin
+                cycle <= cycle + 1'b1;
+            end
+        end
+    end
+
     // test_mode synchroniser
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge gated_clk or negedge released) begin
+        if (!released) begin
             sync_meta <= 1'b0;
             sync_test <= 1'b0;
         end else begin
@@ -81,8 +108,8 @@ module sar_control (
     end
 
     // phases, registered at the edge that starts each cycle
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge gated_clk or negedge released) begin
+        if (!released) begin
             reset        <= 1'b1;
             stepped      <= 1'b0;
             step_window  <= 1'b0;
@@ -99,16 +126,16 @@ module sar_control (
     end
 
     // store opens on the falling edge of cycle 2
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge gated_clk or negedge released) begin
+        if (!released)
             store_hold <= 1'b1;
         else
             store_hold <= reset;
     end
 
     // successive approximation
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge gated_clk or negedge released) begin
+        if (!released) begin
             sar  <= '0;
             code <= '0;
             done <= 1'b0;
@@ -127,11 +154,12 @@ module sar_control (
         end
     end
 
-    // Strobe and the step cycle's equalize are the registered window gated by the low clock
-    // phase. Each window changes only at a rising edge, while the low phase is already over,
-    // so neither can glitch.
-    assign strobe = trial_window & ~clk;
-    assign eq     = reset | (step_window & ~clk);
+    // Strobe and the step cycle's equalize are the registered window gated by the low phase of
+    // the gated clock, the clock that registers the windows. Each window changes only after a
+    // rising edge of that clock, while its low phase is already over, so neither can glitch,
+    // and both stay still while the gate is closed.
+    assign strobe = trial_window & ~gated_clk;
+    assign eq     = reset | (step_window & ~gated_clk);
     assign store  = store_hold;
 
     assign plate[9:0] = ~sar;
