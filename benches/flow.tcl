@@ -53,15 +53,18 @@ if {[catch {
     fail $message
 }
 
-# activity of the routed netlist over five frames, checked against the RTL's codes
+# activity of the routed netlist over five frames, checked against the RTL's codes, and over a park
 set models [file join $cells verilog]
+set kit_models [list [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]]
 set activity_bench [file join $root benches flow_activity.sv]
 cd $run_dir
-run rtl_compile.log iverilog -g2012 -o rtl.vvp $activity_bench [file join $root rtl sar_control.sv]
+run rtl_compile.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o rtl.vvp $activity_bench \
+    {*}[glob -directory [file join $root rtl] *.sv] {*}$kit_models
 run rtl_sim.log vvp -n rtl.vvp
 run gate_compile.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o gate.vvp $activity_bench \
-    [file join $results 6_final.v] [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]
+    [file join $results 6_final.v] {*}$kit_models
 run gate_sim.log vvp -n gate.vvp
+run gate_parked_sim.log vvp -n gate.vvp +parked
 cd $root
 
 proc codes {path} {
@@ -75,34 +78,50 @@ if {$rtl_codes ne [codes [file join $run_dir gate_sim.log]]} {
     fail "the routed netlist converts differently from the RTL, see gate_sim.log"
 }
 
-# power at the typical library
-set power_script [file join $run_dir power.tcl]
-set handle [open $power_script w]
-puts $handle [join [list \
-    "read_liberty [file join $cells lib sky130_fd_sc_hd__tt_025C_1v80.lib]" \
-    "read_db [file join $results 6_final.odb]" \
-    "read_sdc [file join $results 6_final.sdc]" \
-    "read_spef [file join $results 6_final.spef]" \
-    "read_vcd -scope flow_activity/dut [file join $run_dir activity.vcd]" \
-    "report_activity_annotation" \
-    "report_power"] "\n"]
-close $handle
-set power_log [file join $run_dir power.log]
-run $power_log openroad -no_init -exit $power_script
-
 if {[catch {
-    set power_text [flow_reports::read_file $power_log]
-    set unannotated [flow_reports::unannotated_pins $power_text]
-    set power [flow_reports::total_power_uw $power_text]
+    lassign [flow_reports::parked_interval \
+        [flow_reports::read_file [file join $run_dir parked.vcd]] flow_activity/dut] \
+        parked_seconds parked_rises
 } message]} {
     fail $message
 }
-if {$unannotated > 0} {
-    fail "$unannotated pins have no activity from the VCD, see $power_log"
+
+# power at the typical library, from one VCD
+proc power_uw {vcd name} {
+    global cells results run_dir
+    set script [file join $run_dir $name.tcl]
+    set handle [open $script w]
+    puts $handle [join [list \
+        "read_liberty [file join $cells lib sky130_fd_sc_hd__tt_025C_1v80.lib]" \
+        "read_db [file join $results 6_final.odb]" \
+        "read_sdc [file join $results 6_final.sdc]" \
+        "read_spef [file join $results 6_final.spef]" \
+        "read_vcd -scope flow_activity/dut [file join $run_dir $vcd]" \
+        "report_activity_annotation" \
+        "report_power"] "\n"]
+    close $handle
+    set log [file join $run_dir $name.log]
+    run $log openroad -no_init -exit $script
+    if {[catch {
+        set text [flow_reports::read_file $log]
+        set unannotated [flow_reports::unannotated_pins $text]
+        set power [flow_reports::total_power_uw $text]
+    } message]} {
+        fail $message
+    }
+    if {$unannotated > 0} {
+        fail "$unannotated pins have no activity from the VCD, see $log"
+    }
+    return $power
 }
+set power [power_uw activity.vcd power]
+set parked_power [power_uw parked.vcd parked_power]
 puts "power from the routed netlist's VCD over five frames, tt_025C_1v80 library"
+puts [format "parked power from the routed netlist's VCD over %.1f us of a park with %d clk rises, tt_025C_1v80 library" \
+    [expr {$parked_seconds * 1e6}] $parked_rises]
 
 puts "route_violations = $violations"
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
 puts [format "logic_power_uw = %.3f" $power]
+puts [format "logic_parked_uw = %.3f" $parked_power]

@@ -5,6 +5,7 @@ module flow_activity;
     localparam real HALF_PERIOD = 250.0;
     localparam int FRAMES = 5;
     localparam int FRAME = 40;
+    localparam int PARKED_CYCLES = 200;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -15,6 +16,7 @@ module flow_activity;
     logic        reset, eq, store, strobe, done, pd;
     logic [9:0]  code;
     integer      seed = 1;
+    bit          parked;
 
     sar_control dut (.*);
 
@@ -31,13 +33,25 @@ module flow_activity;
             $display("code %0d", code);
     end
 
+    // With +parked, enable is low from the start, so the first frame converts and parks. The
+    // dump starts two edges after pd rises, once the gate has closed, and holds only the park.
     initial begin
+        parked = $test$plusargs("parked");
+        enable = !parked;
         #1 rst_n = 1'b0;
         #100 rst_n = 1'b1;
-        @(posedge clk);
-        $dumpfile("activity.vcd");
-        $dumpvars(0, dut);
-        repeat (FRAMES * FRAME) @(posedge clk);
+        if (parked) begin
+            wait (pd === 1'b1);
+            repeat (2) @(posedge clk);
+            $dumpfile("parked.vcd");
+            $dumpvars(0, dut);
+            repeat (PARKED_CYCLES) @(posedge clk);
+        end else begin
+            @(posedge clk);
+            $dumpfile("activity.vcd");
+            $dumpvars(0, dut);
+            repeat (FRAMES * FRAME) @(posedge clk);
+        end
         $dumpflush;
         $finish;
     end

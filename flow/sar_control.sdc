@@ -21,7 +21,7 @@ set_load 0.005 [all_outputs]
 set inputs [get_ports {rst_n test_mode enable}]
 set outputs [get_ports {plate[*] reset store done pd code[*]}]
 
-# test_mode and enable pass synchronisers, and rst_n is released in step with the clock, so all three keep a clocked budget
+# test_mode, enable and rst_n each pass two flops and still keep a clocked budget
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max $port_budget $inputs
