@@ -28,6 +28,7 @@ module logic_bench;
     // of that frame. The park is left one gated edge after the taken enable, on the fourth edge
     // after a rise.
     localparam int WAKE_EDGES = 4;
+    localparam int PARKED_EDGES = 25;
 
     // test_mode passes two flops on the gated clock, which runs from the second edge after the
     // rise of enable, so a change up to three edges before the wake sets the first frame after it
@@ -35,7 +36,6 @@ module logic_bench;
 
     // the reset synchroniser releases the logic on the second rising edge after rst_n rises
     localparam int RELEASE_EDGES = 2;
-    localparam int PARKED_EDGES = 25;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
