@@ -12,7 +12,7 @@ ticsense standby: park after the frame in progress, standby current, first code 
 .csparam rise_time={enable_rise}
 .csparam window_from={window_start}
 .csparam window_to={window_end}
-.csparam stop_time={enable_rise + 21.5u}
+.csparam stop_time={enable_rise + 22u}
 
 .control
 let fall_end = fall_time + 2n
@@ -60,9 +60,10 @@ else
   echo "standby: the channel did not park through the averaging window"
 end
 
-* the first frame after the wake takes 39 cycles from the edge that leaves the park
+* the park is left on the fourth rising edge after enable rises, and the first frame after
+* the wake takes 39 cycles from that edge
 let woke = 0
-if done_after > rise_time + 20u & done_after < rise_time + 21.2u
+if done_after > rise_time + 20.5u & done_after < rise_time + 21.7u
   let woke = 1
 end
 
