@@ -33,7 +33,7 @@ build/layout/%.gds: layout/%.tcl
 	  $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/$*.log"; exit 1; }
 
-build/logic/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
+build/logic/sar_control.vvp: rtl/sar_control.sv rtl/decimator.sv rtl/sar_control_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s sar_control_cosim $^
 

@@ -90,11 +90,11 @@ proc logic::main {root argv} {
         incr index
     }
 
-    set control [file join $rtl sar_control.sv]
+    set control [list [file join $rtl sar_control.sv] [file join $rtl decimator.sv]]
     set bench [file join $run_dir logic_bench.vvp]
     set reset [file join $run_dir logic_reset.vvp]
-    compile $bench logic_bench [list $control $model [file join $root benches logic_bench.sv]]
-    compile $reset logic_reset [list $control [file join $root benches logic_reset.sv]]
+    compile $bench logic_bench [list {*}$control $model [file join $root benches logic_bench.sv]]
+    compile $reset logic_reset [list {*}$control [file join $root benches logic_reset.sv]]
 
     lassign [read_result [simulate $bench $arguments] failures failure] failures items
     foreach item $items {puts $item}

@@ -1,13 +1,16 @@
 `timescale 1ns / 1ps
 
 module ticsense_model (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       test_mode,
-    input  logic       enable,
-    output logic [9:0] code,
-    output logic       done,
-    output logic       pd
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        test_mode,
+    input  logic        enable,
+    output logic [9:0]  code,
+    output logic        done,
+    output logic        pd,
+    input  logic [2:0]  osr,
+    output logic [15:0] result,
+    output logic        ready
 );
 
     // bench parasitic of the sensor's top plate
@@ -43,7 +46,10 @@ module ticsense_model (
         .strobe    (strobe),
         .done      (done),
         .pd        (pd),
-        .code      (code)
+        .code      (code),
+        .osr       (osr),
+        .result    (result),
+        .ready     (ready)
     );
 
     // nominal array: Cu = 32 fF, so bit i weighs 2^i fF at the top plate through the bridge

@@ -13,7 +13,10 @@ module sar_control (
     output logic        strobe,
     output logic        done,
     output logic        pd,
-    output logic [9:0]  code
+    output logic [9:0]  code,
+    input  logic [2:0]  osr,
+    output logic [15:0] result,
+    output logic        ready
 );
 
     localparam int FRAME = 40;
@@ -138,5 +141,18 @@ module sar_control (
     assign plate[10]  = stepped & ~test_active;
     assign plate[11]  = stepped & test_active;
     assign plate[12]  = ~stepped;
+
+    decimator #(.LAST_CYCLE(LAST_CYCLE)) averaging (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .cycle       (cycle),
+        .sync_enable (sync_enable),
+        .leaving     (leaving),
+        .test_active (test_active),
+        .conversion  ({sar[9:1], decision}),
+        .osr         (osr),
+        .result      (result),
+        .ready       (ready)
+    );
 
 endmodule
