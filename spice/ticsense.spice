@@ -1,21 +1,29 @@
 * ticsense top level
 
-.subckt ticsense vdd vss vref ibias clk rst_n test_mode enable sense_top sense_bot
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done pd
+.subckt ticsense vdd vss vref ibias clk rst_n test_mode enable osr2 osr1 osr0 sense_top sense_bot
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done pd ready
++ result15 result14 result13 result12 result11 result10 result9 result8
++ result7 result6 result5 result4 result3 result2 result1 result0
 
 * logic
-aclock_in [clk rst_n test_mode enable decision] [d_clk d_rst_n d_test_mode d_enable d_decision]
-+ ticsense_to_logic
-aboundary [d_clk d_rst_n d_test_mode d_enable d_decision]
+aclock_in [clk rst_n test_mode enable decision osr2 osr1 osr0]
++ [d_clk d_rst_n d_test_mode d_enable d_decision d_osr2 d_osr1 d_osr0] ticsense_to_logic
+aboundary [d_clk d_rst_n d_test_mode d_enable d_decision d_osr2 d_osr1 d_osr0]
 + [d_plate12 d_plate11 d_plate10 d_plate9 d_plate8 d_plate7 d_plate6 d_plate5 d_plate4
 +  d_plate3 d_plate2 d_plate1 d_plate0 d_reset d_eq d_store d_strobe d_done d_pd
-+  d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] ticsense_logic
++  d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_ready
++  d_result15 d_result14 d_result13 d_result12 d_result11 d_result10 d_result9 d_result8
++  d_result7 d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0] ticsense_logic
 aout [d_plate12 d_plate11 d_plate10 d_plate9 d_plate8 d_plate7 d_plate6 d_plate5 d_plate4
 +     d_plate3 d_plate2 d_plate1 d_plate0 d_reset d_eq d_store d_strobe d_done d_pd
-+     d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++     d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_ready
++     d_result15 d_result14 d_result13 d_result12 d_result11 d_result10 d_result9 d_result8
++     d_result7 d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0]
 +    [l_plate12 l_plate11 l_plate10 l_plate9 l_plate8 l_plate7 l_plate6 l_plate5 l_plate4
 +     l_plate3 l_plate2 l_plate1 l_plate0 l_reset l_eq l_store l_strobe l_done l_pd
-+     l_code9 l_code8 l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0] ticsense_from_logic
++     l_code9 l_code8 l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_ready
++     l_result15 l_result14 l_result13 l_result12 l_result11 l_result10 l_result9 l_result8
++     l_result7 l_result6 l_result5 l_result4 l_result3 l_result2 l_result1 l_result0] ticsense_from_logic
 
 .model ticsense_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_control.vvp"]
 .model ticsense_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
@@ -51,6 +59,23 @@ xbuf_code3 l_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
 xbuf_code2 l_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
 xbuf_code1 l_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
 xbuf_code0 l_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
+xbuf_ready l_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
+xbuf_result15 l_result15 vss vss vdd vdd result15 sky130_fd_sc_hd__buf_2
+xbuf_result14 l_result14 vss vss vdd vdd result14 sky130_fd_sc_hd__buf_2
+xbuf_result13 l_result13 vss vss vdd vdd result13 sky130_fd_sc_hd__buf_2
+xbuf_result12 l_result12 vss vss vdd vdd result12 sky130_fd_sc_hd__buf_2
+xbuf_result11 l_result11 vss vss vdd vdd result11 sky130_fd_sc_hd__buf_2
+xbuf_result10 l_result10 vss vss vdd vdd result10 sky130_fd_sc_hd__buf_2
+xbuf_result9 l_result9 vss vss vdd vdd result9 sky130_fd_sc_hd__buf_2
+xbuf_result8 l_result8 vss vss vdd vdd result8 sky130_fd_sc_hd__buf_2
+xbuf_result7 l_result7 vss vss vdd vdd result7 sky130_fd_sc_hd__buf_2
+xbuf_result6 l_result6 vss vss vdd vdd result6 sky130_fd_sc_hd__buf_2
+xbuf_result5 l_result5 vss vss vdd vdd result5 sky130_fd_sc_hd__buf_2
+xbuf_result4 l_result4 vss vss vdd vdd result4 sky130_fd_sc_hd__buf_2
+xbuf_result3 l_result3 vss vss vdd vdd result3 sky130_fd_sc_hd__buf_2
+xbuf_result2 l_result2 vss vss vdd vdd result2 sky130_fd_sc_hd__buf_2
+xbuf_result1 l_result1 vss vss vdd vdd result1 sky130_fd_sc_hd__buf_2
+xbuf_result0 l_result0 vss vss vdd vdd result0 sky130_fd_sc_hd__buf_2
 
 * analog
 xarray p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 psense ptest pref reset sense_top hold sense_bot
