@@ -36,6 +36,9 @@ module logic_bench;
     logic [9:0] code;
     logic       done;
     logic       pd;
+    logic [2:0]  osr = 3'd0;
+    logic [15:0] result;
+    logic        ready;
 
     int failures = 0;
     int edges = 0;
@@ -44,7 +47,7 @@ module logic_bench;
     int park_edge = NEVER;
     int wake_edge = NEVER;
 
-    ticsense_model model (.clk, .rst_n, .test_mode, .enable, .code, .done, .pd);
+    ticsense_model model (.clk, .rst_n, .test_mode, .enable, .code, .done, .pd, .osr, .result, .ready);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -462,6 +465,446 @@ module logic_bench;
                            where, value, expected_code(1'b0, 1010.2)));
     endtask
 
+    // decimation
+
+    localparam int MAX_OSR = 6;
+
+    // An osr or test_mode change made after edge e passes the two synchroniser flops and is
+    // seen from edge e + 3 on. The osr synchroniser resets to 0.
+    localparam int SEEN_EDGES = 3;
+
+    // the sensor steps at cycle 20 of every frame, in the reset phase
+    localparam int SENSOR_STEP_EDGES = 6;
+
+    // every frame, park, wake and ready of a scored case, with the osr and test_mode pins
+    bit          scoring = 1'b0;
+    int          frame_count = 0;
+    int          frame_edges[$];
+    logic [9:0]  frame_codes[$];
+    real         frame_sensors[$];
+    int          park_edges[$];
+    int          wake_edges[$];
+    int          ready_edges[$];
+    logic [15:0] ready_results[$];
+    int          osr_edges[$];
+    int          osr_values[$];
+    int          mode_edges[$];
+    logic        mode_values[$];
+    int          sensor_index = 0;
+
+    logic        last_done = 1'b0;
+    logic        last_pd = 1'b0;
+    logic        last_ready = 1'b0;
+    logic [15:0] last_result = '0;
+    bit          reset_between = 1'b1;
+
+    function automatic real stepped_sensor(input int index);
+        return 456.5 + (index * 389) % 737;
+    endfunction
+
+    always @(negedge rst_n) reset_between = 1'b1;
+
+    // ready only with done, in exactly one cycle, and result changes only with ready
+    always @(negedge clk) begin
+        if (rst_n === 1'b1) begin
+            if (ready !== 1'b0 && ready !== 1'b1)
+                fail($sformatf("ready is %b after edge %0d", ready, edges));
+            if (ready === 1'b1 && done !== 1'b1)
+                fail($sformatf("ready without done after edge %0d", edges));
+            if (ready === 1'b1 && last_ready === 1'b1 && !reset_between)
+                fail($sformatf("ready high for a second cycle after edge %0d", edges));
+            if (result !== last_result && ready !== 1'b1 && !reset_between)
+                fail($sformatf("result changed from %0d to %0d without ready after edge %0d",
+                               last_result, result, edges));
+            if ($isunknown(result))
+                fail($sformatf("result is %b after edge %0d", result, edges));
+        end
+        if (rst_n === 1'b1 && scoring) begin
+            if (done === 1'b1 && last_done !== 1'b1) begin
+                frame_edges.push_back(edges);
+                frame_codes.push_back(code);
+                frame_sensors.push_back(model.sensor_ff);
+                frame_count++;
+            end
+            if (pd === 1'b1 && last_pd !== 1'b1)
+                park_edges.push_back(edges);
+            if (pd === 1'b0 && last_pd === 1'b1)
+                wake_edges.push_back(edges);
+            if (ready !== 1'b0) begin
+                ready_edges.push_back(edges);
+                ready_results.push_back(result);
+            end
+            if (frame_count > 0 && edges == frame_edges[frame_count - 1] + SENSOR_STEP_EDGES) begin
+                sensor_index++;
+                model.sensor_ff = stepped_sensor(sensor_index);
+            end
+        end
+        last_done = done;
+        last_pd = pd;
+        last_ready = ready;
+        last_result = result;
+        reset_between = rst_n !== 1'b1;
+    end
+
+    always @(osr)
+        if (scoring) begin
+            osr_edges.push_back(edges);
+            osr_values.push_back(osr);
+        end
+
+    always @(test_mode)
+        if (scoring) begin
+            mode_edges.push_back(edges);
+            mode_values.push_back(test_mode);
+        end
+
+    // restart with the scoring cleared, osr and test_mode held from before the release
+    task automatic restart_scored(input logic mode, input int osr_value, input logic level = 1'b1);
+        scoring = 1'b0;
+        osr = 3'(osr_value);
+        sensor_index = 0;
+        restart(mode, stepped_sensor(0), level);
+        frame_edges.delete();
+        frame_codes.delete();
+        frame_sensors.delete();
+        park_edges.delete();
+        wake_edges.delete();
+        ready_edges.delete();
+        ready_results.delete();
+        osr_edges = '{0};
+        osr_values = '{osr_value};
+        mode_edges = '{0};
+        mode_values = '{mode};
+        frame_count = 0;
+        last_done = 1'b0;
+        last_pd = 1'b0;
+        scoring = 1'b1;
+    endtask
+
+    // osr that the decimator sees at an edge, 7 averaging as 6
+    function automatic int seen_osr(input int at_edge);
+        int value;
+        value = 0;
+        if (at_edge >= SEEN_EDGES)
+            foreach (osr_edges[index])
+                if (osr_edges[index] <= at_edge - SEEN_EDGES)
+                    value = osr_values[index];
+        return value > MAX_OSR ? MAX_OSR : value;
+    endfunction
+
+    function automatic logic seen_mode(input int at_edge);
+        logic value;
+        value = 1'b0;
+        foreach (mode_edges[index])
+            if (mode_edges[index] <= at_edge - SEEN_EDGES)
+                value = mode_values[index];
+        return value;
+    endfunction
+
+    function automatic bit parked_after(input int at_edge);
+        foreach (park_edges[index])
+            if (park_edges[index] == at_edge)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // The averages that the scored frames must give: 2^osr consecutive codes of one test_mode
+    // with no park between them and the osr that was seen when the average started seen at
+    // every edge until it ends. Each must be marked by ready at its last done, and no other
+    // ready may come. Returns the number of averages that started after the given edge.
+    task automatic check_averages(input string where, input int after_edge, output int whole);
+        int expected_edges[$];
+        logic [15:0] expected_results[$];
+        int start;
+        int taken;
+        int count;
+        int sum;
+        bit spoiled;
+        bit ended;
+        int first_edge;
+        int woke;
+        logic mode;
+        logic previous_mode;
+        int matched;
+
+        scoring = 1'b0;
+        whole = 0;
+        start = 0;
+        taken = 0;
+        count = 0;
+        sum = 0;
+        spoiled = 1'b0;
+        ended = 1'b0;
+        previous_mode = 1'b0;
+        for (int frame = 0; frame < frame_count; frame++) begin
+            first_edge = frame == 0 ? 0 : frame_edges[frame - 1];
+            woke = -1;
+            foreach (wake_edges[index])
+                if (wake_edges[index] > first_edge && wake_edges[index] < frame_edges[frame])
+                    woke = wake_edges[index];
+            if (woke >= 0)
+                first_edge = woke;
+
+            // the first frame after rst_n always senses the sensor
+            mode = frame == 0 ? 1'b0 : seen_mode(first_edge);
+            if (frame_codes[frame] !== expected_code(mode, frame_sensors[frame]))
+                fail($sformatf("%s: done at edge %0d carries code %0d, expected %0d", where,
+                               frame_edges[frame], frame_codes[frame],
+                               expected_code(mode, frame_sensors[frame])));
+
+            if (frame > 0 && (ended || woke >= 0 || mode != previous_mode)) begin
+                start = first_edge;
+                taken = seen_osr(start);
+                count = 0;
+                sum = 0;
+                spoiled = 1'b0;
+            end
+            for (int at_edge = first_edge + 1; at_edge <= frame_edges[frame]; at_edge++)
+                if (seen_osr(at_edge) != taken)
+                    spoiled = 1'b1;
+            sum += frame_codes[frame];
+            count++;
+            ended = 1'b1;
+            if (!spoiled && count == (1 << taken)) begin
+                expected_edges.push_back(frame_edges[frame]);
+                expected_results.push_back(16'(sum << (MAX_OSR - taken)));
+                if (start > after_edge)
+                    whole++;
+            end else if (!spoiled && !parked_after(frame_edges[frame])) begin
+                ended = 1'b0;
+            end
+            previous_mode = mode;
+        end
+
+        matched = 0;
+        foreach (expected_edges[index]) begin
+            while (matched < ready_edges.size() && ready_edges[matched] < expected_edges[index]) begin
+                fail($sformatf("%s: ready after edge %0d with result %0d marks no whole average",
+                               where, ready_edges[matched], ready_results[matched]));
+                matched++;
+            end
+            if (matched < ready_edges.size() && ready_edges[matched] == expected_edges[index]) begin
+                if (ready_results[matched] !== expected_results[index])
+                    fail($sformatf("%s: ready after edge %0d gives result %0d, expected %0d",
+                                   where, ready_edges[matched], ready_results[matched],
+                                   expected_results[index]));
+                matched++;
+            end else begin
+                fail($sformatf("%s: no ready after edge %0d for an average of result %0d", where,
+                               expected_edges[index], expected_results[index]));
+            end
+        end
+        for (; matched < ready_edges.size(); matched++)
+            fail($sformatf("%s: ready after edge %0d with result %0d marks no whole average",
+                           where, ready_edges[matched], ready_results[matched]));
+    endtask
+
+    // the cycle 14 edge that takes a change made after the given edge
+    function automatic int taken_after(input int change);
+        return (cycle_of(change) <= LAST_CYCLE_FOR_NEXT_FRAME ? frame_of(change)
+                                                              : frame_of(change) + 1) * FRAME
+               + DONE_CYCLE;
+    endfunction
+
+    // until the first ready after the given edge, or ten frames later
+    task automatic wait_ready_after(input int after_edge);
+        while (edges < after_edge + 10 * FRAME
+               && !(ready_edges.size() > 0 && ready_edges[ready_edges.size() - 1] > after_edge)) begin
+            @(negedge clk);
+            #1;
+        end
+        @(negedge clk);
+        #1;
+    endtask
+
+    task automatic wait_frames(input int count);
+        wait (frame_count >= count);
+        @(negedge clk);
+        #1;
+    endtask
+
+    // every osr over two whole averages, one pulse of ready for each
+    task automatic average_every_osr(input int osr_value);
+        string where;
+        int length;
+        int first;
+        int whole;
+
+        where = $sformatf("osr %0d", osr_value);
+        length = 1 << (osr_value > MAX_OSR ? MAX_OSR : osr_value);
+
+        // the synchroniser resets to 0, so with another osr the first frame is discarded
+        first = length == 1 ? 0 : 1;
+        restart_scored(1'b0, osr_value);
+        wait_frames(first + 2 * length);
+        check_averages(where, -1, whole);
+        if (whole != 2 || ready_edges.size() != 2)
+            fail($sformatf("%s: %0d ready pulses in %0d frames, expected 2 whole averages (%0d found)",
+                           where, ready_edges.size(), frame_count, whole));
+    endtask
+
+    // The average of osr 2 that starts at the first done has 160 cycles. osr, test_mode or
+    // enable changes at one of them, and the next whole average must follow.
+    localparam int AVERAGE_CYCLES = 4 * FRAME;
+
+    task automatic osr_changes(input int cycle, input bit glitch);
+        string where;
+        int start;
+        int whole;
+
+        where = $sformatf("osr 2->1%s in cycle %0d of an average", glitch ? "->2" : "", cycle);
+        restart_scored(1'b0, 2);
+        wait (frame_count >= 1);
+        start = frame_edges[0];
+        wait_edge(start + cycle);
+        #100;
+        osr = 3'd1;
+        if (glitch) begin
+            wait_edge(start + cycle + 1);
+            #100;
+            osr = 3'd2;
+        end
+        wait_ready_after(taken_after(start + cycle));
+        check_averages(where, start + cycle, whole);
+        if (whole < 1)
+            fail($sformatf("%s: no whole average after the change", where));
+    endtask
+
+    task automatic mode_changes(input int cycle, input logic from);
+        string where;
+        int start;
+        int whole;
+
+        where = $sformatf("test_mode %b->%b in cycle %0d of an average", from, ~from, cycle);
+        restart_scored(from, 2);
+        wait (frame_count >= 1);
+        start = frame_edges[0];
+        wait_edge(start + cycle);
+        #100;
+        test_mode = ~from;
+        wait_ready_after(taken_after(start + cycle));
+        check_averages(where, start + cycle, whole);
+        if (whole < 1)
+            fail($sformatf("%s: no whole average after the change", where));
+    endtask
+
+    // enable falls in a cycle of the average and rises once the channel has parked
+    task automatic enable_changes(input int cycle);
+        string where;
+        int start;
+        int change;
+        int rise;
+        int whole;
+
+        where = $sformatf("enable 1->0->1 in cycle %0d of an average", cycle);
+        restart_scored(1'b0, 2);
+        wait (frame_count >= 1);
+        start = frame_edges[0];
+        change = start + cycle;
+        park_edge = taken_after(change);
+        rise = park_edge + PARKED_EDGES;
+        wake_edge = rise + WAKE_EDGES;
+        wait_edge(change);
+        #100;
+        enable = 1'b0;
+        wait_edge(rise);
+        #100;
+        enable = 1'b1;
+        wait_ready_after(wake_edge);
+        check_averages(where, start + cycle, whole);
+        if (whole < 1)
+            fail($sformatf("%s: no whole average after the wake", where));
+    endtask
+
+    task automatic check_average_reset(input string where);
+        if (result !== 16'd0 || ready !== 1'b0)
+            fail($sformatf("%s: result %0d ready %b, expected 0 and 0", where, result, ready));
+    endtask
+
+    // rst_n held over three edges, checked at its fall and at the end
+    task automatic hold_reset(input string where);
+        rst_n = 1'b0;
+        #0.001;
+        check_average_reset(where);
+        repeat (3) @(posedge clk);
+        #100;
+        check_average_reset({where, ", held over three edges"});
+    endtask
+
+    // rst_n with enable low converts one frame and parks, and rst_n while parked clears result
+    task automatic average_reset_parked(input int osr_value);
+        string where;
+        int whole;
+        int rise;
+
+        where = $sformatf("osr %0d, rst_n with enable low", osr_value);
+        restart_scored(1'b0, osr_value, 1'b0);
+        park_edge = DONE_CYCLE;
+        wait_frames(1);
+        wait_edge(frame_edges[0] + 2 * FRAME);
+        #130;
+        check_averages(where, -1, whole);
+        if (whole != (osr_value == 0))
+            fail($sformatf("%s: %0d whole averages before the park", where, whole));
+        hold_reset({where, ", rst_n while parked"});
+
+        // released again with enable low, then woken
+        where = $sformatf("osr %0d, released while parked", osr_value);
+        restart_scored(1'b0, osr_value, 1'b0);
+        park_edge = DONE_CYCLE;
+        rise = 2 * FRAME;
+        wake_edge = rise + WAKE_EDGES;
+        wait_edge(rise);
+        #100;
+        enable = 1'b1;
+        wait_ready_after(wake_edge);
+        check_averages(where, rise, whole);
+        if (whole < 1)
+            fail($sformatf("%s: no whole average after the wake", where));
+    endtask
+
+    // rst_n in the cycle that marks a whole average, and in the middle of one
+    task automatic average_reset_running(input int cycle);
+        string where;
+        int whole;
+        int start;
+
+        where = $sformatf("osr 2, rst_n in cycle %0d of an average", cycle);
+        restart_scored(1'b0, 2);
+        wait (frame_count >= 1);
+        start = frame_edges[0];
+        wait_edge(start + cycle);
+        #100;
+        if (cycle == AVERAGE_CYCLES && ready !== 1'b1)
+            fail($sformatf("%s: no ready before the reset", where));
+        check_averages(where, -1, whole);
+        hold_reset(where);
+        restart_scored(1'b0, 2);
+        wait_frames(9);
+        check_averages({where, ", after the release"}, -1, whole);
+        if (whole != 2)
+            fail($sformatf("%s: %0d whole averages after the release", where, whole));
+    endtask
+
+    task automatic averages();
+        for (int osr_value = 0; osr_value <= 7; osr_value++)
+            average_every_osr(osr_value);
+        for (int cycle = 0; cycle < AVERAGE_CYCLES; cycle++) begin
+            osr_changes(cycle, 1'b0);
+            osr_changes(cycle, 1'b1);
+            mode_changes(cycle, 1'b0);
+            mode_changes(cycle, 1'b1);
+            enable_changes(cycle);
+        end
+        average_reset_parked(0);
+        average_reset_parked(1);
+        average_reset_running(AVERAGE_CYCLES);
+        average_reset_running(70);
+        average_reset_running(3);
+        scoring = 1'b0;
+        osr = 3'd0;
+    endtask
+
     initial begin
         #1;
         check_nominal();
@@ -491,6 +934,7 @@ module logic_bench;
         end
         mode_at_wake(-40, 1'b0);
         mode_at_wake(-40, 1'b1);
+        averages();
 
         $display("failures = %0d", failures);
         $finish(0);
@@ -498,8 +942,8 @@ module logic_bench;
 
     // limit in simulated time, in case a wait never ends
     initial begin
-        #100ms;
-        $fatal(1, "bench did not finish within 100 ms of simulated time");
+        #500ms;
+        $fatal(1, "bench did not finish within 500 ms of simulated time");
     end
 
 endmodule

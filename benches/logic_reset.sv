@@ -2,8 +2,8 @@
 
 module logic_reset;
 
-    // every input at x, 0 or 1 (81 cases), with rst_n falling from 1 or from x
-    localparam int CASES = 162;
+    // every input at x, 0 or 1 and osr at x, 0 or 7 (243 cases), with rst_n falling from 1 or from x
+    localparam int CASES = 486;
 
     // Whether an asynchronous reset sees a falling edge of an rst_n that is low from time zero
     // depends on the simulator's order at time zero, so rst_n starts at 1 or x and falls at 1 ns.
@@ -17,14 +17,19 @@ module logic_reset;
         endcase
     endfunction
 
-    function automatic string describe(input int index);
-        return $sformatf("clk %b test_mode %b decision %b enable %b rst_n %b->0", level(index % 3),
-                         level(index / 3 % 3), level(index / 9 % 3), level(index / 27 % 3),
-                         index / 81 ? 1'bx : 1'b1);
+    function automatic logic [2:0] vector(input int index);
+        return {3{level(index)}};
     endfunction
 
-    // bits unknown at either look, in the order plate, reset, eq, store, strobe, done, pd, code
-    logic [28:0] unknown [CASES];
+    function automatic string describe(input int index);
+        return $sformatf("clk %b test_mode %b decision %b enable %b osr %b rst_n %b->0",
+                         level(index % 3), level(index / 3 % 3), level(index / 9 % 3),
+                         level(index / 27 % 3), vector(index / 81 % 3), index / 243 ? 1'bx : 1'b1);
+    endfunction
+
+    // bits unknown at either look, in the order plate, reset, eq, store, strobe, done, pd, code,
+    // ready, result
+    logic [45:0] unknown [CASES];
 
     genvar index;
     generate
@@ -42,17 +47,21 @@ module logic_reset;
             logic        done;
             logic        pd;
             logic [9:0]  code;
+            logic [2:0]  osr;
+            logic        ready;
+            logic [15:0] result;
 
             sar_control control (
                 .clk, .rst_n, .test_mode, .enable, .decision,
-                .plate, .reset, .eq, .store, .strobe, .done, .pd, .code
+                .plate, .reset, .eq, .store, .strobe, .done, .pd, .code,
+                .osr, .result, .ready
             );
 
-            function automatic logic [28:0] unknown_bits();
-                logic [28:0] outputs;
-                logic [28:0] found;
-                outputs = {plate, reset, eq, store, strobe, done, pd, code};
-                for (int bit_index = 0; bit_index < 29; bit_index++)
+            function automatic logic [45:0] unknown_bits();
+                logic [45:0] outputs;
+                logic [45:0] found;
+                outputs = {plate, reset, eq, store, strobe, done, pd, code, ready, result};
+                for (int bit_index = 0; bit_index < 46; bit_index++)
                     found[bit_index] = $isunknown(outputs[bit_index]);
                 return found;
             endfunction
@@ -63,7 +72,8 @@ module logic_reset;
                 test_mode = level(index / 3 % 3);
                 decision = level(index / 9 % 3);
                 enable = level(index / 27 % 3);
-                rst_n = index / 81 ? 1'bx : 1'b1;
+                osr = vector(index / 81 % 3);
+                rst_n = index / 243 ? 1'bx : 1'b1;
                 #(ASSERTED);
                 rst_n = 1'b0;
                 #1;
@@ -74,7 +84,7 @@ module logic_reset;
         end
     endgenerate
 
-    function automatic int ones(input logic [28:0] value, input int low, input int high);
+    function automatic int ones(input logic [45:0] value, input int low, input int high);
         int found;
         found = 0;
         for (int bit_index = low; bit_index <= high; bit_index++)
@@ -83,20 +93,20 @@ module logic_reset;
     endfunction
 
     initial begin
-        string names[8];
-        int lows[8];
-        int highs[8];
+        string names[10];
+        int lows[10];
+        int highs[10];
         int unknown_outputs;
         int found;
 
-        names = '{"plate", "reset", "eq", "store", "strobe", "done", "pd", "code"};
-        lows = '{16, 15, 14, 13, 12, 11, 10, 0};
-        highs = '{28, 15, 14, 13, 12, 11, 10, 9};
+        names = '{"plate", "reset", "eq", "store", "strobe", "done", "pd", "code", "ready", "result"};
+        lows = '{33, 32, 31, 30, 29, 28, 27, 17, 16, 0};
+        highs = '{45, 32, 31, 30, 29, 28, 27, 26, 16, 15};
         unknown_outputs = 0;
 
         #(ASSERTED + 30.0);
         for (int case_index = 0; case_index < CASES; case_index++)
-            for (int name = 0; name < 8; name++) begin
+            for (int name = 0; name < 10; name++) begin
                 found = ones(unknown[case_index], lows[name], highs[name]);
                 if (found > 0)
                     $display("unknown: %s: %s has %0d unknown bits", describe(case_index),
