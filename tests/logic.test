@@ -54,6 +54,16 @@ test reset-unknown-code "a code register left out of reset fails the reset test"
     expr {[figure $output unknown_outputs] > 0}
 } -result 1
 
+test bench-average-across-park "an average kept across a park fails the logic bench" -body {
+    set output [run_bench across_park logic_average_across_park.patch]
+    expr {[figure $output failures] > 0}
+} -result 1
+
+test reset-unknown-result "a result register left out of reset fails the reset test" -body {
+    set output [run_bench result_not_reset logic_result_not_reset.patch]
+    expr {[figure $output unknown_outputs] > 0}
+} -result 1
+
 test bench-missing-cases "a missing case file stops the bench" -body {
     run_bench missing_cases {} --cases [file join $cases no_such.cases]
 } -returnCodes error -match glob -result "*missing*"
