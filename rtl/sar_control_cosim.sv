@@ -1,9 +1,12 @@
 `timescale 1ns / 1ps
 
-// d_cosim carries one input vector and one output vector, so the ports are packed here
+// d_cosim carries one input vector and one output vector, so the ports are packed here.
+// Icarus's shim passes at most 32 bits in one port, so the 46 outputs are split in two,
+// which d_cosim joins in port order, each with its first node on the most significant bit.
 module sar_control_cosim (
     input  logic [7:0]  inputs,
-    output logic [45:0] outputs
+    output logic [28:0] outputs,
+    output logic [16:0] averages
 );
 
     logic [12:0] plate;
@@ -31,6 +34,7 @@ module sar_control_cosim (
         .ready     (ready)
     );
 
-    assign outputs = {plate, reset, eq, store, strobe, done, pd, code, ready, result};
+    assign outputs  = {plate, reset, eq, store, strobe, done, pd, code};
+    assign averages = {ready, result};
 
 endmodule
