@@ -36,6 +36,7 @@ module logic_bench;
     logic [9:0] code;
     logic       done;
     logic       pd;
+
     logic [2:0]  osr = 3'd0;
     logic [15:0] result;
     logic        ready;
