@@ -35,7 +35,7 @@ build/layout/%.gds: layout/%.tcl
 
 # the clock gate is the kit's cell, simulated from the kit's functional model
 KIT_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-build/logic/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
+build/logic/sar_control.vvp: rtl/sar_control.sv rtl/decimator.sv rtl/sar_control_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ -s sar_control_cosim $^ \
 	  $(KIT_MODELS)/primitives.v $(KIT_MODELS)/sky130_fd_sc_hd.v

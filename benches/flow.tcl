@@ -59,7 +59,7 @@ set kit_models [list [file join $models primitives.v] [file join $models sky130_
 set activity_bench [file join $root benches flow_activity.sv]
 cd $run_dir
 run rtl_compile.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o rtl.vvp $activity_bench \
-    {*}[glob -directory [file join $root rtl] *.sv] {*}$kit_models
+    [file join $root rtl sar_control.sv] [file join $root rtl decimator.sv] {*}$kit_models
 run rtl_sim.log vvp -n rtl.vvp
 run gate_compile.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o gate.vvp $activity_bench \
     [file join $results 6_final.v] {*}$kit_models
@@ -68,11 +68,11 @@ run gate_parked_sim.log vvp -n gate.vvp +parked
 cd $root
 
 proc codes {path} {
-    return [regexp -all -inline -line {^code \d+$} [flow_reports::read_file $path]]
+    return [regexp -all -inline -line {^(?:code|result) \d+$} [flow_reports::read_file $path]]
 }
 set rtl_codes [codes [file join $run_dir rtl_sim.log]]
-if {[llength $rtl_codes] < 4} {
-    fail "the activity bench printed [llength $rtl_codes] codes"
+if {[llength [lsearch -all $rtl_codes code*]] < 4 || [llength [lsearch -all $rtl_codes result*]] < 1} {
+    fail "the activity bench printed [llength $rtl_codes] codes and results"
 }
 if {$rtl_codes ne [codes [file join $run_dir gate_sim.log]]} {
     fail "the routed netlist converts differently from the RTL, see gate_sim.log"

@@ -15,6 +15,9 @@ module flow_activity;
     logic [12:0] plate;
     logic        reset, eq, store, strobe, done, pd;
     logic [9:0]  code;
+    logic [2:0]  osr = 3'd1;
+    logic [15:0] result;
+    logic        ready;
     integer      seed = 1;
     bit          parked;
 
@@ -27,10 +30,12 @@ module flow_activity;
         #20 decision = $random(seed);
     end
 
-    // codes printed for comparison with the routed netlist
+    // codes and averages printed for comparison with the routed netlist
     always @(negedge clk) begin
         if (done)
             $display("code %0d", code);
+        if (ready)
+            $display("result %0d", result);
     end
 
     // With +parked, enable is low from the start, so the first frame converts and parks. The

@@ -6,8 +6,7 @@ export DESIGN_NAME = sar_control
 export DESIGN_NICKNAME = sar_control
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/sar_control.sv
-export VERILOG_FILES += $(wildcard $(PROJECT_DIR)/rtl/decimator.sv)
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/sar_control.sv $(PROJECT_DIR)/rtl/decimator.sv
 export SDC_FILE = $(FLOW_DIR)/sar_control.sdc
 
 # the stock flow unsets SDC_FILE before the hook after the clock tree

@@ -1,21 +1,26 @@
 `timescale 1ns / 1ps
 
-// d_cosim carries one input vector and one output vector, so the ports are packed here
+// d_cosim carries one input vector and one output vector, so the ports are packed here.
+// Icarus's shim passes at most 32 bits in one port, so the 46 outputs are split in two,
+// which d_cosim joins in port order, each with its first node on the most significant bit.
 module sar_control_cosim (
-    input  logic [4:0]  inputs,
-    output logic [28:0] outputs
+    input  logic [7:0]  inputs,
+    output logic [28:0] outputs,
+    output logic [16:0] averages
 );
 
     logic [12:0] plate;
     logic        reset, eq, store, strobe, done, pd;
     logic [9:0]  code;
+    logic        ready;
+    logic [15:0] result;
 
     sar_control control (
-        .clk       (inputs[4]),
-        .rst_n     (inputs[3]),
-        .test_mode (inputs[2]),
-        .enable    (inputs[1]),
-        .decision  (inputs[0]),
+        .clk       (inputs[7]),
+        .rst_n     (inputs[6]),
+        .test_mode (inputs[5]),
+        .enable    (inputs[4]),
+        .decision  (inputs[3]),
         .plate     (plate),
         .reset     (reset),
         .eq        (eq),
@@ -23,9 +28,13 @@ module sar_control_cosim (
         .strobe    (strobe),
         .done      (done),
         .pd        (pd),
-        .code      (code)
+        .code      (code),
+        .osr       (inputs[2:0]),
+        .result    (result),
+        .ready     (ready)
     );
 
-    assign outputs = {plate, reset, eq, store, strobe, done, pd, code};
+    assign outputs  = {plate, reset, eq, store, strobe, done, pd, code};
+    assign averages = {ready, result};
 
 endmodule
