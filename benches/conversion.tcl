@@ -22,6 +22,9 @@ set stop_time 8.0e-6
 # runs side by side, each ngspice with one thread in a folder of its own
 set worker_count 3
 
+# seed of the model's noise draws
+set noise_seed 1
+
 # ngspice does not expand $ROOT, so the top level and its bench are copied with it resolved.
 # It lowers the case of the d_cosim model's arguments, so the logic is named by a relative
 # path to a copy in each run's own folder.
@@ -101,8 +104,9 @@ set weights_job [model::weights_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_N
 set weights_seconds [dict get [workers::run [list $weights_job] 1] weights]
 set weights [model::read_weights [lindex $weights_job 3]]
 
-# the trip-point run and the conversions share the workers
+# the trip-point run, the noise deck and the conversions share the workers
 set trip_job [model::trip_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [dict get $weights top_ff]]
+set noise_job [model::noise_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
 set trim_jobs {}
 set test_jobs {}
 foreach kind {trim test} list {trim_jobs test_jobs} {
@@ -112,13 +116,19 @@ foreach kind {trim test} list {trim_jobs test_jobs} {
         incr index
     }
 }
-set seconds [workers::run [concat [list $trip_job] $trim_jobs $test_jobs] $worker_count]
+set seconds [workers::run [concat [list $trip_job $noise_job] $trim_jobs $test_jobs] $worker_count]
 
 set offset_mv [model::read_trip [lindex $trip_job 3] $vdd]
 set trip_seconds [dict get $seconds trip]
-set parameters [model::parameters $weights $offset_mv]
+set noise [model::read_noise [lindex $noise_job 3]]
+set quiet_parameters [model::parameters $weights $offset_mv]
+dict set quiet_parameters preamp_ff [model::preamp_load $noise $weights \
+    [model::read_text [file join $root benches noise.sp]]]
+set parameters [dict merge $quiet_parameters [model::noise_parameters $noise]]
 set parameters_path [file join $run_dir model.parameters]
+set quiet_path [file join $run_dir model_quiet.parameters]
 model::write_parameters $parameters_path $parameters
+model::write_parameters $quiet_path $quiet_parameters
 
 foreach name {cu_ff lsb_ff cref_ff ctest_ff sense_ff top_ff} {
     puts [format "model_%s = %.6g" $name [dict get $weights $name]]
@@ -128,16 +138,33 @@ for {set bit 0} {$bit < 10} {incr bit} {
 }
 puts [format "model_offset_mv = %.4f" $offset_mv]
 puts [format "model_trip_cpu_seconds = %.1f" $trip_seconds]
+foreach name {vn_open_uv vn_closed_uv} {
+    puts [format "model_%s = %.2f" $name [dict get $noise $name]]
+}
+foreach name {preamp_ff strobe_noise_uv store_noise_uv} {
+    puts [format "model_%s = %.2f" $name [dict get $parameters $name]]
+}
+puts [format "model_noise_cpu_seconds = %.1f" [dict get $seconds noise]]
 
+# the model with its noise at a fixed seed, and without it for the distances
 set image [model::compile $run_dir $root]
-set model_trim_codes [model::convert $image $parameters_path [dict get $cases trims]]
-set model_test_codes [model::convert $image $parameters_path [dict get $cases tests]]
-foreach prefix {model_trim model_raw} codes [list $model_trim_codes $model_test_codes] {
+set seed [list +noise_seed=$noise_seed]
+set model_trim_codes [model::convert $image $parameters_path [dict get $cases trims] $seed]
+set model_test_codes [model::convert $image $parameters_path [dict get $cases tests] $seed]
+set quiet_codes [model::convert $image $quiet_path [dict get $cases tests]]
+set distances [model::transition_distances $image $quiet_path [dict get $cases tests] \
+    [dict get $weights lsb_ff]]
+foreach prefix {model_trim model_raw model_quiet} codes [list $model_trim_codes $model_test_codes $quiet_codes] {
     set index 0
     foreach code $codes {
         puts "${prefix}_code_$index = $code"
         incr index
     }
+}
+set index 0
+foreach distance $distances {
+    puts [format "model_transition_distance_%d = %.3f" $index $distance]
+    incr index
 }
 
 # raw codes of the transistor channel, in the case file's order
@@ -170,4 +197,7 @@ puts [format "code_error_lsb = %.3f" $worst]
 lassign [measure::worst [model::code_differences $model_test_codes $test_codes]] model_worst model_where
 puts "model_worst_case = $model_where"
 puts [format "model_error_lsb = %d" $model_worst]
+lassign [measure::worst [model::code_differences $quiet_codes $test_codes]] quiet_worst quiet_where
+puts "model_quiet_worst_case = $quiet_where"
+puts [format "model_quiet_error_lsb = %d" $quiet_worst]
 puts [format "cpu_seconds_per_conversion = %.1f" [expr {$cpu_seconds / $conversions}]]

@@ -5,6 +5,8 @@ namespace eval model {
         bit0_lsb bit1_lsb bit2_lsb bit3_lsb bit4_lsb bit5_lsb bit6_lsb bit7_lsb bit8_lsb bit9_lsb
         carry_error_lsb}
 
+    variable noise_names {vn_open_uv vn_closed_uv latch_noise_v top_ff}
+
     # bench parasitic on the sensor's top plate, as in the channel bench and the model
     variable sensor_top_ff 100.0
     variable inject_ff 10.0
@@ -112,6 +114,63 @@ proc model::parameters {weights offset_mv} {
     }
     dict set parameters offset_mv $offset_mv
     return $parameters
+}
+
+# the noise deck at the run's corner, as a job for workers::run; KLU breaks .noise, so a deck
+# that asks for it is refused
+proc model::noise_job {run_dir header netlist root} {
+    set folder [file join $run_dir noise]
+    file mkdir $folder
+    set body [deck_body [read_text [file join $root benches noise.sp]]]
+    set deck [weights_deck "preamplifier noise for the model" $header $netlist $body]
+    if {[regexp -nocase {\moptions?\M[^\n]*\mklu\M} $deck]} {
+        error "the noise deck asks for KLU, which breaks .noise"
+    }
+    set path [file join $folder noise.sp]
+    write_text $path $deck
+    return [list noise $folder $path [file join $folder noise.log]]
+}
+
+# Noise samples at the top plate, in uV rms. The latch's own noise is drawn at each strobe,
+# independently in every trial, so it joins the open-phase sample there, and the model then
+# carries every term of the noise deck's input_ff.
+proc model::noise_parameters {figures} {
+    foreach name {vn_open_uv vn_closed_uv latch_noise_v} {
+        if {![dict exists $figures $name] || !([dict get $figures $name] > 0.0)} {
+            error "noise figure $name is missing or not positive"
+        }
+    }
+    set latch_uv [expr {1e6 * [dict get $figures latch_noise_v]}]
+    set open_uv [dict get $figures vn_open_uv]
+    return [dict create \
+        strobe_noise_uv [expr {sqrt($open_uv * $open_uv + $latch_uv * $latch_uv)}] \
+        store_noise_uv [dict get $figures vn_closed_uv]]
+}
+
+# The preamplifier's input loads the top plate, which the weights deck of the array alone
+# leaves out. The noise deck reads the whole top plate at its own sensor value, so the
+# difference is the preamplifier's share.
+proc model::preamp_load {noise weights deck_text} {
+    variable sensor_top_ff
+    if {![regexp -line {^\.param\s+cs\s*=\s*([0-9.]+)f\s*$} $deck_text -> sensor_ff]} {
+        error "the noise deck gives no sensor value"
+    }
+    set load [expr {[dict get $noise top_ff] - [dict get $weights top_ff] - $sensor_ff - $sensor_top_ff}]
+    if {!($load > 0.0 && $load < 1000.0)} {
+        error [format "the preamplifier loads the top plate with %.2f fF" $load]
+    }
+    return $load
+}
+
+proc model::read_noise {log} {
+    variable noise_names
+    if {[catch {
+        set figures [read_figures [read_text $log] $noise_names]
+        noise_parameters $figures
+    } message]} {
+        error "noise: $message, see $log"
+    }
+    return $figures
 }
 
 proc model::write_parameters {path parameters} {
@@ -353,8 +412,8 @@ proc model::read_codes {text count} {
 }
 
 # one frame for each sensor value, by plusargs
-proc model::convert {image parameters_path sensors} {
-    set arguments [list +model_parameters=$parameters_path]
+proc model::convert {image parameters_path sensors {extra {}}} {
+    set arguments [list +model_parameters=$parameters_path {*}$extra]
     set index 0
     foreach sensor $sensors {
         lappend arguments +sensor$index=$sensor
@@ -433,4 +492,63 @@ proc model::inl_profile {transitions} {
         incr step
     }
     return $profile
+}
+
+# "near N fF CODE LOWER UPPER" lines, in order: the transitions into the code and into the
+# next one, "none" at either end of the range
+proc model::read_nearest {text count} {
+    set nearest {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^near\s+(.*)$} $line -> fields]} continue
+        if {[llength $fields] != 5} {
+            error "near line '$line' is not 'near N fF CODE LOWER UPPER'"
+        }
+        lassign $fields index sensor code lower upper
+        if {$index != [llength $nearest]} {
+            error "near $index out of order"
+        }
+        foreach value [list $sensor $lower $upper] {
+            if {$value ne "none" && ![string is double -strict $value]} {
+                error "near $index: '$value' is not a capacitance"
+            }
+        }
+        if {$lower eq "none" && $upper eq "none"} {
+            error "near $index has no transition on either side"
+        }
+        if {($lower ne "none" && $lower > $sensor) || ($upper ne "none" && $upper <= $sensor)} {
+            error "near $index: $sensor fF is not between $lower and $upper fF"
+        }
+        lappend nearest [list $sensor $lower $upper]
+    }
+    if {[llength $nearest] != $count} {
+        error "expected $count near lines, got [llength $nearest]"
+    }
+    return $nearest
+}
+
+# Signed distance of a sensor value from its nearest code transition, in LSB: positive
+# above the transition into its own code, negative below the one into the next code.
+proc model::transition_distance {nearest lsb_ff} {
+    if {!($lsb_ff > 0.0)} {
+        error "the LSB is $lsb_ff fF"
+    }
+    lassign $nearest sensor lower upper
+    if {$upper eq "none" || ($lower ne "none" && $sensor - $lower <= $upper - $sensor)} {
+        return [expr {($sensor - $lower) / $lsb_ff}]
+    }
+    return [expr {($sensor - $upper) / $lsb_ff}]
+}
+
+proc model::transition_distances {image parameters_path sensors lsb_ff} {
+    set arguments [list +model_parameters=$parameters_path +nearest]
+    set index 0
+    foreach sensor $sensors {
+        lappend arguments +sensor$index=$sensor
+        incr index
+    }
+    set distances {}
+    foreach nearest [read_nearest [run $image $arguments] [llength $sensors]] {
+        lappend distances [transition_distance $nearest $lsb_ff]
+    }
+    return $distances
 }

@@ -129,6 +129,7 @@ if poly_ratio > 0.9 & poly_ratio < 1.1 & ac1.band_open > 0 & ac1.band_closed > 0
   echo "vn_closed_uv = $&vn_closed_uv"
   echo "poly_ratio = $&poly_ratio"
   echo "input_ff = $&input_ff"
+  echo "latch_noise_v = $&latch_noise"
 else
   echo "noise: the poly resistor gives $&poly_ratio of 4kTR, or an output band or the top-plate load was not found"
 end

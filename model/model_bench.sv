@@ -45,6 +45,15 @@ module model_bench;
     initial begin
         int result;
         int mode;
+        int draws;
+        int repeats;
+        int frame;
+        int below;
+        int above;
+        string lower_text;
+        string upper_text;
+        real strobe_sum;
+        real store_sum;
         real sensor;
         real low;
         real high;
@@ -62,13 +71,60 @@ module model_bench;
         if (test_mode)
             @(posedge done);
 
-        // one frame for each +sensorN=fF, in order, printed as the raw code
+        // rms of the model's own noise draws at the parameters' scale
+        if ($value$plusargs("noise_draws=%d", draws)) begin
+            strobe_sum = 0.0;
+            store_sum = 0.0;
+            for (int draw = 0; draw < draws; draw++) begin
+                strobe_sum += (model.strobe_noise_uv * model.unit_normal()) ** 2;
+                store_sum += (model.store_noise_uv * model.unit_normal()) ** 2;
+            end
+            $display("noise_rms %0d %.4f %.4f", draws, (strobe_sum / draws) ** 0.5,
+                     (store_sum / draws) ** 0.5);
+        end
+
+        // one frame for each +sensorN=fF, in order, each repeated +repeat times, printed
+        // as the raw code
+        if (!$value$plusargs("repeat=%d", repeats))
+            repeats = 1;
+        frame = 0;
         for (int index = 0; ; index++) begin
             key = $sformatf("sensor%0d=%%f", index);
             if (!$value$plusargs(key, sensor))
                 break;
-            convert(sensor, result);
-            $display("code %0d %.4f %0d", index, sensor, result);
+            for (int again = 0; again < repeats; again++) begin
+                convert(sensor, result);
+                $display("code %0d %.4f %0d", frame, sensor, result);
+                frame++;
+            end
+        end
+
+        // the transitions on either side of each +sensorN, into its own code and into the
+        // next, within 8 fF
+        if ($test$plusargs("nearest")) begin
+            for (int index = 0; ; index++) begin
+                key = $sformatf("sensor%0d=%%f", index);
+                if (!$value$plusargs(key, sensor))
+                    break;
+                convert(sensor, result);
+                lower_text = "none";
+                upper_text = "none";
+                if (result > 0) begin
+                    convert(sensor - 8.0, below);
+                    if (below >= result)
+                        $fatal(1, "model_bench: code %0d both at %.4f fF and 8 fF below", result, sensor);
+                    transition(result, sensor - 8.0, sensor, 1e-5, found);
+                    lower_text = $sformatf("%.6f", found);
+                end
+                if (result < 1023) begin
+                    convert(sensor + 8.0, above);
+                    if (above <= result)
+                        $fatal(1, "model_bench: code %0d both at %.4f fF and 8 fF above", result, sensor);
+                    transition(result + 1, sensor, sensor + 8.0, 1e-5, found);
+                    upper_text = $sformatf("%.6f", found);
+                end
+                $display("near %0d %.4f %0d %s %s", index, sensor, result, lower_text, upper_text);
+            end
         end
 
         // every code transition between +sweep_low and +sweep_high, by bisection, since

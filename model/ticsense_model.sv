@@ -19,9 +19,17 @@ module ticsense_model (
     real ctest_ff = 640.0;
     real sense_ff = 0.0;
     real top_ff = 3000.0;
+    real preamp_ff = 0.0;
     real offset_mv = 0.0;
     real vref_v = 1.0;
+    real strobe_noise_uv = 0.0;
+    real store_noise_uv = 0.0;
     real top_mv = 0.0;
+
+    // noise at the top plate, in mV: the store sample is held on Cos for the frame
+    integer noise_seed = 1;
+    real store_sample_mv = 0.0;
+    real strobe_sample_mv = 0.0;
 
     logic [12:0] plate;
     logic        reset;
@@ -51,7 +59,15 @@ module ticsense_model (
         for (int i = 0; i < 10; i++)
             bit_ff[i] = 2.0 ** i;
         read_parameters();
+        if (!$value$plusargs("noise_seed=%d", noise_seed))
+            noise_seed = 1;
     end
+
+    // Gaussian draw of unit rms. $dist_normal returns an integer, so the draw is taken
+    // with an rms of 1e6 and scaled back.
+    function automatic real unit_normal();
+        return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+    endfunction
 
     // Charge that the plates have put on the top plate since reset, in fF times V. The
     // reset state (sensor and test plates at vss, reference and array plates at vref) is
@@ -75,7 +91,7 @@ module ticsense_model (
     function automatic real top_level_mv();
         if (reset)
             return 0.0;
-        return 1000.0 * top_charge() / (sensor_ff + SENSOR_TOP_FF + top_ff);
+        return 1000.0 * top_charge() / (sensor_ff + SENSOR_TOP_FF + top_ff + preamp_ff);
     endfunction
 
     always @(plate or reset or sensor_ff)
@@ -83,8 +99,13 @@ module ticsense_model (
 
     // the latch decides at the strobe and holds its decision through the next rising edge;
     // decision 1 keeps the trial bit, as in the transistor channel (top at or above its trip point)
-    always @(posedge strobe)
-        decision <= top_level_mv() >= offset_mv;
+    always @(negedge store)
+        store_sample_mv = 1.0e-3 * store_noise_uv * unit_normal();
+
+    always @(posedge strobe) begin
+        strobe_sample_mv = 1.0e-3 * strobe_noise_uv * unit_normal();
+        decision <= top_level_mv() + store_sample_mv + strobe_sample_mv >= offset_mv;
+    end
 
     task automatic read_parameters();
         string path;
@@ -136,10 +157,20 @@ module ticsense_model (
             sense_ff = value;
         else if (name == "top_ff")
             top_ff = value;
+        else if (name == "preamp_ff")
+            preamp_ff = value;
         else if (name == "offset_mv")
             offset_mv = value;
         else if (name == "vref_v")
             vref_v = value;
+        else if (name == "strobe_noise_uv" || name == "store_noise_uv") begin
+            if (value < 0.0)
+                $fatal(1, "ticsense_model: %s line %0d: %s is negative", path, number, name);
+            if (name == "strobe_noise_uv")
+                strobe_noise_uv = value;
+            else
+                store_noise_uv = value;
+        end
         else if ($sscanf(name, "bit%d_ff", index) == 1 && index >= 0 && index < 10
                  && name == $sformatf("bit%0d_ff", index))
             bit_ff[index] = value;

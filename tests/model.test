@@ -169,6 +169,100 @@ test transitions-garbled "a transition that is not a number fails" -body {
     model::read_transitions [case_text transitions_garbled.log]
 } -returnCodes error -match glob -result "*transition 700*not a capacitance*"
 
+# the latch's 10 uV joins the open-phase sample: sqrt(47.7^2 + 10^2) = 48.737 uV
+test noise-known "the noise log gives the strobe and store samples" -body {
+    set figures [model::read_noise [file join $cases noise_good.log]]
+    set noise [model::noise_parameters $figures]
+    list [format %.3f [dict get $noise strobe_noise_uv]] [format %.3f [dict get $noise store_noise_uv]]
+} -result {48.737 44.400}
+
+# 3687.52 fF in the noise deck at its 1193 fF sensor, less 2222.53 fF of array and 100 fF of bench
+test preamp-load "the preamplifier's top-plate load is the noise deck's total less the array's" -body {
+    set noise [model::read_noise [file join $cases noise_good.log]]
+    set weights [model::read_figures [case_text weights_good.log] $model::weight_names]
+    format %.2f [model::preamp_load $noise $weights [model::read_text [file join $root benches noise.sp]]]
+} -result 171.99
+
+test preamp-load-negative "a noise deck total below the array's fails" -body {
+    set weights [model::read_figures [case_text weights_good.log] $model::weight_names]
+    model::preamp_load {top_ff 3400.0} $weights ".param cs=1193f\n"
+} -returnCodes error -match glob -result "*loads the top plate with -115.53 fF*"
+
+test preamp-load-no-sensor "a noise deck without its sensor value fails" -body {
+    set weights [model::read_figures [case_text weights_good.log] $model::weight_names]
+    model::preamp_load {top_ff 3687.52} $weights ".param cref=1193f\n"
+} -returnCodes error -match glob -result "*no sensor value*"
+
+test noise-missing "a log without vn_closed_uv fails" -body {
+    model::read_noise [file join $cases noise_no_closed.log]
+} -returnCodes error -match glob -result "*no figure vn_closed_uv*"
+
+test noise-garbled "an unexpanded noise figure fails" -body {
+    model::read_noise [file join $cases noise_garbled.log]
+} -returnCodes error -match glob -result "*vn_open_uv is*not a number*"
+
+test noise-zero "a zero noise figure fails" -body {
+    model::read_noise [file join $cases noise_zero.log]
+} -returnCodes error -match glob -result "*vn_open_uv is missing or not positive*"
+
+test noise-deck "the noise deck runs its body under the includes, without KLU" -body {
+    set build [makeDirectory noise_job]
+    set job [model::noise_job $build /h.spice /n.spice $root]
+    set lines [split [model::read_text [lindex $job 2]] "\n"]
+    set text [join $lines "\n"]
+    list [lindex $job 0] [lrange $lines 0 2] [string match "*noise v(xopen.outp,xopen.outn) vtop_open*" $text] \
+        [string match "*ticsense input-referred*" $text] [regexp -nocase {klu} $text]
+} -cleanup {
+    removeDirectory noise_job
+} -result {noise {{preamplifier noise for the model} {.include /h.spice} {.include /n.spice}} 1 0 0}
+
+test noise-deck-klu "a noise deck that asks for KLU is refused" -body {
+    set fake [makeDirectory noise_root]
+    file mkdir [file join $fake benches]
+    model::write_text [file join $fake benches noise.sp] "title\n.options klu\nr1 a 0 1k\n.end\n"
+    model::noise_job $fake /h.spice /n.spice $fake
+} -cleanup {
+    removeDirectory noise_root
+} -returnCodes error -match glob -result "*KLU*"
+
+test nearest-known "the transitions on either side read back in order" -body {
+    model::read_nearest [case_text nearest_good.log] 2
+} -result {{456.0000 455.995667 457.001083} {831.9000 831.222006 832.181250}}
+
+test nearest-garbled "a near line with a field missing fails" -body {
+    model::read_nearest [case_text nearest_garbled.log] 2
+} -returnCodes error -match glob -result "*near 1 831.9000 447 831.222006*"
+
+test nearest-outside "a sensor value below the transition into its code fails" -body {
+    model::read_nearest [case_text nearest_outside.log] 1
+} -returnCodes error -match glob -result "*not between*"
+
+test nearest-count "fewer near lines than sensor values fails" -body {
+    model::read_nearest [case_text nearest_good.log] 3
+} -returnCodes error -match glob -result "*expected 3 near lines, got 2*"
+
+test distance-above "a value just above the transition into its code is positive" -body {
+    format %.4f [model::transition_distance {456.0 455.9957 457.0011} 1.0]
+} -result 0.0043
+
+test distance-below "a value just below the next transition is negative" -body {
+    format %.4f [model::transition_distance {831.9 831.222 832.181} 1.0]
+} -result -0.2810
+
+test distance-lsb "the distance is in LSB of the given width" -body {
+    list [format %.4f [model::transition_distance {831.9 831.222 832.181} 0.5]] \
+        [format %.4f [model::transition_distance {456.0 455.9957 457.0011} 2.0]]
+} -result {-0.5620 0.0022}
+
+test distance-ends "a code at either end measures from its one transition" -body {
+    list [format %.2f [model::transition_distance {1300.0 1299.3 none} 1.0]] \
+        [format %.2f [model::transition_distance {380.0 none 380.25} 1.0]]
+} -result {0.70 -0.25}
+
+test distance-zero-lsb "a zero LSB fails" -body {
+    model::transition_distance {456.0 455.9957 457.0011} 0.0
+} -returnCodes error -match glob -result "*LSB is*"
+
 # the model itself in Icarus, nominal and with a parameter file
 set build [makeDirectory model_build]
 set image [model::compile $build $root]
@@ -195,6 +289,66 @@ test model-garbled "a line without '=' fails" -body {
 test model-missing "a missing parameter file fails" -body {
     model::run $image [list +model_parameters=[file join $cases no_such.txt] +sensor0=900.0]
 } -returnCodes error -match glob -result "*cannot open*"
+
+# 831.1 fF sits 0.1 fF above the 446 to 447 transition, 25.44 uV at bit 0's trial over
+# 3931.1 fF; 1000 fF more on top lowers it to 20.3 uV, under an offset of 0.023 mV
+test model-preamp-load "the preamplifier's load divides the top-plate level" -body {
+    set path [makeFile "offset_mv = 0.023\n" offset.parameters]
+    set loaded [makeFile "offset_mv = 0.023\npreamp_ff = 1000.0\n" loaded.parameters]
+    list [model::convert $image $path {831.1}] [model::convert $image $loaded {831.1}]
+} -cleanup {
+    removeFile offset.parameters
+    removeFile loaded.parameters
+} -result {447 446}
+
+test model-noise-negative "a negative noise rms fails" -body {
+    model::run $image [list +model_parameters=[file join $cases model_parameters_negative_noise.txt] +sensor0=900.0]
+} -returnCodes error -match glob -result "*strobe_noise_uv is negative*"
+
+# unequal rms, so a swap of the two samples shows; 5000 draws hold the rms within about 1%
+test model-noise-draws "the rms of 5000 draws is each parameter's" -body {
+    set path [makeFile "strobe_noise_uv = 48.7\nstore_noise_uv = 22.2\n" noise_draws.parameters]
+    set output [model::run $image [list +model_parameters=$path +noise_draws=5000 +noise_seed=3]]
+    regexp -line {^noise_rms 5000 (\S+) (\S+)$} $output -> strobe store
+    list [expr {abs($strobe / 48.7 - 1.0) < 0.04}] [expr {abs($store / 22.2 - 1.0) < 0.04}]
+} -cleanup {
+    removeFile noise_draws.parameters
+} -result {1 1}
+
+# Nominal array: 831.1 fF sits 0.1 fF above the 446 to 447 transition, which only the bit 0
+# trial decides, at 0.1 / 3931.1 V = 25.44 uV on the top plate. With a 25.44 uV sample the
+# frame codes 446 with a chance of 0.159, so 63 of 400 frames (40 to 90 allowed); half or
+# twice the rms gives 9 or 123.
+foreach {name sample} {strobe strobe_noise_uv store store_noise_uv} {
+    test model-noise-$name "a $name sample of one sigma flips 16% of codes at the transition" -body {
+        set path [makeFile "$sample = 25.44\n" noise_$name.parameters]
+        set codes [model::read_codes [model::run $image [list +model_parameters=$path +sensor0=831.1 +repeat=400]] 400]
+        set low [llength [lsearch -all $codes 446]]
+        set high [llength [lsearch -all $codes 447]]
+        list [expr {$low + $high}] [expr {$low >= 40 && $low <= 90}]
+    } -cleanup {
+        removeFile noise_$name.parameters
+    } -result {400 1}
+}
+
+test model-noise-seed "a seed repeats its codes and another seed changes them" -body {
+    set path [makeFile "strobe_noise_uv = 25.44\nstore_noise_uv = 25.44\n" noise_seed.parameters]
+    set first [model::read_codes [model::run $image [list +model_parameters=$path +sensor0=831.1 +repeat=40 +noise_seed=5]] 40]
+    set again [model::read_codes [model::run $image [list +model_parameters=$path +sensor0=831.1 +repeat=40 +noise_seed=5]] 40]
+    set other [model::read_codes [model::run $image [list +model_parameters=$path +sensor0=831.1 +repeat=40 +noise_seed=6]] 40]
+    set quiet [model::read_codes [model::run $image {+sensor0=831.1 +repeat=40}] 40]
+    list [expr {$first eq $again}] [expr {$first ne $other}] [lsort -unique $quiet]
+} -cleanup {
+    removeFile noise_seed.parameters
+} -result {1 1 447}
+
+# nominal array: the transition into code k sits at 384 + k fF
+test model-distances "the model's distances from its transitions, both signs" -body {
+    set path [makeFile "cref_ff = 384.0\n" distances.parameters]
+    lmap distance [model::transition_distances $image $path {831.3 640.75 1000.5} 1.0] {format %.3f $distance}
+} -cleanup {
+    removeFile distances.parameters
+} -result {0.300 -0.250 0.500}
 
 # nominal array: bit i weighs 2^i fF, Cref 384 fF
 proc ideal_parameters {} {
