@@ -104,9 +104,10 @@ set weights_job [model::weights_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_N
 set weights_seconds [dict get [workers::run [list $weights_job] 1] weights]
 set weights [model::read_weights [lindex $weights_job 3]]
 
-# the trip-point run, the noise deck and the conversions share the workers
+# the trip-point run, the noise and hold decks and the conversions share the workers
 set trip_job [model::trip_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [dict get $weights top_ff]]
 set noise_job [model::noise_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
+set hold_job [model::hold_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
 set trim_jobs {}
 set test_jobs {}
 foreach kind {trim test} list {trim_jobs test_jobs} {
@@ -116,14 +117,16 @@ foreach kind {trim test} list {trim_jobs test_jobs} {
         incr index
     }
 }
-set seconds [workers::run [concat [list $trip_job $noise_job] $trim_jobs $test_jobs] $worker_count]
+set seconds [workers::run [concat [list $trip_job $noise_job $hold_job] $trim_jobs $test_jobs] $worker_count]
 
 set offset_mv [model::read_trip [lindex $trip_job 3] $vdd]
 set trip_seconds [dict get $seconds trip]
 set noise [model::read_noise [lindex $noise_job 3]]
 set quiet_parameters [model::parameters $weights $offset_mv]
-dict set quiet_parameters preamp_ff [model::preamp_load $noise $weights \
-    [model::read_text [file join $root benches noise.sp]]]
+set preamp_ff [model::preamp_load $noise $weights [model::read_text [file join $root benches noise.sp]]]
+dict set quiet_parameters preamp_ff $preamp_ff
+set hold [model::read_hold [lindex $hold_job 3] $preamp_ff]
+set quiet_parameters [dict merge $quiet_parameters $hold]
 set parameters [dict merge $quiet_parameters [model::noise_parameters $noise]]
 set parameters_path [file join $run_dir model.parameters]
 set quiet_path [file join $run_dir model_quiet.parameters]
@@ -145,6 +148,14 @@ foreach name {preamp_ff strobe_noise_uv store_noise_uv} {
     puts [format "model_%s = %.2f" $name [dict get $parameters $name]]
 }
 puts [format "model_noise_cpu_seconds = %.1f" [dict get $seconds noise]]
+for {set bit 0} {$bit < 10} {incr bit} {
+    puts [format "model_hold_bit%d_af = %.3f" $bit [expr {1e3 * [dict get $hold hold_bit${bit}_ff]}]]
+}
+foreach name {sense test ref} {
+    puts [format "model_hold_%s_af = %.3f" $name [expr {1e3 * [dict get $hold hold_${name}_ff]}]]
+}
+puts [format "model_hold_total_ff = %.2f" [dict get $hold hold_total_ff]]
+puts [format "model_hold_cpu_seconds = %.1f" [dict get $seconds hold]]
 
 # the model with its noise at a fixed seed, and without it for the distances
 set image [model::compile $run_dir $root]

@@ -6,6 +6,9 @@ namespace eval model {
         carry_error_lsb}
 
     variable noise_names {vn_open_uv vn_closed_uv latch_noise_v top_ff}
+    variable hold_names {known_af hold_bit0_af hold_bit1_af hold_bit2_af hold_bit3_af hold_bit4_af
+        hold_bit5_af hold_bit6_af hold_bit7_af hold_bit8_af hold_bit9_af hold_sense_af hold_test_af
+        hold_ref_af hold_total_ff}
 
     # bench parasitic on the sensor's top plate, as in the channel bench and the model
     variable sensor_top_ff 100.0
@@ -113,6 +116,90 @@ proc model::parameters {weights offset_mv} {
         dict set parameters $name [dict get $weights $name]
     }
     dict set parameters offset_mv $offset_mv
+    return $parameters
+}
+
+# Coupling of each switched plate to hold, in aF, from an .ac of the array alone at the run's
+# corner. Hold is driven and top and every plate held, so by reciprocity each plate's source
+# carries the charge that the plate puts on hold when it steps by 1 V. The bridge floats, as
+# in a conversion, so an LSB plate also reaches hold through the bridge node.
+proc model::hold_deck {header netlist} {
+    set plates {}
+    set readings {}
+    set names {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend plates "vplate$bit xarray.plate$bit vref 0"
+        lappend readings "let hold_bit${bit}_af = imag(i(vplate$bit)) / omega * 1e18"
+        lappend names hold_bit${bit}_af
+    }
+    foreach {name node level} {sense sense_bot vss test xarray.plate_test vss ref xarray.plate_ref vref} {
+        lappend plates "vplate_$name $node $level 0"
+        lappend readings "let hold_${name}_af = imag(i(vplate_$name)) / omega * 1e18"
+        lappend names hold_${name}_af
+    }
+    set echoes [lmap name [concat known_af $names hold_total_ff] {format {  echo "%s = $&%s"} $name $name}]
+    return [join [list \
+        "hold coupling of the balance array's plates for the model" \
+        ".include $header" \
+        ".include $netlist" \
+        "vsupply vdd 0 {vdd}" \
+        "vground vss 0 0" \
+        "vreference vref_source 0 {vref}" \
+        "rreference_source vref_source vref_pin 10" \
+        "creference_pin vref_pin 0 100n" \
+        "rreference_block vref_pin vref 1" \
+        "vhigh high 0 {vdd}" \
+        "vlow low 0 0" \
+        "xarray high high high high high high high high high high low low high low top hold sense_bot" \
+        "+ vref vdd vss balance_array" \
+        "vtop top 0 dc {vref}" \
+        "vhold hold 0 dc {vref} ac 1" \
+        {*}$plates \
+        "cknown known hold 100a" \
+        "vknown known 0 0" \
+        ".control" \
+        "set num_threads=1" \
+        "let omega = 2 * pi * 1meg" \
+        "ac lin 1 1meg 1meg" \
+        "let known_af = imag(i(vknown)) / omega * 1e18" \
+        {*}$readings \
+        "let hold_total_ff = -imag(i(vhold)) / omega * 1e15 - known_af * 1e-3" \
+        "if abs(known_af - 100) < 0.5" \
+        {*}$echoes \
+        "else" \
+        "  echo \"hold: the known 100 aF read back as \$&known_af aF, so no figure is printed\"" \
+        "end" \
+        ".endc" \
+        ".end"] "\n"]
+}
+
+proc model::hold_job {run_dir header netlist} {
+    set folder [file join $run_dir hold]
+    file mkdir $folder
+    set deck [file join $folder hold.sp]
+    write_text $deck [hold_deck $header $netlist]
+    return [list hold $folder $deck [file join $folder hold.log]]
+}
+
+# hold's coupling parameters of the model; hold's own total takes the preamplifier's input
+# load as well, the same as top's since the input pair is symmetric
+proc model::read_hold {log preamp_ff} {
+    variable hold_names
+    if {[catch {read_figures [read_text $log] $hold_names} figures]} {
+        error "hold: $figures, see $log"
+    }
+    set total [expr {[dict get $figures hold_total_ff] + $preamp_ff}]
+    if {!($total > 0.0)} {
+        error "hold: its total is $total fF, see $log"
+    }
+    set parameters [dict create hold_total_ff $total]
+    foreach name [lrange $hold_names 1 end-1] {
+        set value [dict get $figures $name]
+        if {abs($value) > 1000.0} {
+            error "hold: $name is $value aF, more than a femtofarad, see $log"
+        }
+        dict set parameters [string map {_af _ff} $name] [expr {1e-3 * $value}]
+    }
     return $parameters
 }
 

@@ -20,14 +20,19 @@ module ticsense_model (
     real sense_ff = 0.0;
     real top_ff = 3000.0;
     real preamp_ff = 0.0;
+    real hold_bit_ff [0:9];
+    real hold_sense_ff = 0.0;
+    real hold_test_ff = 0.0;
+    real hold_ref_ff = 0.0;
+    real hold_total_ff = 600.0;
     real offset_mv = 0.0;
     real vref_v = 1.0;
     real strobe_noise_uv = 0.0;
     real store_noise_uv = 0.0;
     real top_mv = 0.0;
 
-    // noise at the top plate, in mV: the store sample is held on Cos for the frame
-    integer noise_seed = 1;
+    // noise samples at the top plate, in mV
+    integer noise_seed;
     real store_sample_mv = 0.0;
     real strobe_sample_mv = 0.0;
 
@@ -56,8 +61,10 @@ module ticsense_model (
 
     // nominal array: Cu = 32 fF, so bit i weighs 2^i fF at the top plate through the bridge
     initial begin
-        for (int i = 0; i < 10; i++)
+        for (int i = 0; i < 10; i++) begin
             bit_ff[i] = 2.0 ** i;
+            hold_bit_ff[i] = 0.0;
+        end
         read_parameters();
         if (!$value$plusargs("noise_seed=%d", noise_seed))
             noise_seed = 1;
@@ -94,17 +101,39 @@ module ticsense_model (
         return 1000.0 * top_charge() / (sensor_ff + SENSOR_TOP_FF + top_ff + preamp_ff);
     endfunction
 
+    // Hold floats once reset opens, and the plates reach it through their own small
+    // couplings and, for the LSB plates, through the bridge node. The preamplifier compares
+    // top against hold, so this charge moves the trip point with the plates' state.
+    function automatic real hold_level_mv();
+        real charge;
+        if (reset)
+            return 0.0;
+        charge = 0.0;
+        if (plate[10])
+            charge += hold_sense_ff * vref_v;
+        if (plate[11])
+            charge += hold_test_ff * vref_v;
+        if (!plate[12])
+            charge -= hold_ref_ff * vref_v;
+        for (int i = 0; i < 10; i++)
+            if (!plate[i])
+                charge -= hold_bit_ff[i] * vref_v;
+        return 1000.0 * charge / hold_total_ff;
+    endfunction
+
     always @(plate or reset or sensor_ff)
         top_mv = top_level_mv();
 
-    // the latch decides at the strobe and holds its decision through the next rising edge;
-    // decision 1 keeps the trial bit, as in the transistor channel (top at or above its trip point)
+    // Cos holds the preamplifier's noise from the moment store opens until the next reset
     always @(negedge store)
         store_sample_mv = 1.0e-3 * store_noise_uv * unit_normal();
 
+    // The latch decides at the strobe and holds its decision through the next rising edge.
+    // Decision 1 keeps the trial bit, as in the transistor channel (top at or above its trip
+    // point). The strobe sample carries the open preamplifier's noise and the latch's own.
     always @(posedge strobe) begin
         strobe_sample_mv = 1.0e-3 * strobe_noise_uv * unit_normal();
-        decision <= top_level_mv() + store_sample_mv + strobe_sample_mv >= offset_mv;
+        decision <= top_level_mv() - hold_level_mv() + store_sample_mv + strobe_sample_mv >= offset_mv;
     end
 
     task automatic read_parameters();
@@ -159,6 +188,17 @@ module ticsense_model (
             top_ff = value;
         else if (name == "preamp_ff")
             preamp_ff = value;
+        else if (name == "hold_sense_ff")
+            hold_sense_ff = value;
+        else if (name == "hold_test_ff")
+            hold_test_ff = value;
+        else if (name == "hold_ref_ff")
+            hold_ref_ff = value;
+        else if (name == "hold_total_ff") begin
+            if (!(value > 0.0))
+                $fatal(1, "ticsense_model: %s line %0d: hold_total_ff is not positive", path, number);
+            hold_total_ff = value;
+        end
         else if (name == "offset_mv")
             offset_mv = value;
         else if (name == "vref_v")
@@ -174,6 +214,9 @@ module ticsense_model (
         else if ($sscanf(name, "bit%d_ff", index) == 1 && index >= 0 && index < 10
                  && name == $sformatf("bit%0d_ff", index))
             bit_ff[index] = value;
+        else if ($sscanf(name, "hold_bit%d_ff", index) == 1 && index >= 0 && index < 10
+                 && name == $sformatf("hold_bit%0d_ff", index))
+            hold_bit_ff[index] = value;
         else
             $fatal(1, "ticsense_model: %s line %0d: unknown parameter '%s'", path, number, name);
     endtask

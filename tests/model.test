@@ -169,6 +169,33 @@ test transitions-garbled "a transition that is not a number fails" -body {
     model::read_transitions [case_text transitions_garbled.log]
 } -returnCodes error -match glob -result "*transition 700*not a capacitance*"
 
+# the extracted array at tt: bit 4 reaches hold with 16.44 aF, mostly through the bridge
+test hold-known "the hold log gives each plate's coupling in fF and hold's total with the preamplifier" -body {
+    set hold [model::read_hold [file join $cases hold_good.log] 120.5]
+    list [format %.5f [dict get $hold hold_bit4_ff]] [format %.5f [dict get $hold hold_bit0_ff]] \
+        [format %.5f [dict get $hold hold_test_ff]] [format %.2f [dict get $hold hold_total_ff]]
+} -result {0.01644 0.00073 0.00218 678.48}
+
+test hold-missing "a log without bit 3's coupling fails" -body {
+    model::read_hold [file join $cases hold_no_bit3.log] 120.5
+} -returnCodes error -match glob -result "*no figure hold_bit3_af*"
+
+test hold-garbled "an unexpanded total fails" -body {
+    model::read_hold [file join $cases hold_garbled.log] 120.5
+} -returnCodes error -match glob -result "*hold_total_ff is*not a number*"
+
+test hold-known-failed "a deck that refused its known capacitor gives no figure" -body {
+    model::read_hold [file join $cases hold_known_failed.log] 120.5
+} -returnCodes error -match glob -result "*no figure known_af*"
+
+test hold-deck "hold is driven, top and every plate held, the bridge left floating" -body {
+    set text [model::hold_deck /h.spice /n.spice]
+    set lines [split $text "\n"]
+    list [lrange $lines 1 2] [string match "*vhold hold 0 dc {vref} ac 1*" $text] \
+        [string match "*vtop top 0 dc {vref}\n*" $text] [string match "*vplate9 xarray.plate9 vref 0*" $text] \
+        [string match "*vplate_sense sense_bot vss 0*" $text] [string match "*bridge*" $text]
+} -result {{{.include /h.spice} {.include /n.spice}} 1 1 1 1 0}
+
 # the latch's 10 uV joins the open-phase sample: sqrt(47.7^2 + 10^2) = 48.737 uV
 test noise-known "the noise log gives the strobe and store samples" -body {
     set figures [model::read_noise [file join $cases noise_good.log]]
@@ -300,6 +327,26 @@ test model-preamp-load "the preamplifier's load divides the top-plate level" -bo
     removeFile offset.parameters
     removeFile loaded.parameters
 } -result {447 446}
+
+# Nominal array: 831.1 fF gives +25.44 uV at the bit 0 trial, under a 0.05 mV offset, where
+# bits 4 to 0 are low. 20 aF from bit 4 onto 500 fF of hold lowers hold by 40 uV and lifts
+# the trial over the offset; onto 1000 fF, or with the coupling's sign reversed, it does not.
+test model-hold "hold's coupling to a low plate moves the trip point" -body {
+    set codes {}
+    foreach {coupling total} {0.0 500.0 0.02 500.0 0.02 1000.0 -0.02 500.0} {
+        set path [makeFile "offset_mv = 0.05\nhold_bit4_ff = $coupling\nhold_total_ff = $total\n" hold.parameters]
+        lappend codes [model::convert $image $path {831.1}]
+        removeFile hold.parameters
+    }
+    set codes
+} -result {446 447 446 446}
+
+test model-hold-total "a hold total of zero fails" -body {
+    set path [makeFile "hold_total_ff = 0.0\n" hold_zero.parameters]
+    model::run $image [list +model_parameters=$path +sensor0=900.0]
+} -cleanup {
+    removeFile hold_zero.parameters
+} -returnCodes error -match glob -result "*hold_total_ff is not positive*"
 
 test model-noise-negative "a negative noise rms fails" -body {
     model::run $image [list +model_parameters=[file join $cases model_parameters_negative_noise.txt] +sensor0=900.0]
