@@ -387,14 +387,45 @@ rst_n released without a synchroniser
 Model
 -----
 
-Model agreement on its limit at tt and ff
-   The model reads one code from the transistors at one test value each at tt (1010.2 fF,
-   571 against 572) and at ff (1252.0 fF, 999 against 998), both 0.2 LSB or less from a code
-   transition of the charge equation. The transistor channel sits 0.2 to 0.3 LSB from the
-   equation there. Leakage is not the cause: an .op of the extracted array at ff, 85 C with top
-   0.25 V off vref draws under 1 pA, about 0.005 fF in a conversion. The likely term is hold's
-   pull through the input pair, which followed top by about 7% in the model's offset run and
-   depends on the search's path, so no short block run gives it. The model leaves it out.
+Hold moved by the LSB plates
+   The model compared top against a fixed trip point, while the preamplifier compares top
+   against hold, which floats once reset opens. Block runs at tt on the netlists of commit
+   1639e53 (array, preamplifier, latch and bias mirror, with the channel's control timing from
+   sources and the search path forced) read hold against its stored level at every strobe. In
+   the trip staircase hold followed top as 0.140 top - 1.6 uV (95.9 s of CPU), and two swings
+   of the top plate through the injection capacitor to +56 and +20 mV, or -56 and -20 mV,
+   before the staircase left hold 0.4 and 1.1 uV below that line (50.9 and 49.0 s). On the
+   path of 831.4 fF (code 447, 94.1 s) hold fell below the line by 19, 34, 39, 42 and 44 uV
+   at the trials of bits 4 to 0, one step for each LSB plate pulled low, and by the same
+   within 1 uV at reltol = 1e-5 and with 1 uF on vbn, vbp and vcasp. In top-plate terms that
+   is 0.16 LSB, the size and sign of the 0.1 to 0.3 LSB by which the transistor codes sat
+   above the charge equation. The LSB plates reach hold through the bridge node (23.6 aF from
+   bridge to hold in the extraction), and bits 3 and 4 also directly. An .ac of the array
+   alone with hold driven, which the conversion bench runs beside the trip staircase (3.5 s
+   of CPU at tt), gives 0.73, 1.45, 2.89, 9.99 and 16.44 aF for bits 0 to 4 and 558 fF on
+   hold. With the preamplifier's 120.5 fF on hold it predicts 46.4 uV where the path run read
+   44.3 uV. The model now subtracts hold's level from top's at every strobe. Hold's following
+   of top by 14% stays inside the staircase's trip point, so the model's hold term reads
+   about 14% small.
+
+Preamplifier load missing from the top plate
+   The model divided the plates' charge by the weights deck's top-plate total, which is the
+   array alone. The noise deck measures the whole top plate at 1193 fF (3518.5 fF at tt), and
+   the difference, 120.5 fF at tt, is the preamplifier's input. The model adds it to the top
+   plate and to hold, so its noise and offset read in charge as they do on the transistors.
+
+Test value on a transition at tt
+   At 456.0 fF the transistor channel codes 71 and the model 72. In the conversion bench at
+   tt (commit c197df0) the model sits 0.042 LSB above its transition into code 72 with the
+   hold and preamplifier terms, and 0.004 LSB above it without them. The block run of that
+   path kept bit 3 with top at 0.0228 mV and hold at -0.0051 mV, about 2 uV over the
+   staircase's trip point at the comparator's input, so the blocks code 72 there as the model
+   does. Near balance top itself sat about 4 uV (0.011 LSB) below the charge equation in that
+   run, and the staircase knows the trip point only to 9.6 uV, half its 0.0192 mV step, which
+   is 0.027 LSB at 456 fF. What moves the whole channel's bit 3 below its trip point is still
+   open. The conversion bench prints each test value's distance from the model's nearest
+   transition (model_transition_distance_N, in LSB, positive above the transition into its
+   own code), so that a one-code difference can be read against it.
 
 Trip point on a staircase level at ff
    The offset run steps the top plate through 0.02 mV levels near zero, and at ff the trip point
