@@ -406,7 +406,9 @@ Hold moved by the LSB plates
    hold. With the preamplifier's 120.5 fF on hold it predicts 46.4 uV where the path run read
    44.3 uV. The model now subtracts hold's level from top's at every strobe. Hold's following
    of top by 14% stays inside the staircase's trip point, so the model's hold term reads
-   about 14% small.
+   about 14% small. With the term, the model without noise reads every transistor code at ss
+   and ff in the conversion bench at commit c197df0, where it had read 364 against 365 at
+   640.7 fF at ff. With its noise at seed 1 it reads within one code at every corner.
 
 Preamplifier load missing from the top plate
    The model divided the plates' charge by the weights deck's top-plate total, which is the
