@@ -121,13 +121,8 @@ set seconds [workers::run [concat [list $trip_job $noise_job $hold_job] $trim_jo
 
 set offset_mv [model::read_trip [lindex $trip_job 3] $vdd]
 set trip_seconds [dict get $seconds trip]
-set noise [model::read_noise [lindex $noise_job 3]]
-set quiet_parameters [model::parameters $weights $offset_mv]
-set preamp_ff [model::preamp_load $noise $weights [model::read_text [file join $root benches noise.sp]]]
-dict set quiet_parameters preamp_ff $preamp_ff
-set hold [model::read_hold [lindex $hold_job 3] $preamp_ff]
-set quiet_parameters [dict merge $quiet_parameters $hold]
-set parameters [dict merge $quiet_parameters [model::noise_parameters $noise]]
+lassign [model::channel_parameters $weights $offset_mv [lindex $noise_job 3] [lindex $hold_job 3] $root] \
+    quiet_parameters parameters noise
 set parameters_path [file join $run_dir model.parameters]
 set quiet_path [file join $run_dir model_quiet.parameters]
 model::write_parameters $parameters_path $parameters
@@ -149,12 +144,12 @@ foreach name {preamp_ff strobe_noise_uv store_noise_uv} {
 }
 puts [format "model_noise_cpu_seconds = %.1f" [dict get $seconds noise]]
 for {set bit 0} {$bit < 10} {incr bit} {
-    puts [format "model_hold_bit%d_af = %.3f" $bit [expr {1e3 * [dict get $hold hold_bit${bit}_ff]}]]
+    puts [format "model_hold_bit%d_af = %.3f" $bit [expr {1e3 * [dict get $parameters hold_bit${bit}_ff]}]]
 }
 foreach name {sense test ref} {
-    puts [format "model_hold_%s_af = %.3f" $name [expr {1e3 * [dict get $hold hold_${name}_ff]}]]
+    puts [format "model_hold_%s_af = %.3f" $name [expr {1e3 * [dict get $parameters hold_${name}_ff]}]]
 }
-puts [format "model_hold_total_ff = %.2f" [dict get $hold hold_total_ff]]
+puts [format "model_hold_total_ff = %.2f" [dict get $parameters hold_total_ff]]
 puts [format "model_hold_cpu_seconds = %.1f" [dict get $seconds hold]]
 
 # the model with its noise at a fixed seed, and without it for the distances

@@ -133,3 +133,83 @@ proc decimation::worst {parameters runs osr lsb_ff} {
     }
     return [list $noise $noise_at $error $error_at]
 }
+
+proc decimation::main {root} {
+    global env
+    variable base_ff
+    variable values
+    variable averages
+    variable osr_low
+    variable osr_high
+
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set run_dir $env(SIGNOFF_DIR)
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    file mkdir $run_dir
+
+    # block runs of the corner for the model's parameters, as in the conversion bench
+    set weights_job [model::weights_job $run_dir $header $netlist $root]
+    set seconds [workers::run [list $weights_job] 1]
+    set weights [model::read_weights [lindex $weights_job 3]]
+    set trip_job [model::trip_job $run_dir $header $netlist [dict get $weights top_ff]]
+    set noise_job [model::noise_job $run_dir $header $netlist $root]
+    set hold_job [model::hold_job $run_dir $header $netlist]
+    set seconds [dict merge $seconds [workers::run [list $trip_job $noise_job $hold_job] 3]]
+    set offset_mv [model::read_trip [lindex $trip_job 3] $env(SIGNOFF_VDD)]
+    lassign [model::channel_parameters $weights $offset_mv [lindex $noise_job 3] [lindex $hold_job 3] \
+        $root] quiet parameters noise
+    set parameters_path [file join $run_dir model.parameters]
+    model::write_parameters $parameters_path $parameters
+
+    # one model run for each sensor value, each with a seed of its own
+    set image [model::compile $run_dir $root decimation_bench]
+    set sensors [sensor_values $parameters $base_ff $values]
+    set runs {}
+    set seed 1
+    set start [clock milliseconds]
+    foreach sensor $sensors {
+        set output [model::run $image [list +model_parameters=$parameters_path +noise_seed=$seed \
+            +sensor=$sensor +osr_low=$osr_low +osr_high=$osr_high +averages=$averages]]
+        if {[catch {read_results $output $osr_low $osr_high $averages} results]} {
+            error "sensor $sensor fF: $results"
+        }
+        lappend runs [list $sensor $results]
+        incr seed
+    }
+    set model_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set lsb_ff [dict get $weights lsb_ff]
+    puts [format "model_lsb_ff = %.5f" $lsb_ff]
+    puts [format "model_offset_mv = %.4f" $offset_mv]
+    foreach name {strobe_noise_uv store_noise_uv} {
+        puts [format "model_%s = %.2f" $name [dict get $parameters $name]]
+    }
+    puts [format "first_sensor_ff = %.4f" [lindex $sensors 0]]
+    puts [format "last_sensor_ff = %.4f" [lindex $sensors end]]
+    for {set osr $osr_low} {$osr <= $osr_high} {incr osr} {
+        lassign [worst $parameters $runs $osr $lsb_ff] noise_ff noise_at error_lsb error_at
+        puts [format "noise_ff_osr%d = %.4f" $osr $noise_ff]
+        puts [format "error_lsb_osr%d = %.4f" $osr $error_lsb]
+    }
+    puts [format "block_cpu_seconds = %.1f" [tcl::mathop::+ {*}[dict values $seconds]]]
+    puts [format "model_wall_seconds = %.1f" $model_seconds]
+
+    # the rows, at osr 6
+    lassign [worst $parameters $runs 6 $lsb_ff] noise_ff noise_at error_lsb error_at
+    puts [format "noise_worst_sensor_ff = %.4f" $noise_at]
+    puts [format "error_worst_sensor_ff = %.4f" $error_at]
+    puts [format "decimated_noise_ff = %.4f" $noise_ff]
+    puts [format "decimated_error_lsb = %.4f" $error_lsb]
+}
+
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {decimation::main $root} message]} {
+        puts stderr "decimation: $message"
+        exit 1
+    }
+}

@@ -260,6 +260,17 @@ proc model::read_noise {log} {
     return $figures
 }
 
+# The model's parameters from the block runs of one corner: the weights, the trip point, the
+# noise deck and the hold .ac. Returns the parameters without noise and with it.
+proc model::channel_parameters {weights offset_mv noise_log hold_log root} {
+    set noise [read_noise $noise_log]
+    set quiet [parameters $weights $offset_mv]
+    set preamp_ff [preamp_load $noise $weights [read_text [file join $root benches noise.sp]]]
+    dict set quiet preamp_ff $preamp_ff
+    set quiet [dict merge $quiet [read_hold $hold_log $preamp_ff]]
+    return [list $quiet [dict merge $quiet [noise_parameters $noise]] $noise]
+}
+
 proc model::write_parameters {path parameters} {
     set lines {}
     dict for {name value} $parameters {
@@ -453,12 +464,17 @@ proc model::charge_code {parameters cs} {
     return $code
 }
 
-# compiles the model with its testbench and the logic
-proc model::compile {run_dir root} {
-    set image [file join $run_dir model.vvp]
-    set sources [list [file join $root model model_bench.sv] [file join $root model ticsense_model.sv] \
-        [file join $root rtl sar_control.sv]]
-    if {[catch {exec iverilog -g2012 -Wall -o $image -s model_bench {*}$sources 2>@1} message]} {
+# compiles the model with a testbench and the logic, whose clock gate is the kit's cell
+# simulated from the kit's functional model
+proc model::compile {run_dir root {bench model_bench}} {
+    global env
+    set image [file join $run_dir $bench.vvp]
+    set models [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    set sources [list [file join $root model $bench.sv] [file join $root model ticsense_model.sv] \
+        [file join $root rtl sar_control.sv] [file join $root rtl decimator.sv] \
+        [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]]
+    if {[catch {exec iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=#1 -o $image -s $bench \
+            {*}$sources 2>@1} message]} {
         error "iverilog failed: $message"
     }
     return $image

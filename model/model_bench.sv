@@ -16,7 +16,10 @@ module model_bench;
         .enable    (1'b1),
         .code      (code),
         .done      (done),
-        .pd        (pd)
+        .pd        (pd),
+        .osr       (3'd0),
+        .result    (),
+        .ready     ()
     );
 
     always #250 clk = ~clk;

@@ -40,7 +40,9 @@ module sar_control (
     logic       released;
     logic       wake;
     logic       clock_on;
-    logic       gated_clk;
+
+    // kept by name through synthesis, because the flow builds its clock tree on this net alone
+    (* keep *) logic gated_clk;
 
     // reset synchroniser, released on the second rising edge after rst_n
     always_ff @(posedge gated_clk or negedge rst_n) begin
