@@ -14,9 +14,16 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set run_dir $env(SIGNOFF_DIR)
 
 # An offset moves every transition alike and drops out of the line, so the trip-point run
-# is left out here.
-lassign [model::weights $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root] weights seconds
-set parameters [model::parameters $weights 0.0]
+# is left out here. Hold's coupling to the LSB plates moves the transitions code by code, so
+# its .ac runs, with the noise deck for the preamplifier's load on top and hold.
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set jobs [list [model::weights_job $run_dir $header $netlist $root] \
+    [model::noise_job $run_dir $header $netlist $root] [model::hold_job $run_dir $header $netlist]]
+set seconds [workers::run $jobs 1]
+set weights [model::read_weights [lindex $jobs 0 3]]
+set parameters [model::quiet_parameters $weights 0.0 [model::read_noise [lindex $jobs 1 3]] \
+    [lindex $jobs 2 3] $root]
 set parameters_path [file join $run_dir model.parameters]
 model::write_parameters $parameters_path $parameters
 

@@ -260,14 +260,20 @@ proc model::read_noise {log} {
     return $figures
 }
 
+# the model's parameters without noise, from the weights, the trip point, the top-plate load
+# (a dict with the noise deck's top_ff) and the hold .ac
+proc model::quiet_parameters {weights offset_mv load hold_log root} {
+    set quiet [parameters $weights $offset_mv]
+    set preamp_ff [preamp_load $load $weights [read_text [file join $root benches noise.sp]]]
+    dict set quiet preamp_ff $preamp_ff
+    return [dict merge $quiet [read_hold $hold_log $preamp_ff]]
+}
+
 # The model's parameters from the block runs of one corner: the weights, the trip point, the
 # noise deck and the hold .ac. Returns the parameters without noise and with it.
 proc model::channel_parameters {weights offset_mv noise_log hold_log root} {
     set noise [read_noise $noise_log]
-    set quiet [parameters $weights $offset_mv]
-    set preamp_ff [preamp_load $noise $weights [read_text [file join $root benches noise.sp]]]
-    dict set quiet preamp_ff $preamp_ff
-    set quiet [dict merge $quiet [read_hold $hold_log $preamp_ff]]
+    set quiet [quiet_parameters $weights $offset_mv $noise $hold_log $root]
     return [list $quiet [dict merge $quiet [noise_parameters $noise]] $noise]
 }
 

@@ -378,11 +378,50 @@ Clock gates of strobe and eq not timed by the flow
    estimated from arrival times at the fast corner, is about 0.1 ns.
 
 rst_n released without a synchroniser
-   rst_n goes straight to the asynchronous clears of every flop, and the flow checks its
+   rst_n went straight to the asynchronous clears of every flop, and the flow checked its
    recovery and removal against clk as if it were released in step with the clock. A release
    close to a rising edge could leave the frame counter and the phase flops in different
-   cycles. The benches release rst_n 148 ns before a rising edge. The datasheet asks for the
-   same, and a reset synchroniser is left for the channel's integration.
+   cycles, so the benches released rst_n 148 ns before a rising edge. rst_n now sets a two-flop
+   reset synchroniser, which clears every other flop at once and releases them on the second
+   rising edge after rst_n rises. The channel bench releases rst_n at 0.1 us, so that the
+   internal release falls on the 0.75 us edge and every frame stays where it was.
+
+Clock tree balanced on the ungated clock
+   With the stock CTS arguments the clock-gate cell was taken as a sink, and CTS balanced its
+   two trees with about a dozen clkbuf_8 and clkbuf_16 buffers on clk. They toggle while
+   parked, so the parked power read 5.04 uW and the active power 14.4 uW. CTS now builds a
+   tree for gated_clk alone (-clk_nets gated_clk), and the clk port drives the gate and the two
+   enable flops directly (0.213 uW parked).
+
+Gated clock renamed by synthesis
+   Once the decimator took gated_clk through a port, flattening named the gate's output net
+   after the port inside the decimator (averaging.clk), and CTS stopped with CTS-0056 because
+   -clk_nets found no gated_clk. The net carries a keep attribute, which makes synthesis keep
+   its own name.
+
+done held high through the park
+   The first clock gate closed on the edge that parks the counter, so the edge that lowers
+   done never came and done stayed high for the whole park (3164 logic bench failures). The
+   gate's enable keeps done, so the gate passes that edge, and ready falls on it as well.
+
+test_mode change made while parked not taken at the wake
+   With the gate opened from the taken enable, the test_mode synchroniser on the gated clock
+   saw no edge between the park and the wake, and the first frame after the wake converted
+   with the mode from before the park (10 failures of the wake cases). The gate now opens from
+   the enable synchroniser's first flop, and the park is left on the gated edge after a wake
+   flop sees the taken enable high, the fourth rising edge after enable rises. Leaving on the
+   edge where the gate opens would have taken a stale mode, so the wake flop stays.
+
+Standby bench without figures after the later wake
+   With the park left one edge later, the first done after the wake rose at 60.25 us, after
+   the standby deck's stop, and the deck printed no standby or wake-up figure. The deck now
+   stops 22 us after enable rises and takes the wake's done from 20.5 to 21.7 us after it.
+
+Wide co-simulation port
+   With the decimator's outputs the co-simulation wrapper packed 46 bits into one output port,
+   and ngspice's Icarus interface carries at most 32 bits a port. A 4 us run slowed from 67 s
+   to well over 200 s, and the first testmode run was stopped by its time limit at 30 minutes.
+   The wrapper now has two output ports of 29 and 17 bits, in the order of the d_cosim nodes.
 
 Model
 -----

@@ -95,6 +95,16 @@ if {[llength $lines] < 100} {
 }
 model::write_text [file join $work conversion.dat] "[join $lines \n]\n"
 
+# worst rms of result over the eight sensor values at each osr, on the model at tt
+set log [file join $run spec decimation tt command.log]
+set figures [read_figures $log]
+set lines {}
+for {set osr 0} {$osr <= 6} {incr osr} {
+    lappend lines [format "%d %s %s" $osr [figure $figures noise_ff_osr$osr $log] \
+        [figure $figures error_lsb_osr$osr $log]]
+}
+model::write_text [file join $work decimation.dat] "[join $lines \n]\n"
+
 set style {
 set terminal pngcairo size 640,420 font "sans,10"
 set grid
@@ -124,7 +134,16 @@ set script [join [list $style \
     "set xlabel 'time (us)'" \
     "set ylabel 'volts'" \
     "plot '$work/conversion.dat' using 1:3 with lines title 'decision', '' using 1:4 with lines title 'strobe'" \
-    "unset multiplot"] "\n"]
+    "unset multiplot" \
+    "set terminal pngcairo size 640,420 font 'sans,10'" \
+    "set output '[file join $plots decimated_noise.png]'" \
+    "set xlabel 'osr (2^osr codes averaged)'" \
+    "set ylabel 'worst rms of result (fF)'" \
+    "set logscale y" \
+    "set xrange \[-0.3:6.3\]" \
+    "set key top right" \
+    "plot '$work/decimation.dat' using 1:2 with linespoints pt 7 title 'model at tt, worst of 8 sensor values', \\" \
+    "     0.1 dt 3 lc 'black' title 'decimated_noise limit at osr 6'"] "\n"]
 model::write_text [file join $work plots.gp] $script
 exec gnuplot [file join $work plots.gp]
-puts "plots: wrote code_vs_sensor.png, code_error.png and conversion.png in $plots"
+puts "plots: wrote code_vs_sensor.png, code_error.png, conversion.png and decimated_noise.png in $plots"

@@ -11,8 +11,10 @@ Cs - Cref whatever the parasitic capacitance of the top plate:
     code = floor((Cs - Cref) / LSB),   LSB = Cu / 32,   Cref = 12 Cu
 
 A test mode steps an on-chip capacitor of Cref + 8 Cu in place of the sensor, so a production
-tester reads code 256 with no pressure applied, by ratio of units. A standby mode, set by the
-enable pin, parks the channel after the frame in progress and turns its bias off.
+tester reads code 256 with no pressure applied, by ratio of units. An on-chip decimator averages
+2^osr consecutive codes (osr 0 to 6) into a 16-bit result with six fractional bits. A standby
+mode, set by the enable pin, parks the channel after the frame in progress and turns its bias
+and its own clock off.
 
 ```
  vref ──┬───────────────────────────────────────────────────────────────┐
@@ -26,7 +28,9 @@ enable pin, parks the channel after the frame in progress and turns its bias off
  sense_top ═ top                                                        │
  ibias ──► bias_mirror ──► preamp (folded cascode, resistive CMFB, equalize, Cos)
                              └──► strongarm_latch ──► decision, decided
- clk, rst_n, test_mode, enable ──► sar_control ──► plates, reset, eq, store, strobe, code[9:0], done, pd
+ clk, rst_n, test_mode, enable, osr[2:0] ──► sar_control ──► plates, reset, eq, store, strobe
+                                                  ├──► code[9:0], done, pd
+                                                  └──► decimator ──► result[15:0], ready
 ```
 
 ## Layout
@@ -211,14 +215,17 @@ length of the CI run.
 | vref | input | 1.0 V reference: bottom-plate drive, reset level, latch input level |
 | ibias | input | 5 uA bias current, sunk by the bias mirror |
 | clk | input | 2 MHz clock |
-| rst_n | input | asynchronous reset, active low |
-| test_mode | input | steps the test capacitor in place of the sensor; synchronised by two flops and taken at cycle 14 for the next frame |
+| rst_n | input | reset, active low, asserted asynchronously and released inside on the second rising edge of clk after it rises |
+| test_mode | input | steps the test capacitor in place of the sensor; synchronised by two flops and taken at cycle 14 for the next frame, and on the edge that leaves a park |
 | sense_top | analog | sensor top plate, the summing node |
 | sense_bot | analog output | sensor bottom-plate drive |
 | enable | input | 1 converts frame after frame, 0 parks the channel in standby after the frame in progress; synchronised by two flops that reset to 1, and taken at cycle 14 |
+| osr[2:0] | input | the decimator averages 2^osr codes (osr 0 to 6, and 7 acts as 6); synchronised by two flops and taken when an average starts and on the edge that leaves a park |
 | pd | output | high while the channel is parked, with the bias mirror off; the chip's bias generator that feeds ibias must follow pd |
 | code[9:0] | output | result of the last conversion |
 | done | output | high for the cycle 14 that registers a code |
+| result[15:0] | output | mean of the last whole average of 2^osr codes with six fractional bits (the sum shifted left by 6 - osr), held until the next |
+| ready | output | high for the cycle 14 that completes an average, beside that frame's done |
 
 ## Frame
 
@@ -233,11 +240,23 @@ A frame is 40 cycles (20 us). Cycle n starts at rising edge n.
 | 3, falling edge | equalize closes |
 | 4 to 13, rising edge | equalize opens, the previous decision is applied, the next trial bit is pulled to vss |
 | 4 to 13, falling edge | strobe; the decided latch closes equalize until the next rising edge |
-| 14, rising edge | bit 0 decided, code registered, done high, test_mode and enable taken for the next frame |
+| 14, rising edge | bit 0 decided, code registered, done high; result registered and ready high when the frame completes an average; test_mode and enable taken for the next frame |
 
-After rst_n rises the frame starts at cycle 0, so the first conversion gets two cycles of reset.
-The enable synchroniser resets to 1, so that conversion runs with the bias on even when enable
-is low, and the channel parks after it.
+The reset synchroniser releases the logic on the second rising edge of clk after rst_n rises,
+and that edge starts cycle 0, so the first conversion gets two cycles of reset. The enable
+synchroniser resets to 1, so that conversion runs with the bias on even when enable is low,
+and the channel parks after it.
+
+## Decimation
+
+The decimator sums the codes of 2^osr consecutive frames and registers their mean as result,
+with ready high for the cycle 14 that completes the average. Every code of an average comes
+from frames converted with one test_mode and one osr, with no park and no reset between them,
+so a change of the taken osr or test_mode, a park or rst_n discards a partial sum, and ready
+never marks one. An average that the event's own cycle 14 completes is kept. After rst_n the
+average takes osr 0, the synchroniser's reset value, so with another osr on the pin the first
+frame is discarded and the first ready comes 2^osr frames after the first done. The datasheet
+gives the timing of each event.
 
 ## Standby
 
@@ -245,12 +264,16 @@ When the taken enable is low, the counter stops at cycle 14 and pd rises. Reset 
 so top, bridge and hold sit at vref, the sensor and test plates at vss, and the reference and
 array plates at vref. pd pulls the bias mirror's NMOS gates to vss and its PMOS gates to vdd and
 opens the ibias path, so no DC path is left in the mirror or the preamplifier. The latch is
-precharged and the switches and buffers are static CMOS. When the synchronised enable is high
-again, the counter runs on from cycle 15 and pd falls on the same edge, so the bias has the rest
-of reset (27 cycles, 13.5 us) before the store at cycle 2. test_mode is taken on that edge too.
-A frame in progress always finishes with the bias on, and every done carries a whole conversion.
-rst_n must be held low for at least 1 us after power-up, so that the reset gates settle the
-top plate (0.1 us time constant at ss, -40 C).
+precharged and the switches and buffers are static CMOS. After the edge that lowers done and
+ready, the logic gates its own clock with the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1),
+so only the two enable flops and the gate see clk. When enable rises, the gate opens from the
+enable synchroniser's first flop, so the test_mode and osr synchronisers see two edges, and the
+counter runs on from cycle 15 on the fourth rising edge after enable rises. pd falls on that
+edge, and test_mode and osr are taken there, so the bias has the rest of reset (27 cycles,
+13.5 us) before the store at cycle 2. A frame in progress always finishes with the bias on, and
+every done carries a whole conversion. rst_n must be held low from power-up until clk runs, and
+the reset gates then stay closed until cycle 2, at least 1.5 us after rst_n rises, which
+settles the top plate (0.1 us time constant at ss, -40 C).
 
 ## Building and testing
 
@@ -336,10 +359,12 @@ configurations at SIGNOFF PASS again, the lock check passing in each. Its conver
 | `layout/bottom_switch.tcl` | the Magic script that draws the bottom-switch cell |
 | `layout/preamp.tcl`, `layout/strongarm_latch.tcl`, `layout/bias_mirror.tcl` | the Magic scripts that draw the preamplifier, the latch and the bias mirror |
 | `spice/ticsense.spice` | top level: leaves, boundary buffers, logic through d_cosim, estimated loads of the wiring between blocks |
-| `rtl/sar_control.sv` | frame counter with its park, successive-approximation register, test-mode and enable synchronisers |
-| `model/` | the channel's real-number model around sar_control, and its conversion testbench |
+| `rtl/sar_control.sv` | frame counter with its park, successive-approximation register, reset, test-mode and enable synchronisers, and the kit's clock-gate cell |
+| `rtl/decimator.sv` | osr synchroniser and the average of 2^osr codes into result and ready |
+| `rtl/sar_control_cosim.sv` | the logic's ports packed for d_cosim into one input and two output vectors of at most 32 bits |
+| `model/` | the channel's real-number model around sar_control, with its noise samples and hold's coupling to the plates, and its conversion and decimation testbenches |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for sar_control |
-| `benches/` | ngspice decks, the Tcl conversion, offset, linearity, logic and flow benches with their measurement code and the workers that run ngspice side by side, the logic's testbenches, and the crossings and mismatch runs with their configurations |
+| `benches/` | ngspice decks, the Tcl conversion, decimation, offset, linearity, logic and flow benches with their measurement code and the workers that run ngspice side by side, the logic's testbenches, and the crossings and mismatch runs with their configurations |
 | `tests/` | unit tests, case files and the planted faults |
 | `signoff/` | the five sign-off configurations (ticsense and one for each drawn block), their locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes, crossings and mismatch record, and the plots with their scripts |
