@@ -4,7 +4,8 @@ ticsense datasheet
 ticsense is a 10-bit capacitance-to-digital readout channel for a MEMS barometric pressure
 sensor on SKY130. It converts the difference between the sense capacitor and an on-chip
 reference capacitor at 50 kS/s from a 2 MHz clock, with an LSB of about 1 fF at the typical
-corner.
+corner. An on-chip decimator averages 1 to 64 consecutive codes into a 16-bit result with six
+fractional bits, and a standby mode parks the channel with its bias and its own clock off.
 
 Operation
 ---------
@@ -41,7 +42,9 @@ production tester reads it with no pressure applied.
     sense_top ═ top                                                        │
     ibias ──► bias_mirror ──► preamp (folded cascode, resistive CMFB, equalize, Cos)
                                 └──► strongarm_latch ──► decision, decided
-    clk, rst_n, test_mode, enable ──► sar_control ──► plates, reset, eq, store, strobe, code[9:0], done, pd
+    clk, rst_n, test_mode, enable, osr[2:0] ──► sar_control ──► plates, reset, eq, store, strobe
+                                                     ├──► code[9:0], done, pd
+                                                     └──► decimator ──► result[15:0], ready
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -55,15 +58,18 @@ production tester reads it with no pressure applied.
        reset gates for top, bridge and hold. Drawn in Magic.
    * - preamp
      - NMOS-input folded cascode with poly-resistor loads that also set the output common mode,
-       equalize switch, 100 fF output storage capacitors and their store switches
+       equalize switches, 100 fF output storage capacitors and their store switches. Drawn in
+       Magic, with a common-centroid input quad and segmented loads side by side.
    * - strongarm_latch
-     - StrongARM latch with a NAND set-reset latch and output buffers
+     - StrongARM latch with a NAND set-reset latch and output buffers. Drawn in Magic,
+       mirror-symmetric about the strobe line.
    * - bias_mirror
-     - mirrors the 5 uA bench current into the preamplifier's tail, sources and cascodes, with
-       power-down switches driven by pd
+     - mirrors the 5 uA bias current into the preamplifier's tail, sources and cascodes, with
+       power-down switches driven by pd. Drawn in Magic.
    * - sar_control
-     - frame counter with its park, successive-approximation register, test-mode and enable
-       synchronisers and control phases, in SystemVerilog
+     - frame counter with its park, successive-approximation register, reset, test-mode,
+       enable and osr synchronisers, the kit's clock-gate cell and the decimator, in
+       SystemVerilog, placed and routed by the OpenROAD flow
 
 Pins
 ----
@@ -89,17 +95,20 @@ Pins
      - 2 MHz clock
    * - rst_n
      - input
-     - asynchronous reset, active low. Hold it low for at least 1 us after power-up and
-       release it away from a rising clock edge (the benches release it 148 ns before one),
-       because it is not synchronised inside.
+     - reset, active low. Asserted asynchronously, and released inside on the second rising
+       edge of clk after it rises.
    * - test_mode
      - input
-     - 1 steps the test capacitor in place of the sensor. It passes two flops and is taken at
-       cycle 14 for the next frame, so a change never corrupts a conversion in progress.
+     - 1 steps the test capacitor in place of the sensor. Synchronised by two flops and taken
+       at cycle 14 for the next frame, and on the edge that leaves a park.
    * - enable
      - input
      - 1 converts frame after frame, 0 parks the channel in standby after the frame in
-       progress. It passes two flops that reset to 1 and is taken at cycle 14.
+       progress. Synchronised by two flops that reset to 1, and taken at cycle 14.
+   * - osr[2:0]
+     - input
+     - the decimator averages 2^osr codes (osr 0 to 6; 7 acts as 6). Synchronised by two flops
+       and taken when an average starts and on the edge that leaves a park.
    * - pd
      - output
      - high while the channel is parked. The chip's bias generator that feeds ibias must
@@ -116,6 +125,13 @@ Pins
    * - done
      - output
      - high for the cycle 14 that registers a code
+   * - result[15:0]
+     - output
+     - mean of the last whole average of 2^osr codes, with six fractional bits (the sum
+       shifted left by 6 - osr), registered with ready and held until the next one
+   * - ready
+     - output
+     - high for the cycle 14 that completes an average, in the same cycle as that frame's done
 
 Frame timing
 ------------
@@ -145,30 +161,124 @@ cycles 0 to 13.
    * - 4 to 13, falling edge
      - strobe; the decided latch closes equalize until the next rising edge
    * - 14, rising edge
-     - bit 0 decided, code registered, done high, test_mode and enable taken for the next
-       frame
+     - bit 0 decided, code registered, done high; result registered and ready high when the
+       frame completes an average; test_mode and enable taken for the next frame
 
-After rst_n rises the frame starts at cycle 0, so the first conversion after a reset gets two
-cycles of reset. The enable synchroniser resets to 1, so that conversion runs with the bias on
-whatever enable is.
+Modes
+-----
 
-Standby
--------
+Reset
+~~~~~
+
+rst_n low clears the logic at once: reset is closed, the plates sit at their reset levels, and
+code, done, result and ready are 0. The reset synchroniser releases the logic on the second
+rising edge of clk after rst_n rises, and that edge starts cycle 0, so the first conversion
+gets two cycles of reset. The reset gates stay closed from rst_n low until cycle 2, at least
+1.5 us after rst_n rises, which settles the top plate (0.1 us time constant at ss, -40 C).
+rst_n must be held low from power-up until clk runs. A release close to a clock edge moves the
+frames by at most one cycle. The enable synchroniser resets to 1, so the first conversion runs
+with the bias on whatever enable is, and the channel parks after it if enable is low.
+
+Conversion and test mode
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With enable high the channel converts every 20 us. done marks each new code for one cycle,
+and code holds until the next cycle 14. test_mode passes two flops and is taken at cycle 14,
+so a change up to cycle 11 sets the next frame, a later one the frame after, and a change
+never corrupts a conversion in progress.
+
+Decimation
+~~~~~~~~~~
+
+The decimator sums the codes of 2^osr consecutive frames and registers the mean as result
+with six fractional bits. A result is ready every 2^osr frames, at 50 kS/s / 2^osr (781 S/s at
+osr 6). Every code of an average comes from frames converted with one test_mode and one osr,
+with no park and no reset between them, and ready never marks a partial sum.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - event
+     - effect on the average
+   * - the synchronised osr differs from the taken one at a cycle 14 (pin changed up to cycle
+       11 of that frame)
+     - the partial sum is discarded with no ready, and the new osr is taken for the next frame
+   * - the synchronised osr changes on the cycle 14 edge that completes an average (pin changed
+       in cycle 12 or 13)
+     - the average completes with the old osr, and the next one is discarded at its first cycle
+       14, where the new osr is taken
+   * - osr changes and changes back within an average
+     - the average is discarded
+   * - test_mode is taken with a new level
+     - an average that completes on that edge is kept, since its codes were converted in the old
+       mode; otherwise the partial sum is discarded, and a new average starts with the frame in
+       the new mode
+   * - the channel parks
+     - an average that completes on the parking edge is kept; a partial sum is discarded, and
+       the next average starts on the edge that leaves the park, with osr taken there
+   * - rst_n
+     - result and ready go to 0 at once, and the first average after the release takes osr 0,
+       the synchroniser's reset value
+
+After rst_n with another osr on the pin, the first frame is discarded, so the first ready comes
+2^osr frames after the first done. At osr 0 result is the code shifted left by 6, with ready
+beside every done.
+
+Standby and wake-up
+~~~~~~~~~~~~~~~~~~~
 
 When the taken enable is low, the counter stops at cycle 14 and pd rises. Reset stays closed,
 so the top plate, the bridge and hold sit at vref. pd pulls the bias mirror's NMOS gates to vss
 and its PMOS gates to vdd and opens the ibias path, so no DC path is left in the mirror or the
-preamplifier. When the synchronised enable is high again, the counter runs on from cycle 15 and
-pd falls on the same edge, so the bias has 27 cycles of reset (13.5 us) before the next
-conversion, against a wake-up of 0.09 us at ss. test_mode is taken on that edge too. Every done
-carries a whole conversion with the bias on.
+preamplifier. The logic then gates its own clock with the kit's clock-gate cell, after the
+edge that lowers done and ready, and only the two enable flops and the gate see clk. clk may
+also be stopped while parked.
+
+When enable rises, the gate opens from the enable synchroniser's first flop, so the test_mode
+and osr synchronisers see two edges before the counter leaves the park on the fourth rising
+edge after enable rises. pd falls on that edge, and test_mode and osr are taken there, so a
+change made while parked sets the first frame after the wake. The bias then has the rest of
+reset (27 cycles, 13.5 us) before the store at cycle 2, against a wake-up of 0.118 us
+at ss. A frame in progress always finishes with the bias on, and every done carries a whole
+conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - standby current, parked with clk running
+     - tt
+     - ss
+     - ff
+     - source
+   * - analog (vdd and vref)
+     - 0.0065 uA
+     - 0.0029 uA
+     - 0.69 uA
+     - standby, extracted blocks
+   * - logic, 0.214 uW at 1.8 V
+     - 0.119 uA
+     -
+     -
+     - flow, routed logic, tt library
+   * - total
+     - 0.125 uA
+     -
+     -
+     -
+
+With clk running the logic's parked power is the clock power of the two enable flops and of
+the gate (about 0.08 uW each flop and 0.05 uW the gate), so the total at tt is over the
+0.1 uA of the standby row, which counts the analog current. With clk stopped while parked, the
+logic draws only its leakage (2.9 nW).
 
 .. figure:: plots/conversion.png
 
-   One test-mode conversion at tt on the extracted array: the top plate against its reset level,
-   with the strobe and the latch decision. The step puts the test capacitor's 256 fF over Cref on
-   the top plate, and each trial halves the remainder. From the testmode bench of the CI run of
-   commit 8744b98.
+   One test-mode conversion at tt on the extracted blocks: the top plate against its reset
+   level, with the strobe and the latch decision. The step puts the test capacitor's 256 fF over
+   Cref on the top plate, and each trial halves the remainder. From the testmode bench of the CI
+   run of commit 8af9846.
 
 Electrical characteristics
 --------------------------
@@ -176,10 +286,10 @@ Electrical characteristics
 Conditions unless stated: tt, 1.8 V, 27 C; ss is 1.62 V, -40 C with high resistors and
 capacitors, and ff is 1.98 V, 85 C with low ones. vref is 1.0 V and ibias 5 uA. The source
 column says which netlist made the figure. "Extracted" is Magic's capacitance extraction of the
-drawn balance array with the preamplifier, latch, bias mirror and kit buffers as schematics,
-"schematic" has no drawn block in its path, and "model" is the real-number model with
-parameters from block simulations at the same corner. Every figure is from the CI run of commit
-8744b98 (`.ci/run` on a clean clone).
+four drawn blocks (balance array, preamplifier, latch and bias mirror) with the kit's boundary
+buffers and estimated wire loads between the blocks, "model" is the real-number model with
+parameters from block simulations of the extracted blocks at the same corner, and "flow" is the
+routed logic. Every figure is from the CI run of commit 8af9846 (`.ci/run` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +340,7 @@ parameters from block simulations at the same corner. Every figure is from the C
    * - code error after two-point trim
      - 8 sensor values, tt
      -
-     - 0.50
+     - 0.60
      - 2 (limit)
      - LSB
      - conversion, extracted
@@ -265,7 +375,7 @@ parameters from block simulations at the same corner. Every figure is from the C
    * - residual offset at the top plate, sigma
      - 30 mismatch samples, before trim
      -
-     - 0.103
+     - 0.124
      - 0.3 (limit)
      - mV
      - offset, extracted
@@ -280,70 +390,91 @@ parameters from block simulations at the same corner. Every figure is from the C
      - ss, 1.62 V, -40 C and 85 C
      -
      -
-     - 152.8
+     - 153.4
      - ns
-     - resolve, schematic
+     - resolve, extracted
    * - phase margin of the common-mode loop
      - tt / ss / ff
-     - 70.3
-     - 71.0
+     - 66.3
+     - 66.6
      -
      - deg
-     - stability, schematic
+     - stability, extracted
    * - supply current, analog
      - tt, whole frames at 50 kS/s
      -
-     - 76.5
+     - 76.6
      -
      - uA
      - power, extracted
-   * - logic power
-     - tt library, routed netlist, five frames
+   * - logic power, converting
+     - tt library, five frames at osr 1
      -
-     - 9.55
+     - 16.1
      -
      - uW
      - flow
    * - supply current with the logic
      - tt, analog current plus logic power / 1.8 V
      -
-     - 81.8
+     - 85.5
      - 120 (limit)
      - uA
      - power and flow
    * - standby current, analog
      - parked with clk running, tt / ss / ff
      -
-     - 0.006
+     - 0.0065
      - 0.69
      - uA
-     - standby, extracted. The logic's parked clock power is not included.
+     - standby, extracted
+   * - logic power, parked
+     - tt library, 100 us of a park with clk running
+     -
+     - 0.214
+     - 0.5 (limit)
+     - uW
+     - flow
    * - wake-up of the bias
      - pd falling to the preamplifier current within 1%, ss, -40 C and 85 C
      -
      -
-     - 0.09
+     - 0.118
      - us
-     - wakeup, schematic
+     - wakeup, extracted
    * - input-referred noise, estimate
      - tt / ss / ff
      -
-     - 0.231
+     - 0.233
      - 0.248
      - fF rms
      - noise, extracted
-   * - INL over all codes, model
+   * - decimated noise, worst rms of result
+     - osr 6, 8 sensor values over one code, 16 averages each, tt
+     -
+     -
+     - 0.054
+     - fF
+     - decimation, model
+   * - decimated error, mean of result against the charge equation
+     - the same runs
+     -
+     -
+     - 0.21
+     - LSB
+     - decimation, model
+   * - INL over all codes
      - 30 mismatch samples of the extracted array
      -
      -
-     - 0.43
+     - 0.47
      - LSB
      - linearity, model
    * - model agreement, raw codes
      - 8 sensor values, tt / ss / ff
      -
      -
-     - 0
+     - 1
      - LSB
      - conversion, model and extracted
 
@@ -354,24 +485,89 @@ top plate through the total capacitance that an array copy at the bench's corner
 largest supported sensor. Reset kT/C is stored and cancels.
 
 The logic draws no current in the transistor simulation, where it runs through d_cosim. Its
-power comes from the routed netlist of the OpenROAD flow, with activity from a gate-level
-simulation of five frames, and is added to the analog supply current at 1.8 V. Its clock power
-while parked is not known yet, because the clock gate that stops its flops in standby is not
-built.
+power comes from the routed netlist of the OpenROAD flow, with activity from gate-level
+simulations of five frames and of a park, and is added to the analog supply current at 1.8 V.
 
 .. figure:: plots/code_vs_sensor.png
 
    Raw code against sensor capacitance at tt, ss and ff: the transistor channel on the extracted
-   array (points) and the real-number model with its parameters from the blocks at the same
-   corner (lines). Conversion bench of the CI run of commit 8744b98.
+   blocks (points) and the real-number model with its parameters from the blocks at the same
+   corner (lines). Conversion bench of the CI run of commit 8af9846.
 
 .. figure:: plots/code_error.png
 
    Code error after the two-point trim at 470.4 and 1170.5 fF, on the transistor channel with the
-   extracted array. Conversion bench of the CI run of commit 8744b98.
+   extracted blocks. Conversion bench of the CI run of commit 8af9846.
 
-The three plots are drawn by doc/plots/plots.tcl (``make plots``) from the outputs that signoff
-leaves in build/signoff/ticsense.
+Decimated noise
+---------------
+
+The model carries the preamplifier's noise as one Gaussian sample when the store opens, with
+the rms of the noise deck's closed-phase figure, and one at each strobe, with the rms of its
+open-phase figure and the latch's 10 uV together (48.9 and 44.6 uV at the top
+plate at tt). It also compares top against hold, which the LSB plates pull through the bridge
+node, and carries the preamplifier's load on both. A code is a floor, so with noise under
+about 0.5 LSB the mean of a sensor value that sits on a code transition still spreads by half a
+code for each code averaged. The decimation figures are therefore the worst of 8 sensor values
+spread evenly over one code, at 16 averages each.
+
+.. figure:: plots/decimated_noise.png
+
+   Worst rms of result over 8 sensor values spread over one code (831.14 to
+   831.98 fF), 16 averages at each osr, on the model with its noise at tt. Decimation
+   bench of the CI run of commit 8af9846.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 27 27
+
+   * - osr
+     - codes averaged
+     - result rate
+     - worst rms of result (fF)
+     - worst error of the mean (LSB)
+   * - 0
+     - 1
+     - 50 kS/s
+     - 0.464
+     - 0.375
+   * - 1
+     - 2
+     - 25 kS/s
+     - 0.306
+     - 0.250
+   * - 2
+     - 4
+     - 12.5 kS/s
+     - 0.265
+     - 0.234
+   * - 3
+     - 8
+     - 6.25 kS/s
+     - 0.156
+     - 0.211
+   * - 4
+     - 16
+     - 3.13 kS/s
+     - 0.118
+     - 0.215
+   * - 5
+     - 32
+     - 1.56 kS/s
+     - 0.093
+     - 0.209
+   * - 6
+     - 64
+     - 781 S/s
+     - 0.054
+     - 0.214
+
+The error of the mean is about 0.2 LSB at every osr from 3 up. It is the model's offset at the
+top plate (0.028 mV) and hold's term, by which the transistor codes sit above the charge
+equation, and the two-point trim removes it with the rest of the offset.
+
+The plots are drawn by doc/plots/plots.tcl (``make plots``) from the outputs that signoff leaves
+in build/signoff/ticsense.
 
 Trim
 ----
@@ -381,9 +577,42 @@ is (Cs2 - Cs1) / (c2 - c1) fF per code and a code c reads gain (c - c1) + Cs1 - 
 nominal reference. The trim points of the benches are 470.4 and 1170.5 fF, at code centres at tt
 and away from a 32-code carry. The two trim points carry their own quantisation, so the error
 after trim reaches 0.5 LSB at tt and about 1 LSB at the other corners from quantisation alone.
+A decimated result trims the same way, with the means of result at the two points in place of
+c1 and c2 and without their quantisation.
 
 Layout
 ------
+
+Every analog block is drawn by one Magic Tcl script, and passes KLayout's and Magic's DRC with
+no error and matches its schematic in LVS. The areas are signoff's figures in the CI run of
+commit 8af9846, and the extracted wiring capacitances those of the CI run of commit b26a9ec,
+whose layout scripts are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 54
+
+   * - block
+     - area
+     - extracted wiring
+     - matching
+   * - balance_array
+     - 20377 um2
+     - 1343 fF
+     - common-centroid top-plate group, hold behind dummies and a grounded floor
+   * - preamp
+     - 7596 um2
+     - 404 fF
+     - common-centroid input quad with dummies, interdigitated sources, segmented loads side by
+       side, one MIM row with dummies
+   * - strongarm_latch
+     - 290 um2
+     - 49 fF
+     - mirror-symmetric about the vertical axis, strobe on the axis
+   * - bias_mirror
+     - 469 um2
+     - 44 fF
+     - reference unit in the middle of the mirror row, with dummies
 
 .. figure:: plots/balance_array_layout.png
 
@@ -394,15 +623,44 @@ Cref and Ctest) fills 9 by 7 sites in common centroid, mirror-symmetric about bo
 bit 5 at its centre. Cb and the LSB group sit to its right behind two dummy columns, with Cb on
 the group's edge facing the top-plate group, and hold takes one row on the far side behind a
 dummy row and a grounded metal4 floor. The 20 bottom-switch cells and the reset gates form the
-row below. The block passes KLayout's and Magic's DRC with no error and matches its schematic
-in LVS.
+row below.
+
+.. figure:: plots/preamp_layout.png
+
+   The preamplifier, as drawn by layout/preamp.tcl.
+
+The preamplifier is drawn in rows. The PMOS source units alternate between the two folds in
+n p p n order with dummies, and the input pair is four 25 um halves in A B B A order with a
+dummy half at each end. One resistor bank holds the loads and shunts side by side, each as ten
+27.52 um segments in series. The store switches are mirrored about the centre, and no switching
+wire passes over either Cos. The lead capacitors, the band capacitor as two halves in
+anti-parallel and both Cos form one MIM row with a dummy at each end.
+
+.. figure:: plots/strongarm_latch_layout.png
+
+   The StrongARM latch, as drawn by layout/strongarm_latch.tcl.
+
+The latch is mirror-symmetric about the vertical axis, with strobe on metal3 along the axis.
+The tail halves, the input pair and both cross-coupled pairs each sit beside their partner
+across the axis, and the set-reset latch and the output buffers form mirrored columns above.
+
+.. figure:: plots/bias_mirror_layout.png
+
+   The bias mirror, as drawn by layout/bias_mirror.tcl.
+
+The mirror's nmos units form one row in the order dummy, branch, reference, dummy, dummy, every
+unit W = 2 um, L = 1 um like the preamplifier's tail and source units. With one branch unit the
+row is not common centroid, so a gradient across it reaches the branch's current in full.
 
 Logic implementation
 --------------------
 
-sar_control is synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd
-(flow/config.mk), timed at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries
-with a 5% derate and a 500 ns clock. strobe and eq are the inverted clock gated by registered
+sar_control and the decimator are synthesised, placed and routed by the kit's stock OpenROAD
+flow on sky130hd (flow/config.mk), timed at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+-40 C) libraries with a 5% derate and a 500 ns clock. The clock-gate cell is
+sky130_fd_sc_hd__dlclkp_1, instantiated in the RTL and simulated from the kit's own Verilog
+model. Clock-tree synthesis builds a tree for the gated clock alone, so clk drives only the
+gate and the two enable flops. strobe and eq are the inverted gated clock behind registered
 windows, and are constrained as generated clocks on their ports. The flow makes no
 clock-gating check on those two gates, so their glitch freedom rests on the windows changing
 only at a rising edge, 250 ns before the low phase that they gate.
@@ -421,11 +679,15 @@ only at a rising edge, 250 ns before the low phase that they gate.
      - flow
    * - worst setup slack, slow and fast
      - at least 0 ns
-     - 47.08 ns
+     - 39.32 ns
      - flow
    * - worst hold slack, slow and fast
      - at least 0 ns
-     - 0.157 ns
+     - 0.106 ns
+     - flow
+   * - logic power while parked, clk running
+     - 0.5 uW
+     - 0.214 uW
      - flow
    * - failed checks of the logic bench
      - 0

@@ -218,9 +218,11 @@ Review of standby, the drawn comparator and decimation
        rising edge of done.
      - logic bench cases of rst_n with enable low and while parked; conversion, testmode and
        standby decks
-     - covered: logic_bench 0 failures with those cases and enable changed at each of the 40
-       cycles; the three whole-channel decks read 100 to 200 ns after done rises (CI run of
-       commit 8744b98)
+     - covered: logic_bench 0 failures with those cases, enable changed at each of the 40
+       cycles, and result and ready checked after each reset. The reset synchroniser releases
+       the logic on the second rising edge after rst_n, and the channel bench releases rst_n at
+       0.1 us so that every frame stays where it was; the whole-channel decks read 100 to
+       200 ns after done rises (CI run of commit 8af9846)
    * - U3
      - test_mode rising in the sixth frame of an average mixes test-capacitor codes into
        result, and ready marks it.
@@ -228,20 +230,28 @@ Review of standby, the drawn comparator and decimation
      - A change of the taken test_mode or osr discards the partial sum; both are taken on the
        edge that leaves the park.
      - logic bench, decimation cases
-     - open: the decimator is not built. test_mode is already taken on the edge that leaves
-       the park, which the logic bench checks
+     - covered: logic_bench 0 failures with osr, test_mode and enable changed at each of the
+       160 cycles of an average at osr 2, and every osr over two whole averages with each
+       result checked against the model's codes of its frames. The planted fault
+       average_across_test_mode, the partial sum kept across a test_mode change, fails the
+       logic bench (CI run of commit 8af9846)
    * - U4
      - A sensor value on a code transition averages to a spread of 0.125 fF whatever the
        noise, so a row at one value passes or fails by where it sits.
      - major
      - Decimation rows at the worst of 8 values spread over one LSB, at osr 6.
      - decimation bench on the model
-     - open: waits for the decimator and the model's noise term
+     - covered: at osr 6 the worst rms of result over the 8 values is 0.054 fF and the
+       worst error of its mean 0.21 LSB, on the model with its noise terms at tt
+       (decimation bench, CI run of commit 8af9846)
    * - U5
      - With clk running while parked the logic's flops draw about 4 uA, which d_cosim can't
        see.
      - major
      - The logic gates its own clock while parked with the kit's clock-gate cell.
      - flow bench figure logic_parked_uw
-     - open: the clock gate is built with the decimator, and logic_parked_power stands in
-       signoff/pending
+     - covered: only the two enable flops and the gate see clk, and logic_parked_uw reads
+       0.214 uW at the typical library (flow bench, CI run of commit 8af9846). With the
+       analog standby current that is 0.125 uA at tt with clk running, over the
+       0.1 uA of the standby row, which stands in signoff/pending; with clk stopped the logic
+       leaks 2.9 nW

@@ -136,6 +136,7 @@ set script [join [list $style \
     "plot '$work/conversion.dat' using 1:3 with lines title 'decision', '' using 1:4 with lines title 'strobe'" \
     "unset multiplot" \
     "set terminal pngcairo size 640,420 font 'sans,10'" \
+    "set termoption noenhanced" \
     "set output '[file join $plots decimated_noise.png]'" \
     "set xlabel 'osr (2^osr codes averaged)'" \
     "set ylabel 'worst rms of result (fF)'" \

@@ -118,7 +118,7 @@ across it reaches the branch's current in full.
 
 ## Results
 
-Every figure below is from the CI run of commit b26a9ec (`.ci/run` on a clean clone, which ran
+Every figure below is from the CI run of commit 8af9846 (`.ci/run` on a clean clone, which ran
 `signoff run` on all five configurations). balance_array, preamp, strongarm_latch, bias_mirror
 and ticsense all ended SIGNOFF PASS. In every whole-channel row the balance array, the
 preamplifier, the latch and the bias mirror are Magic's extractions of their drawn layouts
@@ -144,11 +144,11 @@ project's own, with the limits of the plan's "Beyond the specification".
 | resolve (strongarm_latch) | 200 ns | 153.38 to 153.42 ns at -40 and 85 C | resolve, ss 1.62 V | extracted blocks |
 | resolve (bias_mirror) | 200 ns | 153.38 to 153.42 ns at -40 and 85 C | resolve, ss 1.62 V | extracted blocks |
 | testmode_code | 256 +- 4 | 255 / 255 / 255 at tt / ss / ff | testmode, tt ss ff | extracted blocks |
-| supply_current | 120 uA | 76.6 uA, and 81.9 uA with the logic's 9.55 uW at 1.8 V | power, tt; flow | extracted blocks; routed logic |
+| supply_current | 120 uA | 76.6 uA, and 85.5 uA with the logic's 16.1 uW at 1.8 V | power, tt; flow | extracted blocks; routed logic |
 | supply_margin (project) | 90 uA at tt | 76.6 uA | power, tt | extracted blocks |
 | cmfb_stability (ticsense and preamp) | at least 60 deg | 66.6 / 66.9 / 66.3 deg at tt / ss / ff | stability, tt ss ff | extracted preamplifier and bias mirror |
 | model_agreement | 1 LSB | 1 / 0 / 1 LSB at tt / ss / ff | conversion, tt ss ff | model against extracted blocks |
-| inl (stretch) | 1 LSB | 0.43 LSB, worst of 30 samples (0.10 to 0.43) | linearity, tt under mismatch | model, weights of the extracted array |
+| inl (stretch) | 1 LSB | 0.47 LSB, worst of 30 samples (0.16 to 0.47) | linearity, tt under mismatch | model, weights and hold coupling of the extracted array |
 | noise (stretch) | 0.3 fF | 0.233 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
 | noise_margin (project) | 0.27 fF | 0.233 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
 | store_time_constant (project) | 60 ns at ss, -40 C | 57.5 ns | noise, ss | extracted blocks |
@@ -156,20 +156,27 @@ project's own, with the limits of the plan's "Beyond the specification".
 | standby_current_corners (project) | 1 uA at ss and ff | 0.0028 / 0.69 uA at ss / ff | standby, ss ff | extracted blocks |
 | wakeup_code (project) | 0 or 1 LSB | 0 / 0 / 0 LSB at tt / ss / ff | standby, tt ss ff | extracted blocks |
 | wakeup (project) | 6.5 us | 0.118 us at -40 C, 0.111 us at 85 C | wakeup, ss 1.62 V | extracted blocks |
+| logic_parked_power (project) | 0.5 uW | 0.214 uW | flow, tt library | routed logic, 100 us of a park |
+| decimated_noise (project) | 0.1 fF at tt | 0.054 fF | decimation, tt | model, parameters from the extracted blocks |
+| decimated_error (project) | 0.25 LSB at tt | 0.214 LSB | decimation, tt | model, parameters from the extracted blocks |
 | drc, lvs (each block) | zero errors, match | no error in KLayout or Magic, LVS match, for all four blocks | each block's configuration | layout |
 | logic_bench | 0 failures | 0 | logic | RTL and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow | routed sar_control |
-| flow_setup_slack | at least 0 ns | 47.08 ns | flow | routed sar_control |
-| flow_hold_slack | at least 0 ns | 0.157 ns | flow | routed sar_control |
+| flow_setup_slack | at least 0 ns | 39.32 ns | flow | routed sar_control |
+| flow_hold_slack | at least 0 ns | 0.106 ns | flow | routed sar_control |
 
 The model's parameters at tt are Cu 32.00 fF, Cref 384.0 fF, 2105.0 fF on the top plate
-besides the sensor, and a residual offset of 0.028 mV at the top plate. The model reads the
-transistors' code at every test value of every corner but two, each one code apart: at tt the
-456.0 fF case reads 71 on the transistors and 72 in the model, and at ff the 640.7 fF case reads
-365 against 364. At tt the 640.7, 831.4 and 895.3 fF cases read 256, 447 and 511. The extreme
-raw codes sat 71, 8 and 149 codes above 0 and 215, 380 and 13 codes below 1023 at tt, ss and
-ff.
+besides the sensor and 120.5 fF of preamplifier input on top and on hold, a residual offset of
+0.028 mV at the top plate, hold's coupling to the switched plates (0.73 to 16.4 aF for bits 0
+to 4), and noise samples of 48.9 uV rms at each strobe and 44.6 uV at the store. With its noise
+at seed 1 the model reads the transistors' code at every test value but one at tt and ss, and
+all but three at ff, each one code apart and within 0.2 LSB of a transition of the model without
+noise (model_transition_distance_N). At tt the 456.0 fF case reads 71 on the transistors and
+72 in the model, 0.042 LSB above the model's transition, which the design notes leave open.
+Without its noise the model reads every transistor code at ss and ff. At tt the 640.7, 831.4 and
+895.3 fF cases read 256, 447 and 511. The extreme raw codes sat 71, 8 and 149 codes above 0
+and 215, 380 and 13 codes below 1023 at tt, ss and ff.
 
 The preamplifier's noise was cut by doubling the input pair's current (a 60 uA tail, seven
 source units a side) at the same 20 um2 of pair area, with a 120 fF band capacitor and two load
@@ -181,19 +188,23 @@ where the nmos switches hardly conduct. doc/design_notes.rst gives the steps and
 before and after.
 
 In standby the vdd current at ff (0.69 uA) is mostly leakage of the latch, the array's switch
-drivers and reset gates, and the preamplifier. The standby figures do not hold the logic's
-clock power while parked, which d_cosim does not simulate; that row stands in the pending list
-until the clock gate is built. The logic's active power comes from the routed netlist with the
-typical library and the activity of a gate-level simulation of five frames. The noise estimate
+drivers and reset gates, and the preamplifier. The logic draws nothing in d_cosim, so its power
+comes from the routed netlist with the typical library and the activity of gate-level
+simulations: five frames at osr 1 converting (16.1 uW), and 100 us of a park with clk running
+(0.214 uW, the clock power of the two enable flops and the clock gate). With the analog 0.0065
+uA at tt, the parked channel draws 0.125 uA with clk running, over the 0.1 uA of
+standby_current, which counts the analog current. That total stands in the pending list. With
+clk stopped while parked the logic leaks 2.9 nW. The noise estimate
 refers the preamplifier's noise to the top plate through the total that an array copy at the
 bench's corner carries with the largest supported sensor.
 
-All six planted faults are caught. One unit of bit 9 drawn on the bit 8 plate fails LVS of
+All seven planted faults are caught. One unit of bit 9 drawn on the bit 8 plate fails LVS of
 balance_array. The bridge capacitor drawn as two units in the schematic and the layout alike
 still passes LVS and fails carry_error (-29.4 LSB). The preamplifier drawn and netlisted without
 its lead capacitors still passes LVS and misses cmfb_stability in the preamp configuration
 (59.35 to 59.57 deg, under 1 deg from the limit). test_mode taken straight into the plate select,
-without its synchroniser, fails the logic bench (94 failures). The bias mirror's pmos pull-ups
+without its synchroniser, fails the logic bench (570 failures). The decimator's partial sum kept
+across a change of the taken test_mode fails it too (480 failures). The bias mirror's pmos pull-ups
 driven by pd instead of its complement, in the schematic and the layout alike, leave the wakeup
 bench with no figure. The mirror's drain-to-gate strap drawn on the branch unit instead of the
 reference fails LVS of bias_mirror.
@@ -204,8 +215,16 @@ met. The whole conversion over 8 mismatch samples there is from commit 946aa5d o
 array and was not rerun after the array and the preamplifier changed.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
-prints. It holds logic_parked_power, the CPU time of one whole-channel conversion and the
-length of the CI run.
+prints. It holds the CPU time of one whole-channel conversion, the length of the CI run, and
+the standby current with the logic's parked power added.
+
+The decimation bench builds the model's parameters from the block runs of the extracted blocks
+at tt (weights, trip staircase, noise deck and hold .ac) and runs the model with its noise at 8
+sensor values spread evenly over the charge equation's code at 831.4 fF (831.14 to 831.98 fF),
+16 averages at each osr from 0 to 6, each value with a seed of its own. At osr 6 the worst rms
+of result is 0.054 fF and the worst error of its mean 0.214 LSB, the model's offset and hold
+term by which the codes sit above the charge equation. The datasheet plots the noise against
+osr.
 
 ## Pins
 
@@ -300,29 +319,29 @@ calls `make test`.
 ## Run time
 
 One whole-channel conversion on the extracted blocks (reset to cycle 15, 8 us of transient)
-cost 174.1, 179.1 and 174.5 s of CPU at tt, ss and ff in the CI run of commit b26a9ec, the mean
+cost 180.8, 185.2 and 172.1 s of CPU at tt, ss and ff in the CI run of commit 8af9846, the mean
 over the ten conversions of each corner (figure cpu_seconds_per_conversion), with all 8 cores
 busy. That is over the plan's 120 s, and the row stands in the pending list. The conversion
-bench runs the model's trip-point run and its ten conversions on three workers, each ngspice
-with one thread and the KLU solver in a folder of its own, after the weights .ac (about 5 s).
-The trip-point run cost 105.4, 99.3 and 102.3 s in the same run. The extracted comparator
-itself adds about 1%: run side by side at the same load, the 456.0 fF deck took 129.4 s with
-the extractions and 128.1 s with the comparator's schematics of commit b41be21. The same
-conversion cost 85.4 s in the CI run of commit 8744b98 on an earlier machine, and its CPU here
-grows with the number of ngspice runs beside it (110 s with one, 184 s with three). Alone on
-the machine, `make` converted 831.4 fF on the four extracted blocks to code 447 (the charge
-equation's code too) in 84.0 s of CPU at commit 9445194, whose Makefile extracts every block for
-it.
+bench runs the model's trip-point run, the noise deck, the hold .ac and its ten conversions on
+three workers, each ngspice with one thread in a folder of its own (the transients with the KLU
+solver), after the weights .ac (about 5 s). The trip-point run cost 110.0, 105.7 and 106.4 s
+in the same run. The extracted comparator itself adds about 1%: run side by side at the same
+load, the 456.0 fF deck took 129.4 s with the extractions and 128.1 s with the comparator's
+schematics of commit b41be21. The same conversion cost 85.4 s in the CI run of commit 8744b98
+on an earlier machine, and its CPU here grows with the number of ngspice runs beside it (110 s
+with one, 184 s with three). Alone on the machine, `make` converted 831.4 fF on the four
+extracted blocks to code 447 (the charge equation's code too) in 84.0 s of CPU at commit
+9445194, whose Makefile extracts every block for it.
 
 CPU time of each bench at the corners given, from one `signoff sim` of that bench under
-`/usr/bin/time` at commit b26a9ec, three benches at a time, except the conversion and offset
-benches, whose figures are their own from the CI run:
+`/usr/bin/time` at commit b26a9ec, three benches at a time, except where the row names another
+run:
 
 | bench | configuration | corners | CPU | wall |
 |---|---|---|---|---|
-| conversion | ticsense | tt, ss, ff | about 1860 s at each corner (trip run and ten conversions) | 21 min at each corner in the CI run |
-| offset | ticsense | tt, 30 samples | 2870 s (95.7 s a sample) | in the CI run |
-| linearity | ticsense | tt, 30 samples | 1049 s | 208 s |
+| conversion | ticsense | tt, ss, ff | about 2000 s at each corner (trip run, noise deck, hold .ac and ten conversions), in the CI run of commit 8af9846 | in the CI run |
+| offset | ticsense | tt, 30 samples | 2870 s (95.7 s a sample), in the CI run | in the CI run |
+| linearity | ticsense | tt, 30 samples | 2664 s, alone on the tree of commit 8af9846 (weights, noise deck and hold .ac in each sample) | 383 s |
 | power | ticsense | tt | 593 s | 597 s |
 | standby | ticsense | tt | 535 s | 539 s |
 | settle | ticsense | ss at -40 and 85 C | 327 s | 167 s |
@@ -330,25 +349,24 @@ benches, whose figures are their own from the CI run:
 | testmode | ticsense | tt | 296 s | 298 s |
 | flow | ticsense | none | 245 s | 210 s |
 | resolve | ticsense, strongarm_latch and bias_mirror alike | ss at -40 and 85 C | 159 s | 84 s |
+| decimation | ticsense | tt | 162 s at commit bee1164, beside one flow and one unit-test run (block runs and eight model runs) | 128 s |
 | coupling | balance_array | tt | 40 s | 51 s |
 | noise | ticsense | tt | 31 s | 31 s |
+| logic | ticsense | none | 23.3 s at commit 085ed45 | 23.0 s |
 | wakeup | ticsense | ss at -40 and 85 C | 18 s | 12 s |
 | weights | balance_array | tt | 14 s | 14 s |
 | stability | ticsense and preamp alike | tt | 9.5 s | 9.6 s |
-| logic | ticsense | none | 3.2 s | 2.7 s |
 
-The whole CI run, `.ci/run` on a clean clone of commit b26a9ec with an empty HOME, took 36.2
-minutes on 8 cores (242.6 minutes of user CPU) and ended with all five configurations at SIGNOFF
-PASS. That is over the plan's 30 minutes, and the row stands in the pending list. The five
-configurations run at the same time. The longest part is the specification group of ticsense
-(2147 s of wall time), where the conversions, the 30 offset samples and the standby bench carry
-the most CPU. The six faults rerun only the stability row, the logic bench, the wakeup row, the
-carry_error row and the LVS of the array and of the bias mirror, in seconds.
-At commit 43f22c2, whose changes to the tree since b26a9ec are the Makefile's conversion on
-every extracted block and the wording of comments, `.ci/run` on a clean clone with the shared
-lock beside it took 34.6 minutes on 8 cores (236.9 minutes of user CPU) and ended with all five
-configurations at SIGNOFF PASS again, the lock check passing in each. Its conversions cost
-171.6, 186.5 and 172.1 s of CPU at tt, ss and ff, with the same code errors.
+The whole CI run, `.ci/run` on a clean clone of commit 8af9846 with an empty HOME and the shared
+lock beside it, took 39.9 minutes on 8 cores (261.4 minutes of user CPU) and ended with all five
+configurations at SIGNOFF PASS, the lock check passing in each. That is over the plan's 30
+minutes, and the row stands in the pending list. The five configurations run at the same time.
+The longest part is the specification group of ticsense (2248 s of wall time), where the
+conversions, the 30 offset samples, the 30 linearity samples and the standby bench carry the
+most CPU. The seven faults rerun only the stability row, the logic bench (twice), the wakeup
+row, the carry_error row and the LVS of the array and of the bias mirror, in seconds. The CI
+run of commit b26a9ec, before the decimator, the model's noise and hold terms and the linearity
+bench's hold term, took 36.2 minutes (242.6 minutes of user CPU).
 
 ## Sources
 
