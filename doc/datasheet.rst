@@ -633,7 +633,7 @@ The preamplifier is drawn in rows. The PMOS source units alternate between the t
 n p p n order with dummies, and the input pair is four 25 um halves in A B B A order with a
 dummy half at each end. One resistor bank holds the loads and shunts side by side, each as ten
 27.52 um segments in series. The store switches are mirrored about the centre, and no switching
-wire passes over either Cos. The lead capacitors, the band capacitor as two halves in
+wire passes over either Cos. Both lead capacitors, the band capacitor as two halves in
 anti-parallel and both Cos form one MIM row with a dummy at each end.
 
 .. figure:: plots/strongarm_latch_layout.png

@@ -77,26 +77,26 @@ test activity-missing "a log without annotation counts fails" -body {
 
 
 test parked-interval "a park's length and clk rises are read from its VCD" -body {
-    lassign [flow_reports::parked_interval [read_case flow_parked.vcd] flow_activity/dut] \
+    lassign [flow_reports::parked_interval [read_case flow_parked.vcd.txt] flow_activity/dut] \
         seconds rises
     list [format %.4g $seconds] $rises
 } -result {2.25e-06 4}
 
 test parked-timescale "the VCD's timescale sets the unit of the interval" -body {
-    set text [string map {1ns 1ps} [read_case flow_parked.vcd]]
+    set text [string map {1ns 1ps} [read_case flow_parked.vcd.txt]]
     format %.4g [lindex [flow_reports::parked_interval $text flow_activity/dut] 0]
 } -result 2.25e-09
 
 test parked-awake "pd falling inside the VCD fails" -body {
-    flow_reports::parked_interval [read_case flow_parked_awake.vcd] flow_activity/dut
+    flow_reports::parked_interval [read_case flow_parked_awake.vcd.txt] flow_activity/dut
 } -returnCodes error -match glob -result "*pd is 0 at time 2250*"
 
 test parked-garbled "a vector change without its identifier fails" -body {
-    flow_reports::parked_interval [read_case flow_parked_garbled.vcd] flow_activity/dut
+    flow_reports::parked_interval [read_case flow_parked_garbled.vcd.txt] flow_activity/dut
 } -returnCodes error -match glob -result "*without its identifier*"
 
 test parked-no-pd "a VCD without pd in the scope fails" -body {
-    flow_reports::parked_interval [read_case flow_parked_no_pd.vcd] flow_activity/dut
+    flow_reports::parked_interval [read_case flow_parked_no_pd.vcd.txt] flow_activity/dut
 } -returnCodes error -match glob -result "*no pd in scope flow_activity/dut*"
 
 test parked-missing "a missing VCD fails" -body {
