@@ -367,6 +367,11 @@ most CPU. The seven faults rerun only the stability row, the logic bench (twice)
 row, the carry_error row and the LVS of the array and of the bias mirror, in seconds. The CI
 run of commit b26a9ec, before the decimator, the model's noise and hold terms and the linearity
 bench's hold term, took 36.2 minutes (242.6 minutes of user CPU).
+At commit 22037bd, whose changes since 8af9846 are the documents, the plot generator, the
+pending list's wording and the parked-interval test inputs, `.ci/run` on a clean clone with the
+shared lock beside it took 39.9 minutes on 8 cores (261.5 minutes of user CPU) and ended with all
+five configurations at SIGNOFF PASS, every row's figure the same as in the run of 8af9846. Its
+conversions cost 174.0, 184.5 and 174.1 s of CPU at tt, ss and ff.
 
 ## Sources
 
