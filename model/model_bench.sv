@@ -66,7 +66,8 @@ module model_bench;
         if ($value$plusargs("test_mode=%d", mode))
             test_mode = mode[0];
 
-        // reset released the way the channel bench does, after the parameters are read
+        // reset asserted after the parameters are read; every code is read at done, so the
+        // release time does not matter
         #1 rst_n = 1'b0;
         #1099 rst_n = 1'b1;
 
