@@ -583,10 +583,11 @@ c1 and c2 and without their quantisation.
 Layout
 ------
 
-Every analog block is drawn by one Magic Tcl script, and passes KLayout's and Magic's DRC with
-no error and matches its schematic in LVS. The areas are signoff's figures in the CI run of
-commit 8af9846, and the extracted wiring capacitances those of the CI run of commit b26a9ec,
-whose layout scripts are the same.
+Every analog block is drawn by one Magic Tcl script that places the kit's device generators and
+draws the wires between them, and each passes KLayout's and Magic's DRC with no error and
+matches its schematic in LVS. The areas are signoff's figures in the CI run of commit 8af9846,
+and the extracted wiring capacitances those of the CI run of commit b26a9ec, whose layout
+scripts are the same.
 
 .. list-table::
    :header-rows: 1
@@ -614,43 +615,79 @@ whose layout scripts are the same.
      - 44 fF
      - reference unit in the middle of the mirror row, with dummies
 
+Balance array
+~~~~~~~~~~~~~
+
 .. figure:: plots/balance_array_layout.png
 
    The balance array with its switch row, as drawn by layout/balance_array.tcl.
 
-The array has 19 by 11 unit sites on a 7.6 by 6.0 um pitch. The top-plate group (bits 9 to 5,
-Cref and Ctest) fills 9 by 7 sites in common centroid, mirror-symmetric about both axes, with
-bit 5 at its centre. Cb and the LSB group sit to its right behind two dummy columns, with Cb on
-the group's edge facing the top-plate group, and hold takes one row on the far side behind a
-dummy row and a grounded metal4 floor. The 20 bottom-switch cells and the reset gates form the
-row below.
+Magic extracts each cap_mim_m3_1 unit about 1.8 fF above its MIM value, so the units are
+3.74 um square, and the extracted Cu is 32.00 fF at tt (LSB 1.000 fF) in the weights bench of
+the CI run of commit b26a9ec. The array has 19 by 11 unit sites on a 7.6 by 6.0 um pitch (111
+active units and 98 grounded dummies), kept from the 3.85 um unit so that every spacing and
+shield stays as it was. The top-plate group (bits 9 to 5, Cref and Ctest) fills 9 by 7 sites on
+the left in common centroid, mirror-symmetric about both axes, with bit 5 at its centre. Cb and
+the LSB group sit to its right behind two dummy columns, with Cb on the group's edge facing the
+top-plate group, and hold takes one row on the far side behind a dummy row and a grounded
+metal4 floor. Cb is 3.78 um square, 0.57 fF over a unit at tt, to make up for the 17.1 fF of
+parasitic on the bridge node over 31, which the weights bench measures with a second .ac that
+drives the bridge. The 20 bottom-switch cells and the reset gates form the row below.
+
+Preamplifier
+~~~~~~~~~~~~
 
 .. figure:: plots/preamp_layout.png
 
    The preamplifier, as drawn by layout/preamp.tcl.
 
-The preamplifier is drawn in rows. The PMOS source units alternate between the two folds in
-n p p n order with dummies, and the input pair is four 25 um halves in A B B A order with a
-dummy half at each end. One resistor bank holds the loads and shunts side by side, each as ten
-27.52 um segments in series. The store switches are mirrored about the centre, and no switching
-wire passes over either Cos. Both lead capacitors, the band capacitor as two halves in
-anti-parallel and both Cos form one MIM row with a dummy at each end.
+The preamplifier is drawn in rows, about 66 by 115 um. From the top, the PMOS source units
+alternate between the two folds in n p p n order with dummies, and the two cascodes sit side by
+side between dummies. The input pair is four 25 um halves in A B B A order with a dummy half at
+each end. The twelve tail units and the two sinks follow, each row with dummies, then the two
+degeneration strips between dummy strips. One resistor bank in its own guard ring holds
+shunt_n, load_n, load_p and shunt_p side by side between dummy strips, each resistor ten
+27.52 um segments in series, which together give the 280 um strip's resistance with the extra
+contacts. The switch row has the store switches mirrored about the centre, the store inverter,
+the equalize nor and the equalize switches. Both lead capacitors, the band capacitor as two
+4.85 um halves in anti-parallel, and the two Cos form one MIM row with a dummy at each end,
+symmetric about the centre. No store, store_b, eq, dec or equalize_b wire passes over either
+Cos, and latp and latn run on the same tracks (11.7 fF each). cm, outp and outn are labelled in
+the top cell for the stability and noise benches.
+
+Seven source units a side can't share one centroid in a single row, and the n p p n order leaves
+the two folds a seventh of a pitch apart. The cascodes and sinks are one unit a side, placed side
+by side. outn carries 1.9 fF more than outp (40.5 against 38.6 fF), from the switch row's outn
+tracks that cross the centre devices.
+
+Latch
+~~~~~
 
 .. figure:: plots/strongarm_latch_layout.png
 
    The StrongARM latch, as drawn by layout/strongarm_latch.tcl.
 
 The latch is mirror-symmetric about the vertical axis, with strobe on metal3 along the axis.
-The tail halves, the input pair and both cross-coupled pairs each sit beside their partner
-across the axis, and the set-reset latch and the output buffers form mirrored columns above.
+From the bottom, the two tail halves, the input pair, the cross-coupled nmos pair and the
+cross-coupled pmos pair each sit beside their partner across the axis, with the four precharge
+devices outside. The hit inverters, the set and clear latch, the output buffers and the spare
+pair form a row of mirrored columns above, with the nor on the axis. left_out and right_out
+extract at 3.86 and 3.84 fF, the drains of the input pair at 1.558 fF each, and inp and inn at
+1.057 fF each.
+
+Bias mirror
+~~~~~~~~~~~
 
 .. figure:: plots/bias_mirror_layout.png
 
    The bias mirror, as drawn by layout/bias_mirror.tcl.
 
-The mirror's nmos units form one row in the order dummy, branch, reference, dummy, dummy, every
-unit W = 2 um, L = 1 um like the preamplifier's tail and source units. With one branch unit the
-row is not common centroid, so a gradient across it reaches the branch's current in full.
+The mirror's nmos units are one row in the order dummy, branch, reference, dummy, dummy, every
+unit W = 2 um, L = 1 um like the preamplifier's tail and source units, and the lvt pmos diode
+sits between two dummies. clear_mirror and clear_vbn sit beside the nmos gates and the filter
+resistor, and lift_vbp and lift_vcasp beside the pmos diode and the drop resistor, which is
+three strips in series. With one branch unit the row is not common centroid, so a gradient
+across it reaches the branch's current in full.
 
 Logic implementation
 --------------------
