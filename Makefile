@@ -22,9 +22,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 
 logic: build/logic/sar_control.vvp
 
-layout: $(LEAVES:%=build/layout/%.gds)
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/ticsense_core.gds
 
 build/layout/balance_array.gds: layout/bottom_switch.tcl
+
+# the core reads the leaves' GDS and writes its LEF beside its GDS
+build/layout/ticsense_core.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/ticsense_core.lef: build/layout/ticsense_core.gds
 
 # each script writes CELL.gds in its working folder
 build/layout/%.gds: layout/%.tcl
@@ -80,7 +84,7 @@ mismatch: netlists logic layout
 # datasheet plots from the last signoff run of ticsense, and the layout picture
 plots: layout
 	tclsh doc/plots/plots.tcl build/signoff/ticsense doc/plots
-	for cell in $(LEAVES); do \
+	for cell in $(LEAVES) ticsense_core; do \
 	  $(PYTHON_EXE) doc/plots/layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
