@@ -365,6 +365,35 @@ Spacing at the switches and rings
    pads. Neighbouring guard-ring implants sat 0.35 um apart against 0.38 um, and the rings
    are 0.8 um apart.
 
+ticsense_core layout
+--------------------
+
+Implants between the control buffers
+   The buffers of pd, strobe, store and eq were placed at a 2.5 um pitch, 0.2 um wider than
+   a tap and a buf_2, so their hvtp, nsdm and psdm layers stood 0.2 um apart against 0.38 um.
+   Each tap and buffer now abuts the next, at a 2.3 um pitch.
+
+Plane beside the array's capacitors
+   The grounded plane under top and hold was first drawn on metal3 within 0.6 um of the
+   array's column and row of dummy capacitors, which failed capm.2b_a and capm.11. The plane
+   now keeps more than 1.2 um from every bottom plate.
+
+Metal3 area at the stacked vias
+   A via2 under a via3 left a metal3 pad of 0.14 um2 against 0.24 um2 wherever a metal2 spine
+   or stub went up to metal4 (m3.6). Such stacks carry a 0.5 um square of metal3.
+
+LEF twice the cell's size
+   FIXED_BBOX was set in internal units after the leaves' GDS had been read, which rescales
+   Magic's grid, and the LEF came out 467 by 453 um. The property is not set, and every pin's
+   wire ends on the cell's edge, so the LEF's size is the drawn extent.
+
+Top's wire over its budget
+   With 0.4 um metal4 over a metal3 plane, top's wire added 36.9 fF to the top plate (the
+   core's extraction against the array's top and the preamplifier's inp), against 20 fF. The
+   wires are 0.3 um wide, the plane is on metal1 and the pair's pitch is 3.5 um. Top's wire,
+   including the stub to the sense_top pin, adds 19.5 fF, and hold's adds 17.7 fF, of which
+   3.5 fF is the coupling between the two.
+
 sar_control and its flow
 ------------------------
 

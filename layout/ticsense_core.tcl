@@ -182,36 +182,37 @@ hwire metal1 16.4 147.0 $vref_east 0.48
 via1 $vref_east 16.4
 
 # top and hold leave the west end of their straps and rise as a pair over a
-# grounded metal3 plane; hold's loop makes up the 13.25 um between inp and inn
-# and the 12 um between the two straps, so both come to 189.8 um
-set top_x -9.0
-set hold_x -6.5
+# grounded plane, on metal1 rather than metal3 to keep top's added capacitance
+# within its budget; hold's loop makes up the 13.25 um between inp and inn
+# and the 12 um between the two straps, so both come to 192.8 um
+set top_x -10.5
+set hold_x -7.0
 set top_exit 74.5
 set hold_exit 86.5
 lassign [preamp_at 0 56.625] inp_x inp_y
 lassign [preamp_at 0 43.375] inn_x inn_y
 set loop_low 120.0
 set loop_high 122.5
-set loop_x [expr {$hold_x + 15.125}]
+set loop_x [expr {$hold_x + 16.125}]
 
-hwire metal4 $top_exit 5.9 $top_x 0.4
-vwire metal4 $top_x $top_exit [expr {$north - 0.2}] 0.4
-hwire metal4 $inp_y $top_x $inp_x 0.4
+hwire metal4 $top_exit 5.9 $top_x 0.3
+vwire metal4 $top_x $top_exit [expr {$north - 0.15}] 0.3
+hwire metal4 $inp_y $top_x $inp_x 0.3
 stack $inp_x $inp_y 2 4
 
-hwire metal4 $hold_exit 5.9 $hold_x 0.4
-vwire metal4 $hold_x $hold_exit $loop_low 0.4
-hwire metal4 $loop_low $hold_x $loop_x 0.4
-vwire metal4 $loop_x $loop_low $loop_high 0.4
-hwire metal4 $loop_high $loop_x $hold_x 0.4
-vwire metal4 $hold_x $loop_high $inn_y 0.4
-hwire metal4 $inn_y $hold_x $inn_x 0.4
+hwire metal4 $hold_exit 5.9 $hold_x 0.3
+vwire metal4 $hold_x $hold_exit $loop_low 0.3
+hwire metal4 $loop_low $hold_x $loop_x 0.3
+vwire metal4 $loop_x $loop_low $loop_high 0.3
+hwire metal4 $loop_high $loop_x $hold_x 0.3
+vwire metal4 $hold_x $loop_high $inn_y 0.3
+hwire metal4 $inn_y $hold_x $inn_x 0.3
 stack $inn_x $inn_y 2 4
 
-rect metal3 -10.0 72.0 -4.2 93.0
-rect metal3 -10.0 93.0 10.3 [expr {$north - 0.5}]
-hwire metal3 93.0 $vss_west -10.0 0.6
-via2 $vss_west 93.0
+rect metal1 -11.5 72.0 -4.2 93.0
+rect metal1 -11.5 93.0 10.3 [expr {$north - 0.5}]
+hwire metal1 93.0 $vss_west -11.5 0.6
+via1 $vss_west 93.0
 
 # latp and latn from the storage capacitors' bottom plates to the latch inputs
 lassign [preamp_at 18.7 -42.24] latp_x preamp_bottom
@@ -349,7 +350,7 @@ pin vdd metal2 [expr {$vdd_west - 0.3}] $south [expr {$vdd_west + 0.3}] [expr {$
 pin vss metal2 [expr {$vss_west - 0.3}] $south [expr {$vss_west + 0.3}] [expr {$south + 0.5}]
 pin vref metal2 [expr {$vref_east - 0.15}] $top_edge [expr {$vref_east + 0.15}] $north
 pin ibias metal3 [expr {$ibias_x - 0.15}] $top_edge [expr {$ibias_x + 0.15}] $north
-pin sense_top metal4 [expr {$top_x - 0.2}] $top_edge [expr {$top_x + 0.2}] $north
+pin sense_top metal4 [expr {$top_x - 0.15}] $top_edge [expr {$top_x + 0.15}] $north
 pin sense_bot metal4 -60.15 $top_edge -59.85 $north
 foreach input {plate12 plate11 plate10 plate9 plate8 plate7 plate6 plate5 plate4
         plate3 plate2 plate1 plate0 reset eq store strobe pd} {
