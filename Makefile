@@ -53,7 +53,10 @@ build/convert/header.spice:
 build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
 	signoff extract signoff/$*.toml $*
 
-build/convert/cells.spice: $(LEAVES:%=build/extracted/%.spice)
+build/extracted/ticsense_core.spice: build/layout/ticsense_core.gds spice/ticsense_core.spice $(NETLISTS)
+	signoff extract signoff/ticsense_core.toml ticsense_core
+
+build/convert/cells.spice: $(LEAVES:%=build/extracted/%.spice) build/extracted/ticsense_core.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 	sed -n '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/p' $(KIT_CELLS) >> $@
