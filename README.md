@@ -36,10 +36,13 @@ and its own clock off.
 ## Layout
 
 Every analog block is drawn, each by one Magic Tcl script that places the kit's device
-generators and draws the wires between them, and every whole-channel bench simulates Magic's
-extraction of all four (capacitance only). The wiring between the blocks (latp, latn, decided,
-decision, the plate drives and the control lines from the boundary buffers) is still an
-estimated load in spice/ticsense.spice, and stays so until the channel is drawn.
+generators and draws the wires between them. The analog core, ticsense_core, places the four
+blocks and 18 kit buf_2 boundary buffers as subcells and draws the wiring between them on fixed
+tracks, so every whole-channel bench simulates Magic's flat extraction of the core
+(capacitance only) and no estimated wire load is left. The buffer row faces the array's switch
+row, the preamplifier sits above the array's left columns, and top and hold rise as a pair of
+equal length over a grounded plane. The logic's pins are on the south edge and the analog pins
+(vref, ibias, sense_top, sense_bot) on the north edge.
 
 | block | script | area | extracted wiring | matching |
 |---|---|---|---|---|
@@ -47,6 +50,7 @@ estimated load in spice/ticsense.spice, and stays so until the channel is drawn.
 | preamp | layout/preamp.tcl | 7596 um2 | 404 fF | common-centroid input quad with dummies, interdigitated sources, segmented loads side by side, one MIM row with dummies |
 | strongarm_latch | layout/strongarm_latch.tcl | 290 um2 | 49 fF | mirror-symmetric about the vertical axis, strobe on the axis |
 | bias_mirror | layout/bias_mirror.tcl | 469 um2 | 44 fF | reference unit in the middle of the mirror row, with dummies |
+| ticsense_core | layout/ticsense_core.tcl | 52654 um2 (232.5 x 226.5 um) | 2198 fF | the four blocks and the boundary buffers; top's wire adds 19.5 fF and hold's 17.7 fF |
 
 The areas and wiring capacitances are signoff's figures in the CI run of commit b26a9ec.
 
@@ -381,7 +385,9 @@ conversions cost 174.0, 184.5 and 174.1 s of CPU at tt, ss and ff.
 | `layout/balance_array.tcl` | the Magic script that draws the balance array with its reset gates and places the switch cells |
 | `layout/bottom_switch.tcl` | the Magic script that draws the bottom-switch cell |
 | `layout/preamp.tcl`, `layout/strongarm_latch.tcl`, `layout/bias_mirror.tcl` | the Magic scripts that draw the preamplifier, the latch and the bias mirror |
-| `spice/ticsense.spice` | top level: leaves, boundary buffers, logic through d_cosim, estimated loads of the wiring between blocks |
+| `layout/ticsense_core.tcl` | the Magic script that places the four blocks and the boundary buffers as the analog core, wires them and writes its LEF |
+| `spice/ticsense_core.spice` | the analog core: the four blocks and the boundary buffers |
+| `spice/ticsense.spice` | top level: the logic through d_cosim and its bridges, and the analog core |
 | `rtl/sar_control.sv` | frame counter with its park, successive-approximation register, reset, test-mode and enable synchronisers, and the kit's clock-gate cell |
 | `rtl/decimator.sv` | osr synchroniser and the average of 2^osr codes into result and ready |
 | `rtl/sar_control_cosim.sv` | the logic's ports packed for d_cosim into one input and two output vectors of at most 32 bits |
@@ -389,5 +395,5 @@ conversions cost 174.0, 184.5 and 174.1 s of CPU at tt, ss and ff.
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for sar_control |
 | `benches/` | ngspice decks, the Tcl conversion, decimation, offset, linearity, logic and flow benches with their measurement code and the workers that run ngspice side by side, the logic's testbenches, and the crossings and mismatch runs with their configurations |
 | `tests/` | unit tests, case files and the planted faults |
-| `signoff/` | the five sign-off configurations (ticsense and one for each drawn block), their locked limits and the pending list |
+| `signoff/` | the six sign-off configurations (ticsense, the core and one for each drawn block), their locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes, crossings and mismatch record, and the plots with their scripts |
