@@ -214,14 +214,20 @@ rect metal1 -11.5 93.0 10.3 [expr {$north - 0.5}]
 hwire metal1 93.0 $vss_west -11.5 0.6
 via1 $vss_west 93.0
 
-# latp and latn from the storage capacitors' bottom plates to the latch inputs
+# latp and latn from the storage capacitors' bottom plates to the latch inputs;
+# latp doubles back on a track of its own to the turn, so that both come to the
+# same length and run as a pair from the turn to the latch
 lassign [preamp_at 18.7 -42.24] latp_x preamp_bottom
 set latn_x [expr {$preamp_x - 18.7}]
+set latp_return 96.1
 set latp_track 95.2
 set latn_track 94.0
+set latp_turn 39.6
 set input_y [expr {$latch_y + 5.275}]
-vwire metal3 $latp_x $latp_track [expr {$preamp_bottom + 0.1}] 0.4
-hwire metal3 $latp_track $latp_x [expr {$latch_x - 3.2}] 0.4
+vwire metal3 $latp_x $latp_return [expr {$preamp_bottom + 0.1}] 0.4
+hwire metal3 $latp_return $latp_x $latp_turn 0.4
+vwire metal3 $latp_turn $latp_return $latp_track 0.4
+hwire metal3 $latp_track $latp_turn [expr {$latch_x - 3.2}] 0.4
 vwire metal3 [expr {$latch_x - 3.2}] $latp_track $input_y 0.4
 stack [expr {$latch_x - 3.2}] $input_y 1 3
 vwire metal3 $latn_x $latn_track [expr {$preamp_bottom + 0.1}] 0.4
