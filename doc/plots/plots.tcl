@@ -76,8 +76,8 @@ foreach corner $corners {
     model::write_text [file join $work errors_$corner.dat] "[join $lines \n]\n"
 }
 
-# one test-mode conversion at the typical corner: wrdata pairs each vector with its time
-set wave [file join $run spec testmode tt conversion_wave.txt]
+# one test-mode conversion at the slow corner (1.62 V, -40 C): wrdata pairs each vector with its time
+set wave [file join $run spec testmode ss conversion_wave.txt]
 set lines {}
 foreach line [split [read_text $wave] "\n"] {
     set fields [regexp -all -inline {\S+} $line]
