@@ -394,6 +394,16 @@ Top's wire over its budget
    including the stub to the sense_top pin, adds 19.5 fF, and hold's adds 17.7 fF, of which
    3.5 fF is the coupling between the two.
 
+latp and latn of unequal length
+   Cos sits 18.7 um either side of the preamplifier's axis and the latch stands east of it, so
+   latn first ran 46 um further than latp and paired with it only from latp's pickup on. latp
+   now doubles back on a track of its own to a turn 4.4 um west of the axis, so both come to
+   79.8 um of metal3 and run side by side from the turn to the latch. A return track at
+   96.4 um stood within 1.34 um of the Cos row (capm.11) and moved to 96.1 um. Their couplings
+   to strobe and store match within 13 aF. latn still carries 2.3 fF more to vss than latp,
+   because its track lies nearer the array's dummy ring, which is under 2% of each side's
+   load with Cos.
+
 sar_control and its flow
 ------------------------
 

@@ -255,3 +255,61 @@ Review of standby, the drawn comparator and decimation
        analog standby current that is 0.125 uA at tt with clk running, over the
        0.1 uA of the standby row, which stands in signoff/pending; with clk stopped the logic
        leaks 2.9 nW
+
+Review of the drawn core, the frame sleep and the temperature mode
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - V1
+     - Clocking the decimator and the code register only at edge 14 leaves ready high for 40
+       cycles at osr 0, lets a test_mode change at the end of a frame join the next partial
+       sum, and sticks done high if it shares the code's gate.
+     - major
+     - Only the wide data registers are gated, each for exactly the edges on which it loads.
+       The synchronisers, mode, spoiled, ready and done stay on the common gated clock.
+     - logic bench: every osr with ready counted, osr and test_mode changed at each cycle of
+       an average, done over five frames
+     - open: the per-register clock gates are not built yet, and the logic still runs every
+       register on the common gated clock
+   * - V2
+     - VBE of the kit's pnp at 5 uA bows 2.9 mV (1.6 K) from the line through its ends, so a
+       1 K linearity row is out of reach, and a bias current proportional to T still leaves
+       1.4 K.
+     - major
+     - The transfer is given as a second-order curve, and the row holds a one-point trim at
+       27 C to the typical curve within 0.5 K at every corner.
+     - vbe_source's .dc over temperature at each corner
+     - open: the temperature mode and vbe_source are not built yet
+   * - V3
+     - The named CPU levers leave about 195 CPU-minutes against a 150 CPU-minute budget, and a
+       conversion costs twice as much CPU under CI's full load as alone.
+     - major
+     - The CPU-minute bound is dropped, CI is held to 30 minutes of wall time on 8 cores, and
+       each lever is measured alone, side by side, before it is kept.
+     - the clean-clone CI run, with each bench's CPU alone and in CI in the README
+     - CI_STATE
+   * - V4
+     - sleep falling at edge 0 leaves 1.0 us to reset opening, not 2.25 us, so a 1.1 us wake
+       limit would pass a bias still settling after reset had opened.
+     - minor
+     - frame_wakeup at most 0.5 us, half of the 1.0 us to reset opening.
+     - wakeup bench with sleep falling, ss at -40 and 85 C
+     - open: the frame sleep is not built yet
+   * - V5
+     - Beside the array (220 by 93 um) the preamplifier (66 by 115 um) makes the core at
+       least 286 um wide, over its 250 um budget.
+     - minor
+     - The preamplifier sits above the array's left columns, with top up the array's left
+       edge over a grounded plane and hold's route lengthened to match.
+     - core area from signoff's drawn group
+     - covered: the drawn core is 232.5 by 226.5 um (52654 um2), and top's drawn wire adds
+       19.5 fF to the top plate against a budget of 20 fF (CORE_RUN)
