@@ -249,6 +249,106 @@ proc model::preamp_load {noise weights deck_text} {
     return $load
 }
 
+# Weights and hold's coupling in one deck, for the model without noise. Hold's run drives
+# hold in the weights deck's own circuit after the weights run, as the hold deck does. The
+# known capacitor on hold comes after the weights circuit and draws no mismatch, so that the
+# array's draw is the weights deck's.
+proc model::quiet_deck {header netlist root} {
+    set body [deck_body [read_text [file join $root benches weights.sp]]]
+    if {[regexp -all -line {^\.control\s*$} $body] != 1 || [regexp -all -line {^\.endc\s*$} $body] != 1} {
+        error "the weights deck has no single .control block"
+    }
+
+    set readings {}
+    set names {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend readings "let hold_bit${bit}_af = imag(i(vplate$bit)) / omega * 1e18"
+        lappend names hold_bit${bit}_af
+    }
+    foreach {name source} {sense vsense test vplate_test ref vplate_ref} {
+        lappend readings "let hold_${name}_af = imag(i($source)) / omega * 1e18"
+        lappend names hold_${name}_af
+    }
+    set echoes [lmap name [concat known_af $names hold_total_ff] {format {  echo "%s = $&%s"} $name $name}]
+    set hold_run [list \
+        "* hold run" \
+        "alter vtop acmag = 0" \
+        "alter vhold acmag = 1" \
+        "ac lin 1 1meg 1meg" \
+        "let known_af = imag(i(vknown_hold)) / omega * 1e18" \
+        {*}$readings \
+        "let hold_total_ff = -imag(i(vhold)) / omega * 1e15 - known_af * 1e-3" \
+        "if abs(known_af - 100) < 0.5" \
+        {*}$echoes \
+        "else" \
+        "  echo \"hold: the known 100 aF read back as \$&known_af aF, so no figure is printed\"" \
+        "end" \
+        ".endc"]
+
+    set known [list "cknown_hold known_hold hold 100a" "vknown_hold known_hold 0 0" ".control"]
+    set text [string map [list "\n.control\n" "\n[join $known \n]\n"] "\n$body"]
+    set text [string map [list "\n.endc\n" "\n[join $hold_run \n]\n"] $text]
+    return [weights_deck "weights and hold coupling for the quiet model" $header $netlist \
+        [string range $text 1 end]]
+}
+
+proc model::quiet_job {run_dir header netlist root} {
+    set folder [file join $run_dir quiet]
+    file mkdir $folder
+    set deck [file join $folder quiet.sp]
+    write_text $deck [quiet_deck $header $netlist $root]
+    return [list quiet $folder $deck [file join $folder quiet.log]]
+}
+
+# The preamplifier's load on the top plate, from the noise deck's top-plate copy at 1 MHz
+# without its .noise runs. It is read through a 0 V source between top and the
+# preamplifier's input, so neither the copy's array nor its sensor enters it, while hold
+# floats on the copy's array as in a conversion.
+proc model::preamp_deck {header netlist root} {
+    set noise [read_text [file join $root benches noise.sp]]
+    if {![regexp -line {^\.param\s+cs\s*=.*$} $noise sensor]
+            || ![regexp {\n(\.subckt plate_load .*?\n\.ends)[ \t]*\n} $noise -> plate_load]
+            || ![regexp -line {^xload\s.*$} $noise load]
+            || ![regexp -line {^iload\s.*$} $noise drive]
+            || [regsub -all -line {^xpreamp top } $plate_load "vprobe top preamp_in 0\nxpreamp preamp_in " plate_load] != 1} {
+        error "the noise deck has no top-plate copy with its sensor value and preamplifier"
+    }
+    return [join [list \
+        "preamplifier load on the top plate for the quiet model" \
+        ".include $header" \
+        ".include $netlist" \
+        "vsupply vdd 0 {vdd}" \
+        $sensor $plate_load $load $drive \
+        ".control" \
+        "set num_threads=1" \
+        "let omega = 2 * pi * 1meg" \
+        "ac lin 1 1meg 1meg" \
+        "let preamp_ff = imag(i(v.xload.vprobe) / v(load_top)) / omega * 1e15" \
+        "echo \"preamp_ff = \$&preamp_ff\"" \
+        ".endc" \
+        ".end"] "\n"]
+}
+
+proc model::preamp_job {run_dir header netlist root} {
+    set folder [file join $run_dir preamp]
+    file mkdir $folder
+    set deck [file join $folder preamp.sp]
+    write_text $deck [preamp_deck $header $netlist $root]
+    return [list preamp $folder $deck [file join $folder preamp.log]]
+}
+
+# the preamplifier's load on the top plate from its deck, in fF
+proc model::read_preamp {log} {
+    if {[catch {read_figures [read_text $log] preamp_ff} figures]} {
+        error "preamplifier load: $figures, see $log"
+    }
+    set load [dict get $figures preamp_ff]
+    if {!($load > 0.0 && $load < 1000.0)} {
+        error [format "the preamplifier loads the top plate with %.2f fF, see %s" $load $log]
+    }
+    return $load
+}
+
 proc model::read_noise {log} {
     variable noise_names
     if {[catch {
@@ -260,11 +360,10 @@ proc model::read_noise {log} {
     return $figures
 }
 
-# the model's parameters without noise, from the weights, the trip point, the top-plate load
-# (a dict with the noise deck's top_ff) and the hold .ac
-proc model::quiet_parameters {weights offset_mv load hold_log root} {
+# the model's parameters without noise, from the weights, the trip point, the preamplifier's
+# load in fF and the hold .ac
+proc model::quiet_parameters {weights offset_mv preamp_ff hold_log} {
     set quiet [parameters $weights $offset_mv]
-    set preamp_ff [preamp_load $load $weights [read_text [file join $root benches noise.sp]]]
     dict set quiet preamp_ff $preamp_ff
     return [dict merge $quiet [read_hold $hold_log $preamp_ff]]
 }
@@ -273,7 +372,8 @@ proc model::quiet_parameters {weights offset_mv load hold_log root} {
 # noise deck and the hold .ac. Returns the parameters without noise and with it.
 proc model::channel_parameters {weights offset_mv noise_log hold_log root} {
     set noise [read_noise $noise_log]
-    set quiet [quiet_parameters $weights $offset_mv $noise $hold_log $root]
+    set preamp_ff [preamp_load $noise $weights [read_text [file join $root benches noise.sp]]]
+    set quiet [quiet_parameters $weights $offset_mv $preamp_ff $hold_log]
     return [list $quiet [dict merge $quiet [noise_parameters $noise]] $noise]
 }
 

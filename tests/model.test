@@ -220,6 +220,64 @@ test preamp-load-no-sensor "a noise deck without its sensor value fails" -body {
     model::preamp_load {top_ff 3687.52} $weights ".param cref=1193f\n"
 } -returnCodes error -match glob -result "*no sensor value*"
 
+# stand-ins of plain capacitors: 50 fF of preamplifier, 1 and 10 aF from bits 0 and 3 to hold
+test quiet-decks-known "the quiet decks read hold's coupling and the preamplifier's load" -body {
+    set fake [makeDirectory quiet_root]
+    file mkdir [file join $fake benches]
+    file copy -force [file join $cases quiet_weights.sp] [file join $fake benches weights.sp]
+    file copy -force [file join $cases quiet_noise.sp] [file join $fake benches noise.sp]
+    set header [makeFile ".param vdd=1.8 vref=1.0\n" quiet_header.spice]
+    set cells [file join $cases quiet_cells.spice]
+    set jobs [list [model::quiet_job [file join $fake run] $header $cells $fake] \
+        [model::preamp_job [file join $fake run] $header $cells $fake]]
+    workers::run $jobs 1
+    set preamp [model::read_preamp [lindex $jobs 1 3]]
+    set hold [model::read_hold [lindex $jobs 0 3] $preamp]
+    removeDirectory quiet_root
+    removeFile quiet_header.spice
+    list [format %.2f $preamp] [format %.5f [dict get $hold hold_bit0_ff]] \
+        [format %.5f [dict get $hold hold_bit3_ff]] [format %.3f [dict get $hold hold_total_ff]]
+} -result {50.00 0.00100 0.01000 550.011}
+
+test quiet-deck-order "the quiet deck adds hold's known capacitor after the weights circuit" -body {
+    set text [model::quiet_deck /h.spice /n.spice $root]
+    list [expr {[string first "vknown_bridge known_bridge" $text] < [string first "cknown_hold known_hold hold" $text]}] \
+        [regexp -all -line {^\.control\s*$} $text] [regexp -all -line {^ac lin 1 1meg 1meg$} $text] \
+        [string match "*alter vhold acmag = 1*" $text]
+} -result {1 2 3 1}
+
+test preamp-deck "the preamplifier deck probes the copy's input with one .ac and no .noise" -body {
+    set text [model::preamp_deck /h.spice /n.spice $root]
+    list [string match "*vprobe top preamp_in 0\nxpreamp preamp_in hold*" $text] \
+        [regexp -all -line {^ac } $text] [regexp -line {^\s*noise\s} $text] [string match "*.param cs=1193f*" $text]
+} -result {1 1 0 1}
+
+test preamp-deck-no-copy "a noise deck without its top-plate copy fails" -body {
+    set fake [makeDirectory quiet_bare]
+    file mkdir [file join $fake benches]
+    model::write_text [file join $fake benches noise.sp] "title\n.param cs=1193f\nr1 a 0 1k\n.end\n"
+    catch {model::preamp_deck /h.spice /n.spice $fake} message
+    removeDirectory quiet_bare
+    set message
+} -match glob -result "*no top-plate copy*"
+
+# the copy at tt, mismatch sample 3
+test preamp-known "the preamplifier log gives its load" -body {
+    format %.2f [model::read_preamp [file join $cases preamp_good.log]]
+} -result 123.70
+
+test preamp-missing "a log without the load fails" -body {
+    model::read_preamp [file join $cases preamp_missing.log]
+} -returnCodes error -match glob -result "*no figure preamp_ff*"
+
+test preamp-garbled "an unexpanded load fails" -body {
+    model::read_preamp [file join $cases preamp_garbled.log]
+} -returnCodes error -match glob -result "*preamp_ff is*not a number*"
+
+test preamp-negative "a load of the wrong sign fails" -body {
+    model::read_preamp [file join $cases preamp_negative.log]
+} -returnCodes error -match glob -result "*loads the top plate with -123.70 fF*"
+
 test noise-missing "a log without vn_closed_uv fails" -body {
     model::read_noise [file join $cases noise_no_closed.log]
 } -returnCodes error -match glob -result "*no figure vn_closed_uv*"
