@@ -99,7 +99,7 @@ if {[lindex $argv 0] eq "--single"} {
     exit 0
 }
 
-# the weights first, since the trip-point run places its staircase with the top-plate total
+# the weights first, since the trip-point run places its levels with the top-plate total
 set weights_job [model::weights_job $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
 set weights_seconds [dict get [workers::run [list $weights_job] 1] weights]
 set weights [model::read_weights [lindex $weights_job 3]]

@@ -14,11 +14,11 @@ namespace eval model {
     variable sensor_top_ff 100.0
     variable inject_ff 10.0
 
-    # Staircase of the trip-point run, in mV at the top plate: coarse out to 0.5 mV, where
-    # a missed trip point fails, and 0.02 mV steps within 0.1 mV, where the offset sits
-    # without mismatch.
-    variable trip_levels_mv {-0.5 -0.4 -0.3 -0.2 -0.1 -0.08 -0.06 -0.04 -0.02 0.0
-        0.02 0.04 0.06 0.08 0.1 0.2 0.3 0.4 0.5}
+    # Trip-point search in mV at the top plate, a bisection of 0.5 mV either side of the
+    # stored level in 7 trials, so the last bracket is 1/128 mV wide. A trip point outside
+    # the range fails.
+    variable trip_range_mv 0.5
+    variable trip_trials 7
 }
 
 proc model::read_text {path} {
@@ -386,35 +386,43 @@ proc model::write_parameters {path parameters} {
 }
 
 # Trip point of preamp and latch at the top plate, from one transient. After the release
-# and store of a frame, the top plate steps up a staircase through a small capacitor, one
-# level for each trial, with the channel's equalize and strobe timing. Each level is read
-# just before its strobe against the top plate's level just before store opened, so the
-# figure holds the stored offset and the residual injection. The run takes about a
-# quarter of the CPU time of a binary search over separate runs.
-proc model::trip_deck {header netlist top_ff levels_mv} {
+# and store of a frame, the top plate is stepped through a small capacitor, one level for
+# each trial, with the channel's equalize and strobe timing. Each level is read just before
+# its strobe against the top plate's level just before store opened, so the figure holds
+# the stored offset and the residual injection. The levels are a bisection: once the strobe
+# falls, the latch still holds its decision, and a behavioural integrator moves the level
+# against it by half the last step, as a successive approximation does.
+proc model::trip_deck {header netlist top_ff} {
     variable sensor_top_ff
     variable inject_ff
+    variable trip_range_mv
+    variable trip_trials
 
     # top mV for each volt at the injection source, to place the levels; the levels are
     # measured, so this need not be exact
     set sensor_ff 1000.0
     set gain_mv [expr {1000.0 * $inject_ff / ($sensor_ff + $sensor_top_ff + $top_ff + $inject_ff)}]
 
+    # Each step is a pulse of 8 ns of area from 2 ns after its strobe falls, into 1 nF, so
+    # the level in mV moves by the pulse's height.
     set points {0 0}
-    set previous 0
-    set time 1500
-    foreach level $levels_mv {
-        set volts [format %.6f [expr {$level / $gain_mv}]]
-        lappend points ${time}n $previous [expr {$time + 2}]n $volts
-        set previous $volts
-        incr time 500
+    for {set trial 0} {$trial < $trip_trials - 1} {incr trial} {
+        set start [expr {2002 + 500 * $trial}]
+        set step [format %.6g [expr {$trip_range_mv / (2 << $trial)}]]
+        lappend points ${start}n 0 [expr {$start + 2}]n $step [expr {$start + 8}]n $step [expr {$start + 10}]n 0
     }
-    set stop $time
+    set bisection [list \
+        "vstep step 0 pwl([join $points { }])" \
+        "bbisect 0 level i = -0.125 * v(step) * tanh(20 * (v(decision) - {vdd / 2}))" \
+        "clevel level 0 1n" \
+        "rlevel level 0 1t" \
+        [format "binject inject_source 0 v = v(level) / %.6f" $gain_mv]]
+    set stop [expr {1500 + $trip_trials * 500}]
 
     # A failed meas keeps an earlier value, so each one starts from a level that
     # trip_point refuses.
     return [join [list \
-        "trip point of preamp and latch at the top plate, staircase of [llength $levels_mv] trials" \
+        "trip point of preamp and latch at the top plate, bisection in $trip_trials trials" \
         ".include $header" \
         ".include $netlist" \
         ".options klu" \
@@ -436,7 +444,7 @@ proc model::trip_deck {header netlist top_ff levels_mv} {
         "rsense_bottom sensor_bottom sense_bot 200" \
         "csense_top sensor_top 0 ${sensor_top_ff}f" \
         "csense_bottom sensor_bottom 0 300f" \
-        "vinject inject_source 0 pwl([join $points { }])" \
+        {*}$bisection \
         "rinject inject_source inject_plate 1k" \
         "cinject inject_plate top ${inject_ff}f" \
         "vreset reset_source 0 pwl(0 {vdd} 500n {vdd} 502n 0)" \
@@ -457,7 +465,7 @@ proc model::trip_deck {header netlist top_ff levels_mv} {
         "tran 20n ${stop}n" \
         "meas tran stored find v(top) at=745n" \
         "let trial = 0" \
-        "while trial < [llength $levels_mv]" \
+        "while trial < $trip_trials" \
         "  let top_time = 1745n + trial * 500n" \
         "  let decision_time = 1980n + trial * 500n" \
         "  let top_level = -10" \
@@ -498,7 +506,7 @@ proc model::read_trials {text} {
 }
 
 # Midpoint between the highest top level decided low and the lowest decided high. The
-# levels rise, so the decisions must be all low and then all high.
+# levels must rise, and the decisions be all low and then all high.
 proc model::trip_point {trials vdd} {
     set last_low {}
     set first_high {}
@@ -506,7 +514,7 @@ proc model::trip_point {trials vdd} {
     foreach trial $trials {
         lassign $trial top decision
         if {abs($top) > 5.0} {
-            error "top level $top mV is off the staircase"
+            error "top level $top mV is outside the search range"
         }
         if {$previous ne "" && $top <= $previous} {
             error "top levels do not rise ($previous then $top mV)"
@@ -524,22 +532,22 @@ proc model::trip_point {trials vdd} {
         }
     }
     if {$last_low eq "" || $first_high eq ""} {
-        error "the trip point is outside the staircase"
+        error "the trip point is outside the search range"
     }
     return [expr {($last_low + $first_high) / 2.0}]
 }
 
 proc model::trip_job {run_dir header netlist top_ff} {
-    variable trip_levels_mv
     set folder [file join $run_dir trip]
     file mkdir $folder
     set deck [file join $folder trip.sp]
-    write_text $deck [trip_deck $header $netlist $top_ff $trip_levels_mv]
+    write_text $deck [trip_deck $header $netlist $top_ff]
     return [list trip $folder $deck [file join $folder trip.log]]
 }
 
+# the trials of a bisection, in the order of their levels
 proc model::read_trip {log vdd} {
-    if {[catch {trip_point [read_trials [read_text $log]] $vdd} trip]} {
+    if {[catch {trip_point [lsort -real -index 0 [read_trials [read_text $log]]] $vdd} trip]} {
         error "trip point: $trip, see $log"
     }
     return $trip

@@ -1,5 +1,5 @@
 # Residual offset of preamp and latch at the top plate, after output offset storage, from the
-# model's trip-point run: one staircase transient in this run's mismatch sample.
+# model's trip-point run: one transient in this run's mismatch sample.
 
 set root [pwd]
 source [file join $root benches model.tcl]
@@ -12,7 +12,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 }
 
 # Top-plate total of the array and the preamplifier input at tt, from the weights bench. It
-# only places the staircase, whose levels are measured, so a few percent off moves nothing.
+# only places the levels, which are measured, so a few percent off moves nothing.
 set top_ff 2200.0
 
 lassign [model::trip $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $top_ff $env(SIGNOFF_VDD)] \

@@ -81,11 +81,11 @@ test trip-not-monotonic "a low decision above a high one fails" -body {
 
 test trip-outside "no high decision fails" -body {
     model::trip_point [model::read_trials [case_text trip_all_low.log]] 1.8
-} -returnCodes error -match glob -result "*outside the staircase*"
+} -returnCodes error -match glob -result "*outside the search range*"
 
 test trip-failed-meas "a level left from a failed measure fails" -body {
     model::trip_point [model::read_trials [case_text trip_failed_meas.log]] 1.8
-} -returnCodes error -match glob -result "*off the staircase*"
+} -returnCodes error -match glob -result "*outside the search range*"
 
 test trip-falling "levels that do not rise fail" -body {
     model::trip_point {{-0.1 0} {-0.2 0} {0.3 1.8}} 1.8
@@ -98,6 +98,38 @@ test trip-garbled "a trial line with a field missing fails" -body {
 test trip-empty "a log without trials fails" -body {
     model::read_trials [case_text weights_good.log]
 } -returnCodes error -match glob -result "*no trial lines*"
+
+# a bisection's levels come out of order and are sorted before the midpoint is taken
+test trip-bisection "a bisection log gives the midpoint of its last bracket" -body {
+    format %.5f [model::read_trip [file join $cases trip_bisection.log] 1.8]
+} -result -0.01185
+
+proc stand_in_trip {name trip} {
+    global cases
+    set folder [makeDirectory $name]
+    set header [file join $folder header.spice]
+    model::write_text $header ".param vdd=1.8 vref=1.0 trip=$trip\n"
+    set job [model::trip_job $folder $header [file join $cases trip_cells.spice] 2200.0]
+    workers::run [list $job] 1
+    set result [catch {model::read_trip [lindex $job 3] 1.8} trip]
+    removeDirectory $name
+    return [list $result $trip]
+}
+
+# an ideal comparator on stand-ins: the last bracket is about 0.01 mV wide
+test trip-deck-above "the bisection finds a trip point 0.123 mV above the stored level" -body {
+    lassign [stand_in_trip trip_above 0.123m] result trip
+    list $result [expr {abs($trip - 0.123) < 0.006}]
+} -result {0 1}
+
+test trip-deck-below "the bisection finds a trip point 0.123 mV below the stored level" -body {
+    lassign [stand_in_trip trip_below -0.123m] result trip
+    list $result [expr {abs($trip + 0.123) < 0.006}]
+} -result {0 1}
+
+test trip-deck-outside "a trip point beyond 0.5 mV fails" -body {
+    stand_in_trip trip_outside 0.7m
+} -match glob -result "1 {*outside the search range*}"
 
 test codes-good "model codes read back in order" -body {
     model::read_codes [case_text model_codes_good.log] 3
