@@ -6,7 +6,7 @@ ticsense supply current over one whole frame at 50 kS/s
 * the first frame runs from cycle 0 (0.75 us) to cycle 40 (20.75 us)
 .control
 save vsupply#branch
-tran 2n 20.75u
+tran 10n 20.75u
 let supply_avg = 1
 meas tran supply_avg avg vsupply#branch from=0.75u to=20.75u > /dev/null
 if supply_avg < 0
