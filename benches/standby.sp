@@ -1,10 +1,10 @@
 ticsense standby: park after the frame in progress, standby current, first code after the wake
 
-* enable falls in cycle 20 of the first frame, so the second frame converts with the bias on
-* and the channel parks at its cycle 14 (27.75 us); enable rises again at 38.8 us
+* enable falls in cycle 6 of the first frame, so that frame converts with enable low and the
+* channel parks at its cycle 14 (7.75 us); enable rises again at 18.8 us
 .param cs=831.4f test_level=0
-.param enable_fall=10.9u enable_rise=38.8u
-.param window_start=33.75u window_end=38.75u
+.param enable_fall=3.9u enable_rise=18.8u
+.param window_start=13.75u window_end=18.75u
 .include $ROOT/benches/channel.spice
 
 .csparam supply={vdd}
@@ -27,8 +27,8 @@ let half = supply / 2
 * done of the frame before the park and of the first frame after it
 let done_before = -1
 let done_after = -1
-meas tran done_before when v(done)=$&half rise=2 > /dev/null
-meas tran done_after when v(done)=$&half rise=3 > /dev/null
+meas tran done_before when v(done)=$&half rise=1 > /dev/null
+meas tran done_after when v(done)=$&half rise=2 > /dev/null
 
 * the park must hold through the window: pd high, done low
 let pd_low = -1
