@@ -20,7 +20,7 @@ set code_delay 100n
 set stop_time 8.0e-6
 
 # runs side by side, each ngspice with one thread in a folder of its own
-set worker_count 3
+set worker_count 4
 
 # seed of the model's noise draws
 set noise_seed 1
