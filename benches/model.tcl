@@ -14,11 +14,11 @@ namespace eval model {
     variable sensor_top_ff 100.0
     variable inject_ff 10.0
 
-    # Staircase of the trip-point run, in mV at the top plate: coarse out to 0.5 mV, where
-    # a missed trip point fails, and 0.02 mV steps within 0.1 mV, where the offset sits
-    # without mismatch.
-    variable trip_levels_mv {-0.5 -0.4 -0.3 -0.2 -0.1 -0.08 -0.06 -0.04 -0.02 0.0
-        0.02 0.04 0.06 0.08 0.1 0.2 0.3 0.4 0.5}
+    # Trip-point search in mV at the top plate, a bisection of 0.5 mV either side of the
+    # stored level in 7 trials, so the last bracket is 1/128 mV wide. A trip point outside
+    # the range fails.
+    variable trip_range_mv 0.5
+    variable trip_trials 7
 }
 
 proc model::read_text {path} {
@@ -249,6 +249,106 @@ proc model::preamp_load {noise weights deck_text} {
     return $load
 }
 
+# Weights and hold's coupling in one deck, for the model without noise. Hold's run drives
+# hold in the weights deck's own circuit after the weights run, as the hold deck does. The
+# known capacitor on hold comes after the weights circuit and draws no mismatch, so that the
+# array's draw is the weights deck's.
+proc model::quiet_deck {header netlist root} {
+    set body [deck_body [read_text [file join $root benches weights.sp]]]
+    if {[regexp -all -line {^\.control\s*$} $body] != 1 || [regexp -all -line {^\.endc\s*$} $body] != 1} {
+        error "the weights deck has no single .control block"
+    }
+
+    set readings {}
+    set names {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend readings "let hold_bit${bit}_af = imag(i(vplate$bit)) / omega * 1e18"
+        lappend names hold_bit${bit}_af
+    }
+    foreach {name source} {sense vsense test vplate_test ref vplate_ref} {
+        lappend readings "let hold_${name}_af = imag(i($source)) / omega * 1e18"
+        lappend names hold_${name}_af
+    }
+    set echoes [lmap name [concat known_af $names hold_total_ff] {format {  echo "%s = $&%s"} $name $name}]
+    set hold_run [list \
+        "* hold run" \
+        "alter vtop acmag = 0" \
+        "alter vhold acmag = 1" \
+        "ac lin 1 1meg 1meg" \
+        "let known_af = imag(i(vknown_hold)) / omega * 1e18" \
+        {*}$readings \
+        "let hold_total_ff = -imag(i(vhold)) / omega * 1e15 - known_af * 1e-3" \
+        "if abs(known_af - 100) < 0.5" \
+        {*}$echoes \
+        "else" \
+        "  echo \"hold: the known 100 aF read back as \$&known_af aF, so no figure is printed\"" \
+        "end" \
+        ".endc"]
+
+    set known [list "cknown_hold known_hold hold 100a" "vknown_hold known_hold 0 0" ".control"]
+    set text [string map [list "\n.control\n" "\n[join $known \n]\n"] "\n$body"]
+    set text [string map [list "\n.endc\n" "\n[join $hold_run \n]\n"] $text]
+    return [weights_deck "weights and hold coupling for the quiet model" $header $netlist \
+        [string range $text 1 end]]
+}
+
+proc model::quiet_job {run_dir header netlist root} {
+    set folder [file join $run_dir quiet]
+    file mkdir $folder
+    set deck [file join $folder quiet.sp]
+    write_text $deck [quiet_deck $header $netlist $root]
+    return [list quiet $folder $deck [file join $folder quiet.log]]
+}
+
+# The preamplifier's load on the top plate, from the noise deck's top-plate copy at 1 MHz
+# without its .noise runs. It is read through a 0 V source between top and the
+# preamplifier's input, so neither the copy's array nor its sensor enters it, while hold
+# floats on the copy's array as in a conversion.
+proc model::preamp_deck {header netlist root} {
+    set noise [read_text [file join $root benches noise.sp]]
+    if {![regexp -line {^\.param\s+cs\s*=.*$} $noise sensor]
+            || ![regexp {\n(\.subckt plate_load .*?\n\.ends)[ \t]*\n} $noise -> plate_load]
+            || ![regexp -line {^xload\s.*$} $noise load]
+            || ![regexp -line {^iload\s.*$} $noise drive]
+            || [regsub -all -line {^xpreamp top } $plate_load "vprobe top preamp_in 0\nxpreamp preamp_in " plate_load] != 1} {
+        error "the noise deck has no top-plate copy with its sensor value and preamplifier"
+    }
+    return [join [list \
+        "preamplifier load on the top plate for the quiet model" \
+        ".include $header" \
+        ".include $netlist" \
+        "vsupply vdd 0 {vdd}" \
+        $sensor $plate_load $load $drive \
+        ".control" \
+        "set num_threads=1" \
+        "let omega = 2 * pi * 1meg" \
+        "ac lin 1 1meg 1meg" \
+        "let preamp_ff = imag(i(v.xload.vprobe) / v(load_top)) / omega * 1e15" \
+        "echo \"preamp_ff = \$&preamp_ff\"" \
+        ".endc" \
+        ".end"] "\n"]
+}
+
+proc model::preamp_job {run_dir header netlist root} {
+    set folder [file join $run_dir preamp]
+    file mkdir $folder
+    set deck [file join $folder preamp.sp]
+    write_text $deck [preamp_deck $header $netlist $root]
+    return [list preamp $folder $deck [file join $folder preamp.log]]
+}
+
+# the preamplifier's load on the top plate from its deck, in fF
+proc model::read_preamp {log} {
+    if {[catch {read_figures [read_text $log] preamp_ff} figures]} {
+        error "preamplifier load: $figures, see $log"
+    }
+    set load [dict get $figures preamp_ff]
+    if {!($load > 0.0 && $load < 1000.0)} {
+        error [format "the preamplifier loads the top plate with %.2f fF, see %s" $load $log]
+    }
+    return $load
+}
+
 proc model::read_noise {log} {
     variable noise_names
     if {[catch {
@@ -260,11 +360,10 @@ proc model::read_noise {log} {
     return $figures
 }
 
-# the model's parameters without noise, from the weights, the trip point, the top-plate load
-# (a dict with the noise deck's top_ff) and the hold .ac
-proc model::quiet_parameters {weights offset_mv load hold_log root} {
+# the model's parameters without noise, from the weights, the trip point, the preamplifier's
+# load in fF and the hold .ac
+proc model::quiet_parameters {weights offset_mv preamp_ff hold_log} {
     set quiet [parameters $weights $offset_mv]
-    set preamp_ff [preamp_load $load $weights [read_text [file join $root benches noise.sp]]]
     dict set quiet preamp_ff $preamp_ff
     return [dict merge $quiet [read_hold $hold_log $preamp_ff]]
 }
@@ -273,7 +372,8 @@ proc model::quiet_parameters {weights offset_mv load hold_log root} {
 # noise deck and the hold .ac. Returns the parameters without noise and with it.
 proc model::channel_parameters {weights offset_mv noise_log hold_log root} {
     set noise [read_noise $noise_log]
-    set quiet [quiet_parameters $weights $offset_mv $noise $hold_log $root]
+    set preamp_ff [preamp_load $noise $weights [read_text [file join $root benches noise.sp]]]
+    set quiet [quiet_parameters $weights $offset_mv $preamp_ff $hold_log]
     return [list $quiet [dict merge $quiet [noise_parameters $noise]] $noise]
 }
 
@@ -286,35 +386,43 @@ proc model::write_parameters {path parameters} {
 }
 
 # Trip point of preamp and latch at the top plate, from one transient. After the release
-# and store of a frame, the top plate steps up a staircase through a small capacitor, one
-# level for each trial, with the channel's equalize and strobe timing. Each level is read
-# just before its strobe against the top plate's level just before store opened, so the
-# figure holds the stored offset and the residual injection. The run takes about a
-# quarter of the CPU time of a binary search over separate runs.
-proc model::trip_deck {header netlist top_ff levels_mv} {
+# and store of a frame, the top plate is stepped through a small capacitor, one level for
+# each trial, with the channel's equalize and strobe timing. Each level is read just before
+# its strobe against the top plate's level just before store opened, so the figure holds
+# the stored offset and the residual injection. The levels are a bisection: once the strobe
+# falls, the latch still holds its decision, and a behavioural integrator moves the level
+# against it by half the last step, as a successive approximation does.
+proc model::trip_deck {header netlist top_ff} {
     variable sensor_top_ff
     variable inject_ff
+    variable trip_range_mv
+    variable trip_trials
 
     # top mV for each volt at the injection source, to place the levels; the levels are
     # measured, so this need not be exact
     set sensor_ff 1000.0
     set gain_mv [expr {1000.0 * $inject_ff / ($sensor_ff + $sensor_top_ff + $top_ff + $inject_ff)}]
 
+    # Each step is a pulse of 8 ns of area from 2 ns after its strobe falls, into 1 nF, so
+    # the level in mV moves by the pulse's height.
     set points {0 0}
-    set previous 0
-    set time 1500
-    foreach level $levels_mv {
-        set volts [format %.6f [expr {$level / $gain_mv}]]
-        lappend points ${time}n $previous [expr {$time + 2}]n $volts
-        set previous $volts
-        incr time 500
+    for {set trial 0} {$trial < $trip_trials - 1} {incr trial} {
+        set start [expr {2002 + 500 * $trial}]
+        set step [format %.6g [expr {$trip_range_mv / (2 << $trial)}]]
+        lappend points ${start}n 0 [expr {$start + 2}]n $step [expr {$start + 8}]n $step [expr {$start + 10}]n 0
     }
-    set stop $time
+    set bisection [list \
+        "vstep step 0 pwl([join $points { }])" \
+        "bbisect 0 level i = -0.125 * v(step) * tanh(20 * (v(decision) - {vdd / 2}))" \
+        "clevel level 0 1n" \
+        "rlevel level 0 1t" \
+        [format "binject inject_source 0 v = v(level) / %.6f" $gain_mv]]
+    set stop [expr {1500 + $trip_trials * 500}]
 
     # A failed meas keeps an earlier value, so each one starts from a level that
     # trip_point refuses.
     return [join [list \
-        "trip point of preamp and latch at the top plate, staircase of [llength $levels_mv] trials" \
+        "trip point of preamp and latch at the top plate, bisection in $trip_trials trials" \
         ".include $header" \
         ".include $netlist" \
         ".options klu" \
@@ -336,7 +444,7 @@ proc model::trip_deck {header netlist top_ff levels_mv} {
         "rsense_bottom sensor_bottom sense_bot 200" \
         "csense_top sensor_top 0 ${sensor_top_ff}f" \
         "csense_bottom sensor_bottom 0 300f" \
-        "vinject inject_source 0 pwl([join $points { }])" \
+        {*}$bisection \
         "rinject inject_source inject_plate 1k" \
         "cinject inject_plate top ${inject_ff}f" \
         "vreset reset_source 0 pwl(0 {vdd} 500n {vdd} 502n 0)" \
@@ -357,7 +465,7 @@ proc model::trip_deck {header netlist top_ff levels_mv} {
         "tran 20n ${stop}n" \
         "meas tran stored find v(top) at=745n" \
         "let trial = 0" \
-        "while trial < [llength $levels_mv]" \
+        "while trial < $trip_trials" \
         "  let top_time = 1745n + trial * 500n" \
         "  let decision_time = 1980n + trial * 500n" \
         "  let top_level = -10" \
@@ -398,7 +506,7 @@ proc model::read_trials {text} {
 }
 
 # Midpoint between the highest top level decided low and the lowest decided high. The
-# levels rise, so the decisions must be all low and then all high.
+# levels must rise, and the decisions be all low and then all high.
 proc model::trip_point {trials vdd} {
     set last_low {}
     set first_high {}
@@ -406,7 +514,7 @@ proc model::trip_point {trials vdd} {
     foreach trial $trials {
         lassign $trial top decision
         if {abs($top) > 5.0} {
-            error "top level $top mV is off the staircase"
+            error "top level $top mV is outside the search range"
         }
         if {$previous ne "" && $top <= $previous} {
             error "top levels do not rise ($previous then $top mV)"
@@ -424,22 +532,22 @@ proc model::trip_point {trials vdd} {
         }
     }
     if {$last_low eq "" || $first_high eq ""} {
-        error "the trip point is outside the staircase"
+        error "the trip point is outside the search range"
     }
     return [expr {($last_low + $first_high) / 2.0}]
 }
 
 proc model::trip_job {run_dir header netlist top_ff} {
-    variable trip_levels_mv
     set folder [file join $run_dir trip]
     file mkdir $folder
     set deck [file join $folder trip.sp]
-    write_text $deck [trip_deck $header $netlist $top_ff $trip_levels_mv]
+    write_text $deck [trip_deck $header $netlist $top_ff]
     return [list trip $folder $deck [file join $folder trip.log]]
 }
 
+# the trials of a bisection, in the order of their levels
 proc model::read_trip {log vdd} {
-    if {[catch {trip_point [read_trials [read_text $log]] $vdd} trip]} {
+    if {[catch {trip_point [lsort -real -index 0 [read_trials [read_text $log]]] $vdd} trip]} {
         error "trip point: $trip, see $log"
     }
     return $trip
