@@ -88,7 +88,7 @@ rplain_source plain_source plain 1t
 op
 let poly_ohm = v(poly) / 1n
 
-ac dec 20 30k 1g
+ac dec 20 10k 1g
 let gain_open = mag(v(xopen.outp) - v(xopen.outn))
 let gain_closed = mag(v(xclosed.outp) - v(xclosed.outn))
 let gain_open_db = db(gain_open)
