@@ -273,6 +273,39 @@ Conversion CPU over 120 s with the extracted comparator
    84.0 s. The conversion CPU under CI load and the CI length stand in the pending list with
    these figures.
 
+Trip search by stop and resume
+   The offset's trip point was first searched in one transient by stopping it after each
+   strobe, moving the injection source with alter and resuming. On a stand-in comparator one
+   `stop when time = X` in seven was passed over, so the levels lagged one trial behind the
+   decisions, and `stop when time > X` stays true and stops at every later point. The
+   bisection is now done in the circuit. A bench-side integrator moves the injected level
+   after each strobe against the latch's decision, which the set-reset output holds while
+   strobe is low. A stand-in without that memory made the search settle as an analog loop,
+   so the test's comparator holds its decision too.
+
+Deck rerun by hand with other mismatch draws
+   A weights deck copied out of a sign-off run and rerun by hand read bit 9 as 511.967 LSB
+   against 512.084 LSB in the run. signoff starts ngspice with its own .spiceinit (which sets
+   ngbehavior=hsa) through SPICE_USERINIT_DIR. Reruns by hand set that variable to the run's
+   spice folder.
+
+Preamplifier load from a copy in the weights deck
+   The linearity samples first read the preamplifier's load on top from a top-plate copy
+   added to the weights deck. Every .ac recomputes the operating point, and the copy's
+   needs gmin stepping, so three .ac runs took 10.6 s against 4.8 s without it. The copy runs
+   in a deck of its own with one .ac (3.5 s). A preamplifier alone with its hold input held
+   by a source read 146 fF against 130.5 fF, because the input pair couples the two inputs,
+   so hold floats on the copy's array as it does in the channel.
+
+Top-plate load read between two grid points
+   The noise bench read the top-plate total at 1 MHz from a sweep of 20 points a decade that
+   started at 30 kHz, so the value was interpolated between 0.949 and 1.065 MHz and read 0.28%
+   (9.7 fF) low. That is 8% of the preamplifier's load, which the model takes as the
+   difference of two totals. The sweep starts at 10 kHz, so 1 MHz is a grid point, and the
+   noise deck and the linearity's load deck agree within 0.3 fF on the preamplifier's load
+   (130.2 and 130.5 fF at tt). The noise bench then reads 3528.2 fF on top and an input_ff of
+   0.2337 fF at tt, against 0.233 fF in the CI run of commit 8af9846.
+
 preamp layout
 -------------
 
