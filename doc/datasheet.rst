@@ -615,6 +615,68 @@ scripts are the same.
      - 44 fF
      - reference unit in the middle of the mirror row, with dummies
 
+Analog core
+~~~~~~~~~~~
+
+.. figure:: plots/ticsense_core_layout.png
+
+   The analog core, as drawn by layout/ticsense_core.tcl.
+
+ticsense_core is the cell that a chip places. It holds the balance array, the preamplifier,
+the latch, the bias mirror and the 18 kit buf_2 boundary buffers that drive the array's plate
+inputs and the control lines, each placed as a subcell, and the wires between them on fixed
+tracks. It is 232.5 by 226.5 um (52654 um2, signoff's figure), and Magic's lef write gives its
+LEF (build/layout/ticsense_core.lef), with the inside covered by obstructions. The logic's pins
+are on the south edge and the analog pins on the north edge, all on metal at the edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 50
+
+   * - pin
+     - edge
+     - metal
+     - function
+   * - vdd, vss
+     - south and north
+     - metal2
+     - supply and ground, one pin of each on both edges
+   * - vref
+     - north
+     - metal2
+     - 1.0 V reference
+   * - ibias
+     - north
+     - metal3
+     - 5 uA bias current, sunk
+   * - sense_top, sense_bot
+     - north
+     - metal4
+     - sensor top plate (the summing node) and bottom-plate drive
+   * - plate12 to plate0
+     - south
+     - metal2
+     - plate selects from the logic (12 reference, 11 test, 10 sensor, 9 to 0 the bits)
+   * - reset, eq, store, strobe, pd
+     - south
+     - metal2
+     - control lines from the logic
+   * - decision
+     - south
+     - metal2
+     - the latch's decision, to the logic
+
+The buffer row sits under the array's bottom-switch row, so every plate drive is a short
+straight wire. The preamplifier stands above the array's left columns. top leaves the array
+at its west end and rises to the preamplifier's inp on metal4 over a grounded metal1 plane,
+beside hold, whose route is lengthened by a loop so that both are 192.8 um long. In the core's
+extraction top's wire adds 19.5 fF to the top plate and hold's 17.7 fF, 3.5 fF of each being
+the coupling between them. latp and latn leave the two Cos on metal3 and run side by side to
+the latch inputs, each 79.8 um long. strobe comes down the latch's axis, and no other
+switching wire crosses top, hold, latp or latn. The bias mirror stands east of the
+preamplifier, level with its input pair, and its three bias lines reach the preamplifier on
+metal4.
+
 Balance array
 ~~~~~~~~~~~~~
 

@@ -433,9 +433,23 @@ latp and latn of unequal length
    now doubles back on a track of its own to a turn 4.4 um west of the axis, so both come to
    79.8 um of metal3 and run side by side from the turn to the latch. A return track at
    96.4 um stood within 1.34 um of the Cos row (capm.11) and moved to 96.1 um. Their couplings
-   to strobe and store match within 13 aF. latn still carries 2.3 fF more to vss than latp,
-   because its track lies nearer the array's dummy ring, which is under 2% of each side's
-   load with Cos.
+   to strobe and store match within 13 aF.
+
+Codes one lower at ss and ff on the core
+   The first CI run on the drawn core (commit 5bd4149) read 148, 364, 587 and 796 at ff where
+   the model without its noise and the same channel before the core (commit bcf53ff) read one
+   code more, and 386 and 485 at ss. code_error at ss rose from 0.79 to 1.13 LSB. The four ff
+   cases were rerun from that run's decks with one change each. With the core's extra
+   coupling of top and hold to the preamplifier's outputs, tail and folds set back to the
+   blocks' own values the codes were unchanged. With 1.98 fF more on latp they returned to the
+   model's. latn's track ran beside the array's grounded top row for its whole length, so
+   latn carried 2.3 fF more to vss than latp, and the two Cos dividers then turned the
+   preamplifier's common-mode swing between store and strobe into a differential step of
+   about 0.2 LSB at ff. The pair is now twisted twice, latn crossing on metal2, so each track
+   lies beside that row for part of its length, and a grounded metal4 strip over latp's
+   return track makes up the rest. latp and latn come to 23.13 and 23.10 fF, with 11.75 and
+   11.97 fF of it to the supplies and vref, and every ff code equals the model's again
+   (`signoff sim signoff/ticsense.toml conversion --corner ff`, code error 0.723 LSB).
 
 sar_control and its flow
 ------------------------

@@ -216,22 +216,50 @@ via1 $vss_west 93.0
 
 # latp and latn from the storage capacitors' bottom plates to the latch inputs;
 # latp doubles back on a track of its own to the turn, so that both come to the
-# same length and run as a pair from the turn to the latch
+# same length and run as a pair from the turn to the latch. The lower track faces
+# the array's grounded top row, so the pair is twisted twice, latn crossing on
+# metal2, and each lies beside that row for the same length.
 lassign [preamp_at 18.7 -42.24] latp_x preamp_bottom
 set latn_x [expr {$preamp_x - 18.7}]
 set latp_return 96.1
 set latp_track 95.2
 set latn_track 94.0
 set latp_turn 39.6
+set twist_west 41.6
+set twist_east 84.0
 set input_y [expr {$latch_y + 5.275}]
 vwire metal3 $latp_x $latp_return [expr {$preamp_bottom + 0.1}] 0.4
 hwire metal3 $latp_return $latp_x $latp_turn 0.4
 vwire metal3 $latp_turn $latp_return $latp_track 0.4
-hwire metal3 $latp_track $latp_turn [expr {$latch_x - 3.2}] 0.4
+hwire metal3 $latp_track $latp_turn $twist_west 0.4
+vwire metal3 $twist_west $latp_track $latn_track 0.4
+hwire metal3 $latn_track $twist_west $twist_east 0.4
+vwire metal3 $twist_east $latn_track $latp_track 0.4
+hwire metal3 $latp_track $twist_east [expr {$latch_x - 3.2}] 0.4
 vwire metal3 [expr {$latch_x - 3.2}] $latp_track $input_y 0.4
 stack [expr {$latch_x - 3.2}] $input_y 1 3
+
+# latn runs beside the array's grounded row over more of its length than latp, so
+# a grounded metal4 strip over latp's return track makes up the difference
+set trim_west 8.0
+set trim_east 62.7
+stack $trim_west $latp_return 1 4
+hwire metal4 $latp_return $trim_west $trim_east 0.6
+
+proc crossing {x from_y to_y} {
+    set west [expr {$x - 1.0}]
+    set east [expr {$x + 1.0}]
+    via2 $west $from_y
+    vwire metal2 $west $from_y $to_y 0.28
+    hwire metal2 $to_y $west $east 0.28
+    via2 $east $to_y
+}
 vwire metal3 $latn_x $latn_track [expr {$preamp_bottom + 0.1}] 0.4
-hwire metal3 $latn_track $latn_x [expr {$latch_x + 3.2}] 0.4
+hwire metal3 $latn_track $latn_x [expr {$twist_west - 1.0}] 0.4
+crossing $twist_west $latn_track $latp_track
+hwire metal3 $latp_track [expr {$twist_west + 1.0}] [expr {$twist_east - 1.0}] 0.4
+crossing $twist_east $latp_track $latn_track
+hwire metal3 $latn_track [expr {$twist_east + 1.0}] [expr {$latch_x + 3.2}] 0.4
 vwire metal3 [expr {$latch_x + 3.2}] $latn_track $input_y 0.4
 stack [expr {$latch_x + 3.2}] $input_y 1 3
 
@@ -373,8 +401,8 @@ port make
 
 # inner nets named for the extraction
 tag hold metal4 $hold_x 150.0
-tag latp metal3 [expr {$latch_x - 10.0}] $latp_track
-tag latn metal3 [expr {$latch_x - 10.0}] $latn_track
+tag latp metal3 [expr {$latch_x - 4.0}] $latp_track
+tag latn metal3 [expr {$latch_x - 4.0}] $latn_track
 tag decided metal2 $decided_x 125.0
 tag eq_drive metal2 $spine(eq) 60.0
 tag store_drive metal2 $spine(store) 60.0
