@@ -672,7 +672,9 @@ at its west end and rises to the preamplifier's inp on metal4 over a grounded me
 beside hold, whose route is lengthened by a loop so that both are 192.8 um long. In the core's
 extraction top's wire adds 19.5 fF to the top plate and hold's 17.7 fF, 3.5 fF of each being
 the coupling between them. latp and latn leave the two Cos on metal3 and run side by side to
-the latch inputs, each 79.8 um long. strobe comes down the latch's axis, and no other
+the latch inputs, twisted twice so that each lies beside the array's grounded top row for part
+of its length, with a grounded metal4 strip over latp's return track. They carry 23.13 and
+23.10 fF in the core's extraction. strobe comes down the latch's axis, and no other
 switching wire crosses top, hold, latp or latn. The bias mirror stands east of the
 preamplifier, level with its input pair, and its three bias lines reach the preamplifier on
 metal4.
