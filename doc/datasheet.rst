@@ -239,7 +239,7 @@ When enable rises, the gate opens from the enable synchroniser's first flop, so 
 and osr synchronisers see two edges before the counter leaves the park on the fourth rising
 edge after enable rises. pd falls on that edge, and test_mode and osr are taken there, so a
 change made while parked sets the first frame after the wake. The bias then has the rest of
-reset (27 cycles, 13.5 us) before the store at cycle 2, against a wake-up of 0.118 us
+reset (27 cycles, 13.5 us) before the store at cycle 2, against a wake-up of 0.1185 us
 at ss. A frame in progress always finishes with the bias on, and every done carries a whole
 conversion.
 
@@ -253,10 +253,10 @@ conversion.
      - ff
      - source
    * - analog (vdd and vref)
-     - 0.0065 uA
-     - 0.0029 uA
+     - 0.0063 uA
+     - 0.0027 uA
      - 0.69 uA
-     - standby, extracted blocks
+     - standby, extracted core
    * - logic, 0.214 uW at 1.8 V
      - 0.119 uA
      -
@@ -275,21 +275,22 @@ logic draws only its leakage (2.9 nW).
 
 .. figure:: plots/conversion.png
 
-   One test-mode conversion at tt on the extracted blocks: the top plate against its reset
-   level, with the strobe and the latch decision. The step puts the test capacitor's 256 fF over
-   Cref on the top plate, and each trial halves the remainder. From the testmode bench of the CI
-   run of commit 8af9846.
+   One test-mode conversion at ss, -40 C, on the extracted core: the top plate against its reset
+   level, with the strobe and the latch decision. The step puts the test capacitor's 8 Cu (256 LSB) over
+   Cref on the top plate, and each trial halves the remainder. From the testmode bench at ss on
+   the tree of commit 2b494b8, run alone.
 
 Electrical characteristics
 --------------------------
 
 Conditions unless stated: tt, 1.8 V, 27 C; ss is 1.62 V, -40 C with high resistors and
 capacitors, and ff is 1.98 V, 85 C with low ones. vref is 1.0 V and ibias 5 uA. The source
-column says which netlist made the figure. "Extracted" is Magic's capacitance extraction of the
-four drawn blocks (balance array, preamplifier, latch and bias mirror) with the kit's boundary
-buffers and estimated wire loads between the blocks, "model" is the real-number model with
-parameters from block simulations of the extracted blocks at the same corner, and "flow" is the
-routed logic. Every figure is from the CI run of commit 8af9846 (`.ci/run` on a clean clone).
+column says which netlist made the figure. "Extracted" is Magic's flat capacitance extraction
+of the drawn analog core, ticsense_core (the balance array, the preamplifier, the latch, the
+bias mirror, the kit's boundary buffers and the wires between them), except where it says
+"array alone"; "model" is the real-number model with parameters from block simulations of the
+extracted blocks at the same corner, and "flow" is the routed logic. Every figure is from the
+CI run of commit 2b494b8 (`.ci/run` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +376,7 @@ routed logic. Every figure is from the CI run of commit 8af9846 (`.ci/run` on a 
    * - residual offset at the top plate, sigma
      - 30 mismatch samples, before trim
      -
-     - 0.124
+     - 0.117
      - 0.3 (limit)
      - mV
      - offset, extracted
@@ -424,7 +425,7 @@ routed logic. Every figure is from the CI run of commit 8af9846 (`.ci/run` on a 
    * - standby current, analog
      - parked with clk running, tt / ss / ff
      -
-     - 0.0065
+     - 0.0063
      - 0.69
      - uA
      - standby, extracted
@@ -439,13 +440,13 @@ routed logic. Every figure is from the CI run of commit 8af9846 (`.ci/run` on a 
      - pd falling to the preamplifier current within 1%, ss, -40 C and 85 C
      -
      -
-     - 0.118
+     - 0.1185
      - us
      - wakeup, extracted
    * - input-referred noise, estimate
      - tt / ss / ff
      -
-     - 0.233
+     - 0.234
      - 0.248
      - fF rms
      - noise, extracted
@@ -460,7 +461,7 @@ routed logic. Every figure is from the CI run of commit 8af9846 (`.ci/run` on a 
      - the same runs
      -
      -
-     - 0.21
+     - 0.205
      - LSB
      - decimation, model
    * - INL over all codes
@@ -491,13 +492,14 @@ simulations of five frames and of a park, and is added to the analog supply curr
 .. figure:: plots/code_vs_sensor.png
 
    Raw code against sensor capacitance at tt, ss and ff: the transistor channel on the extracted
-   blocks (points) and the real-number model with its parameters from the blocks at the same
-   corner (lines). Conversion bench of the CI run of commit 8af9846.
+   core (points) and the real-number model with its parameters from the blocks at the same
+   corner (lines). Conversion bench at each corner on the tree of commit 2b494b8, run alone,
+   whose codes equal those of the CI run.
 
 .. figure:: plots/code_error.png
 
    Code error after the two-point trim at 470.4 and 1170.5 fF, on the transistor channel with the
-   extracted blocks. Conversion bench of the CI run of commit 8af9846.
+   extracted core. Conversion bench at each corner on the tree of commit 2b494b8, run alone.
 
 Decimated noise
 ---------------
@@ -515,7 +517,8 @@ spread evenly over one code, at 16 averages each.
 
    Worst rms of result over 8 sensor values spread over one code (831.14 to
    831.98 fF), 16 averages at each osr, on the model with its noise at tt. Decimation
-   bench of the CI run of commit 8af9846.
+   bench at tt on the tree of commit 2b494b8, run alone, whose figures equal those of the CI
+   run.
 
 .. list-table::
    :header-rows: 1
@@ -530,40 +533,40 @@ spread evenly over one code, at 16 averages each.
      - 1
      - 50 kS/s
      - 0.464
-     - 0.375
+     - 0.313
    * - 1
      - 2
      - 25 kS/s
-     - 0.306
-     - 0.250
+     - 0.300
+     - 0.281
    * - 2
      - 4
      - 12.5 kS/s
-     - 0.265
-     - 0.234
+     - 0.263
+     - 0.219
    * - 3
      - 8
      - 6.25 kS/s
      - 0.156
-     - 0.211
+     - 0.203
    * - 4
      - 16
      - 3.13 kS/s
-     - 0.118
-     - 0.215
+     - 0.123
+     - 0.211
    * - 5
      - 32
      - 1.56 kS/s
-     - 0.093
-     - 0.209
+     - 0.097
+     - 0.205
    * - 6
      - 64
      - 781 S/s
      - 0.054
-     - 0.214
+     - 0.205
 
 The error of the mean is about 0.2 LSB at every osr from 3 up. It is the model's offset at the
-top plate (0.028 mV) and hold's term, by which the transistor codes sit above the charge
+top plate (0.026 mV) and hold's term, by which the transistor codes sit above the charge
 equation, and the two-point trim removes it with the rest of the offset.
 
 The plots are drawn by doc/plots/plots.tcl (``make plots``) from the outputs that signoff leaves
@@ -585,9 +588,9 @@ Layout
 
 Every analog block is drawn by one Magic Tcl script that places the kit's device generators and
 draws the wires between them, and each passes KLayout's and Magic's DRC with no error and
-matches its schematic in LVS. The areas are signoff's figures in the CI run of commit 8af9846,
-and the extracted wiring capacitances those of the CI run of commit b26a9ec, whose layout
-scripts are the same.
+matches its schematic in LVS. The blocks' areas are signoff's figures in the CI run of commit
+8af9846, and their extracted wiring capacitances those of the CI run of commit b26a9ec, whose
+leaf scripts are the same; the core's are those of the CI run of commit 2b494b8.
 
 .. list-table::
    :header-rows: 1

@@ -451,6 +451,16 @@ Codes one lower at ss and ff on the core
    11.97 fF of it to the supplies and vref, and every ff code equals the model's again
    (`signoff sim signoff/ticsense.toml conversion --corner ff`, code error 0.723 LSB).
 
+Leaf extractions beside the core's
+   The plan drops the four leaves' layout keys from signoff/ticsense.toml once the core is
+   listed, since the core's flat extraction holds them. The model's block runs (the weights
+   .ac, the trip-point staircase, the noise deck and the hold .ac) and the noise bench each
+   instantiate one block by name, outside the core, and the core's flat extraction gives no
+   netlist of a block alone. The leaves therefore keep their layout keys, and the
+   whole-channel decks instantiate only ticsense_core, so every whole-channel row is judged on
+   the core's extraction. The noise bench leaves out top's 19.5 fF of wire, about 0.5% of the
+   top plate at cap high.
+
 sar_control and its flow
 ------------------------
 

@@ -207,9 +207,12 @@ Review of standby, the drawn comparator and decimation
      - pd is a pin, high only while parked, and the bias generator and the bench's source
        follow pd. The frame in progress finishes with the bias on.
      - standby bench, wakeup_code
-     - covered: with enable falling in cycle 20, the codes before and after the park were
-       447, 332 and 588 at tt, ss and ff, each the same on both sides (CI run of commit
-       8744b98)
+     - covered: the standby bench lowers enable in cycle 6 of the first frame, so that frame
+       finishes with enable low and the bias on, and the channel parks at its cycle 14;
+       wakeup_code read 0 LSB at tt, ss and ff (CI run of commit 2b494b8), and at tt both
+       codes were 447 (standby bench at tt on the same tree, run alone). The logic bench changes enable at each of the 40 cycles.
+       The codes before and after the park in the CI run of commit 8744b98, with enable
+       falling in cycle 20, were 447, 332 and 588 at tt, ss and ff
    * - U2
      - After rst_n with enable low the counter converts with the bias off, and benches that
        read at fixed times lose their figures if cycle 14 moves.
@@ -242,8 +245,8 @@ Review of standby, the drawn comparator and decimation
      - Decimation rows at the worst of 8 values spread over one LSB, at osr 6.
      - decimation bench on the model
      - covered: at osr 6 the worst rms of result over the 8 values is 0.054 fF and the
-       worst error of its mean 0.21 LSB, on the model with its noise terms at tt
-       (decimation bench, CI run of commit 8af9846)
+       worst error of its mean 0.205 LSB, on the model with its noise terms at tt
+       (decimation bench, CI run of commit 2b494b8)
    * - U5
      - With clk running while parked the logic's flops draw about 4 uA, which d_cosim can't
        see.
@@ -251,8 +254,8 @@ Review of standby, the drawn comparator and decimation
      - The logic gates its own clock while parked with the kit's clock-gate cell.
      - flow bench figure logic_parked_uw
      - covered: only the two enable flops and the gate see clk, and logic_parked_uw reads
-       0.214 uW at the typical library (flow bench, CI run of commit 8af9846). With the
-       analog standby current that is 0.125 uA at tt with clk running, over the
+       0.214 uW at the typical library (flow bench, CI run of commit 2b494b8). With the
+       analog standby current (0.0063 uA) that is 0.125 uA at tt with clk running, over the
        0.1 uA of the standby row, which stands in signoff/pending; with clk stopped the logic
        leaks 2.9 nW
 
@@ -296,7 +299,11 @@ Review of the drawn core, the frame sleep and the temperature mode
      - The CPU-minute bound is dropped, CI is held to 30 minutes of wall time on 8 cores, and
        each lever is measured alone, side by side, before it is kept.
      - the clean-clone CI run, with each bench's CPU alone and in CI in the README
-     - CI_STATE
+     - covered: the clean-clone CI run of commit 2b494b8 took 17.5 minutes on 8 cores of
+       one thread each (117.3 CPU-minutes), every configuration at SIGNOFF PASS, and a
+       conversion cost 93.3, 98.9 and 92.2 s of CPU at tt, ss and ff in it. Each lever was
+       measured as a ratio side by side against the tree before it, and each bench's CPU
+       alone and in CI is in the README
    * - V4
      - sleep falling at edge 0 leaves 1.0 us to reset opening, not 2.25 us, so a 1.1 us wake
        limit would pass a bias still settling after reset had opened.
@@ -312,4 +319,4 @@ Review of the drawn core, the frame sleep and the temperature mode
        edge over a grounded plane and hold's route lengthened to match.
      - core area from signoff's drawn group
      - covered: the drawn core is 232.5 by 226.5 um (52654 um2), and top's drawn wire adds
-       19.5 fF to the top plate against a budget of 20 fF (CORE_RUN)
+       19.5 fF to the top plate against a budget of 20 fF (CI run of commit 2b494b8)

@@ -16,171 +16,137 @@ tester reads code 256 with no pressure applied, by ratio of units. An on-chip de
 mode, set by the enable pin, parks the channel after the frame in progress and turns its bias
 and its own clock off.
 
+The IP is two parts that a chip team places: the analog core, ticsense_core, one drawn cell with
+its LEF, and the logic, sar_control with its decimator, as synthesisable SystemVerilog that the
+OpenROAD flow places and routes for this project.
+
 ```
- vref ──┬───────────────────────────────────────────────────────────────┐
-        │  balance_array                                                │
-        │  13 bottom switches (10 bits, sensor, test, reference)        │
- sense_bot ◄── sensor plate switch                                      │
-        │  MSB 16/8/4/2/1 Cu ─┐   Cb 1 Cu   LSB 16/8/4/2/1 Cu (bridge)  │
-        │  Cref 12 Cu ────────┼── top ══════════════════════════════════╪══► preamp inp
-        │  Ctest 20 Cu ───────┘   hold 16 Cu ═══════════════════════════╪══► preamp inn
-        │  reset gates: top, bridge, hold to vref                       │
- sense_top ═ top                                                        │
- ibias ──► bias_mirror ──► preamp (folded cascode, resistive CMFB, equalize, Cos)
-                             └──► strongarm_latch ──► decision, decided
- clk, rst_n, test_mode, enable, osr[2:0] ──► sar_control ──► plates, reset, eq, store, strobe
-                                                  ├──► code[9:0], done, pd
-                                                  └──► decimator ──► result[15:0], ready
+                 vref   ibias   sense_top   sense_bot            (north edge)
+ ┌─ ticsense_core ─┼──────┼─────────┼───────────┼───────────────────────────────┐
+ │                 │      │         │           │                               │
+ │  bias_mirror ◄──┼──────┘         │           │                               │
+ │     │ vbn vbp vcasp              │           │                               │
+ │  preamp (folded cascode, resistive CMFB, equalize, Cos) ──latp latn──►       │
+ │     ▲ inp      ▲ inn                      strongarm_latch ──► decision ──────┼─┐
+ │     │ top      │ hold  (a pair of equal length over a grounded plane)        │ │
+ │  balance_array │                                                             │ │
+ │  MSB 16/8/4/2/1 Cu, Cb 1 Cu, LSB 16/8/4/2/1 Cu, Cref 12 Cu, Ctest 20 Cu ◄─ top ◄┘
+ │  hold 16 Cu, reset gates to vref, 13 bottom switches (10 bits, sensor, test, reference)
+ │     ▲ plate[12:0]                                                           │ │
+ │  18 buf_2 boundary buffers ◄── reset eq store strobe pd                     │ │
+ └─────┼───────────────────────────────────────────────────────────────────────┘ │
+       │ plate[12:0] reset eq store strobe pd          decision  (south edge)    │
+ ┌─ logic ──────────────────────────────────────────────────────────────────────┐ │
+ │ clk, rst_n, test_mode, enable, osr[2:0] ──► sar_control ◄── decision ◄──────┼─┘
+ │                                              ├──► code[9:0], done, pd       │
+ │                                              └──► decimator ──► result[15:0], ready
+ └──────────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Layout
 
-Every analog block is drawn, each by one Magic Tcl script that places the kit's device
-generators and draws the wires between them. The analog core, ticsense_core, places the four
-blocks and 18 kit buf_2 boundary buffers as subcells and draws the wiring between them on fixed
-tracks, so every whole-channel bench simulates Magic's flat extraction of the core
-(capacitance only) and no estimated wire load is left. The buffer row faces the array's switch
-row, the preamplifier sits above the array's left columns, and top and hold rise as a pair of
-equal length over a grounded plane. The logic's pins are on the south edge and the analog pins
-(vref, ibias, sense_top, sense_bot) on the north edge.
+![analog core layout](doc/plots/ticsense_core_layout.png)
 
-| block | script | area | extracted wiring | matching |
+Every analog block is drawn, each by one Magic Tcl script that places the kit's device
+generators and draws the wires between them. The analog core's script, layout/ticsense_core.tcl,
+places the four blocks and 18 kit buf_2 boundary buffers as subcells, draws the wiring between
+them on fixed tracks and writes the LEF. The buffer row faces the array's switch row, the
+preamplifier sits above the array's left columns, top and hold rise as a pair of equal length
+(192.8 um) over a grounded plane, and latp and latn run as a twisted pair. No switching wire
+crosses top, hold, latp or latn, except strobe along the latch's axis. The logic's pins are on
+the south edge and the analog pins (vref, ibias, sense_top, sense_bot) on the north edge. Every
+whole-channel bench simulates Magic's flat extraction of the core (capacitance only), so no
+estimated wire load is left. The datasheet describes each block's drawing, its matching and
+the core's pins.
+
+| cell | script | area | extracted wiring | matching |
 |---|---|---|---|---|
 | balance_array | layout/balance_array.tcl, with layout/bottom_switch.tcl | 20377 um2 | 1343 fF | common-centroid top-plate group, hold behind dummies and a grounded floor |
 | preamp | layout/preamp.tcl | 7596 um2 | 404 fF | common-centroid input quad with dummies, interdigitated sources, segmented loads side by side, one MIM row with dummies |
 | strongarm_latch | layout/strongarm_latch.tcl | 290 um2 | 49 fF | mirror-symmetric about the vertical axis, strobe on the axis |
 | bias_mirror | layout/bias_mirror.tcl | 469 um2 | 44 fF | reference unit in the middle of the mirror row, with dummies |
-| ticsense_core | layout/ticsense_core.tcl | 52654 um2 (232.5 x 226.5 um) | 2198 fF | the four blocks and the boundary buffers; top's wire adds 19.5 fF and hold's 17.7 fF |
+| ticsense_core | layout/ticsense_core.tcl | 52654 um2 (232.5 by 226.5 um) | 2204.6 fF | the four blocks and the boundary buffers; top's wire adds 19.5 fF and hold's 17.7 fF, latp and latn carry 23.13 and 23.10 fF |
 
-The areas and wiring capacitances are signoff's figures in the CI run of commit b26a9ec.
+The core's area and wiring are signoff's figures in the CI run of commit 2b494b8, the leaves'
+areas those of the CI run of commit 8af9846 and their wiring those of commit b26a9ec, whose
+leaf scripts are the same.
 
-### Balance array
-
-Magic extracts each cap_mim_m3_1 unit about 1.8 fF above its MIM value, so the units are
-3.74 um square, and the extracted Cu is 32.00 fF at tt (LSB 1.000 fF) in the weights bench of
-the CI run of commit b26a9ec. The supported sensor range is 456 to 1193 fF. Its low end is the
-extracted Cref at cap high (445.8 fF at ss) with 10 fF of margin. Its high end leaves 10 fF
-below the extracted full scale at cap low (1203.4 fF at ff), and the top plate then carries
-3.73 pF at cap high, under 4 pF.
-
-![balance array layout](doc/plots/balance_array_layout.png)
-
-The array has 19 by 11 unit sites on a 7.6 by 6.0 um pitch (111 active units and 98 grounded
-dummies), kept from the 3.85 um unit so that every spacing and shield stays as it was. The
-top-plate group (bits 9 to 5, Cref, Ctest) fills 9 by 7 sites on the left in common centroid,
-mirror-symmetric about both axes with bit 5 at its centre. Cb and the LSB group sit to its right
-behind two dummy columns, and hold takes one row on the far side behind a dummy row and a
-grounded metal4 floor. Cb is 3.78 um square, 0.57 fF over a unit at tt, to make up for the
-17.1 fF of parasitic on the bridge node over 31, which the weights bench measures with a second
-.ac that drives the bridge. The 20 bottom-switch units and the reset gates form the row below.
-
-### Preamplifier
-
-The preamplifier is drawn in rows, about 66 by 115 um. From the top, the PMOS source units
-alternate between the two folds in n p p n order with dummies, and the two cascodes sit side by
-side between dummies. The input pair is four 25 um halves in A B B A order with a dummy half at
-each end. The twelve tail units and the two sinks follow, each row with dummies, then the two
-degeneration strips between dummy strips. One resistor bank in its own guard ring holds
-shunt_n, load_n, load_p and shunt_p side by side between dummy strips, each resistor ten
-27.52 um segments in series, which together give the 280 um strip's resistance with the extra
-contacts. The switch row has the store switches mirrored about the centre, the store inverter,
-the equalize nor and the equalize switches. Both lead capacitors, the band capacitor as two
-4.85 um halves in anti-parallel, and the two Cos form one MIM row with a dummy at each end,
-symmetric about the centre. No store, store_b, eq, dec or equalize_b wire passes over either
-Cos, and latp and latn run on the same tracks (11.7 fF each). cm, outp and outn are labelled in
-the top cell for the stability and noise benches.
-
-![preamplifier layout](doc/plots/preamp_layout.png)
-
-Seven source units a side can't share one centroid in a single row, and the n p p n order leaves
-the two folds a seventh of a pitch apart. The cascodes and sinks are one unit a side, placed side
-by side. outn carries 1.9 fF more than outp (40.5 against 38.6 fF), from the switch row's outn
-tracks that cross the centre devices.
-
-### Latch
-
-The latch is mirror-symmetric about the vertical axis, with strobe on metal3 along the axis.
-From the bottom, the two tail halves, the input pair, the cross-coupled nmos pair and the
-cross-coupled pmos pair each sit beside their partner across the axis, with the four precharge
-devices outside. The hit inverters, the set and clear latch, the output buffers and the spare
-pair form a row of mirrored columns above, with the nor on the axis. left_out and right_out
-extract at 3.86 and 3.84 fF, the drains of the input pair at 1.558 fF each, and inp and inn at
-1.057 fF each.
-
-![latch layout](doc/plots/strongarm_latch_layout.png)
-
-### Bias mirror
-
-The mirror's nmos units are one row in the order dummy, branch, reference, dummy, dummy, every
-unit W = 2 um, L = 1 um like the preamplifier's tail and source units, and the lvt pmos diode
-sits between two dummies. clear_mirror and clear_vbn sit beside the nmos gates and the filter
-resistor, and lift_vbp and lift_vcasp beside the pmos diode and the drop resistor, which is
-three strips in series. With one branch unit the row is not common centroid, so a gradient
-across it reaches the branch's current in full.
-
-![bias mirror layout](doc/plots/bias_mirror_layout.png)
+signoff/ticsense.toml lists ticsense_core with its layout and parasitics "c", so every
+whole-channel row is judged on the core's extraction. It keeps the four leaves' layout keys as
+well. The model's block runs (the weights .ac, the trip-point staircase, the noise deck and the
+hold .ac) each instantiate one block by name and need that block's own extraction, and a
+listed parent's extraction holds its children only where the parent is instantiated. The
+whole-channel decks instantiate only ticsense_core. The noise bench is built from block decks
+too (an array copy and the preamplifier's .noise), so it leaves out top's 19.5 fF of wire, about
+0.5% of the 3.7 pF top plate at cap high: 0.248 fF at ff would read about 0.249 fF.
 
 ## Results
 
-Every figure below is from the CI run of commit 8af9846 (`.ci/run` on a clean clone, which ran
-`signoff run` on all five configurations). balance_array, preamp, strongarm_latch, bias_mirror
-and ticsense all ended SIGNOFF PASS. In every whole-channel row the balance array, the
-preamplifier, the latch and the bias mirror are Magic's extractions of their drawn layouts
-(capacitance only), with estimated loads on the wiring between the blocks. signoff still labels
-a whole-channel row "schematic", because the kit's buffer cells are simulated from the kit's
-SPICE netlist. Each block's own configuration simulates its rows with the other drawn blocks
-extracted too. The model rows use the real-number model with its parameters from block
-simulations of the extracted blocks at the same corner. Rows marked (project) are the
-project's own, with the limits of the plan's "Beyond the specification".
+Every figure below is from the CI run of commit 2b494b8 (`.ci/run` on a clean clone, which ran
+`signoff run` on all six configurations with the shared lock beside it). balance_array, preamp,
+strongarm_latch, bias_mirror, ticsense_core and ticsense all ended SIGNOFF PASS. In every
+whole-channel row the analog core is Magic's flat extraction of ticsense_core (capacitance
+only). signoff still labels a whole-channel row "schematic", because the kit's buffer cells are
+simulated from the kit's SPICE netlist. Each block's own configuration simulates its rows with
+the other drawn blocks extracted. The model rows use the real-number model with its parameters
+from block simulations of the extracted blocks at the same corner. Rows marked (project) are
+the project's own, with the limits of the plan's "Beyond the specification"; rows marked (plan)
+are the plan's figures of the run itself, which no configuration checks.
 
 | row | limit | figure | bench, corner | netlist |
 |---|---|---|---|---|
-| code_error_typ | 2 LSB at tt | 0.60 LSB | conversion, tt | extracted blocks |
-| code_error | 3 LSB | 0.60 / 0.79 / 0.72 LSB at tt / ss / ff | conversion, tt ss ff | extracted blocks |
-| settle (ticsense) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted blocks |
+| code_error_typ | 2 LSB at tt | 0.60 LSB | conversion, tt | extracted core |
+| code_error | 3 LSB | 0.60 / 0.79 / 0.72 LSB at tt / ss / ff | conversion, tt ss ff | extracted core |
+| settle (ticsense) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted core |
 | settle (balance_array) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted array alone |
 | unit_capacitance (balance_array, project) | 31.68 to 32.32 fF at tt | 32.00 fF | weights, tt | extracted array alone |
 | carry_error (balance_array, project) | within 0.5 LSB | -0.09 to +0.06 LSB over tt, ss and ff | weights, tt ss ff | extracted array alone |
 | hold_coupling (balance_array, project) | 30 aF | 16.4 to 16.5 aF over tt, ss and ff | coupling, tt ss ff | extracted array alone |
-| offset | sigma 0.3 mV | 0.124 mV, 30 samples | offset, tt under mismatch | extracted blocks |
-| resolve | 200 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted blocks |
-| resolve_margin (project) | 170 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted blocks |
-| resolve (strongarm_latch) | 200 ns | 153.38 to 153.42 ns at -40 and 85 C | resolve, ss 1.62 V | extracted blocks |
-| resolve (bias_mirror) | 200 ns | 153.38 to 153.42 ns at -40 and 85 C | resolve, ss 1.62 V | extracted blocks |
-| testmode_code | 256 +- 4 | 255 / 255 / 255 at tt / ss / ff | testmode, tt ss ff | extracted blocks |
-| supply_current | 120 uA | 76.6 uA, and 85.5 uA with the logic's 16.1 uW at 1.8 V | power, tt; flow | extracted blocks; routed logic |
-| supply_margin (project) | 90 uA at tt | 76.6 uA | power, tt | extracted blocks |
+| offset | sigma 0.3 mV | 0.117 mV, 30 samples | offset, tt under mismatch | extracted core |
+| resolve | 200 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted core |
+| resolve_margin (project) | 170 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted core |
+| resolve (strongarm_latch and bias_mirror) | 200 ns | 153.39 to 153.42 ns at -40 and 85 C | resolve, ss 1.62 V | extracted blocks |
+| testmode_code | 256 +- 4 | 255 / 255 / 255 at tt / ss / ff | testmode, tt ss ff | extracted core |
+| testmode_code (ticsense_core) | 256 +- 4 at tt | 255 | testmode, tt | extracted core, its own configuration |
+| lef (ticsense_core) | the LEF true of its layout: size, pins on their own nets, all metal covered | pass | ticsense_core | build/layout/ticsense_core.lef |
+| supply_current | 120 uA | 76.6 uA, and 85.5 uA with the logic's 16.1 uW at 1.8 V | power, tt; flow | extracted core; routed logic |
+| supply_margin (project) | 90 uA at tt | 76.6 uA | power, tt | extracted core |
 | cmfb_stability (ticsense and preamp) | at least 60 deg | 66.6 / 66.9 / 66.3 deg at tt / ss / ff | stability, tt ss ff | extracted preamplifier and bias mirror |
-| model_agreement | 1 LSB | 1 / 0 / 1 LSB at tt / ss / ff | conversion, tt ss ff | model against extracted blocks |
+| model_agreement | 1 LSB | 1 / 0 / 1 LSB at tt / ss / ff | conversion, tt ss ff | model against extracted core |
 | inl (stretch) | 1 LSB | 0.47 LSB, worst of 30 samples (0.16 to 0.47) | linearity, tt under mismatch | model, weights and hold coupling of the extracted array |
-| noise (stretch) | 0.3 fF | 0.233 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
-| noise_margin (project) | 0.27 fF | 0.233 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
+| noise (stretch) | 0.3 fF | 0.234 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
+| noise_margin (project) | 0.27 fF | 0.234 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
 | store_time_constant (project) | 60 ns at ss, -40 C | 57.5 ns | noise, ss | extracted blocks |
-| standby_current (project) | 0.1 uA at tt | 0.0064 uA | standby, tt | extracted blocks |
-| standby_current_corners (project) | 1 uA at ss and ff | 0.0028 / 0.69 uA at ss / ff | standby, ss ff | extracted blocks |
-| wakeup_code (project) | 0 or 1 LSB | 0 / 0 / 0 LSB at tt / ss / ff | standby, tt ss ff | extracted blocks |
-| wakeup (project) | 6.5 us | 0.118 us at -40 C, 0.111 us at 85 C | wakeup, ss 1.62 V | extracted blocks |
+| standby_current (project) | 0.1 uA at tt | 0.0063 uA | standby, tt | extracted core |
+| standby_current_corners (project) | 1 uA at ss and ff | 0.0027 / 0.69 uA at ss / ff | standby, ss ff | extracted core |
+| wakeup_code (project) | 0 or 1 LSB | 0 / 0 / 0 LSB at tt / ss / ff | standby, tt ss ff | extracted core |
+| wakeup (project) | 6.5 us | 0.1185 us at -40 C, 0.111 us at 85 C | wakeup, ss 1.62 V | extracted core |
 | logic_parked_power (project) | 0.5 uW | 0.214 uW | flow, tt library | routed logic, 100 us of a park |
 | decimated_noise (project) | 0.1 fF at tt | 0.054 fF | decimation, tt | model, parameters from the extracted blocks |
-| decimated_error (project) | 0.25 LSB at tt | 0.214 LSB | decimation, tt | model, parameters from the extracted blocks |
-| drc, lvs (each block) | zero errors, match | no error in KLayout or Magic, LVS match, for all four blocks | each block's configuration | layout |
+| decimated_error (project) | 0.25 LSB at tt | 0.205 LSB | decimation, tt | model, parameters from the extracted blocks |
+| drc, lvs (each block and the core) | zero errors, match | no error in KLayout or Magic, LVS match, for the four blocks and ticsense_core | each cell's configuration | layout |
 | logic_bench | 0 failures | 0 | logic | RTL and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow | routed sar_control |
 | flow_setup_slack | at least 0 ns | 39.32 ns | flow | routed sar_control |
 | flow_hold_slack | at least 0 ns | 0.106 ns | flow | routed sar_control |
+| conversion_cpu (plan) | 120 s of CPU a conversion | 93.3 / 98.9 / 92.2 s at tt / ss / ff | conversion, tt ss ff (cpu_seconds_per_conversion) | extracted core |
+| ci_time (plan) | 30 minutes on 8 cores | 17.5 minutes | the clean-clone CI run | all |
 
 The model's parameters at tt are Cu 32.00 fF, Cref 384.0 fF, 2105.0 fF on the top plate
-besides the sensor and 120.5 fF of preamplifier input on top and on hold, a residual offset of
-0.028 mV at the top plate, hold's coupling to the switched plates (0.73 to 16.4 aF for bits 0
-to 4), and noise samples of 48.9 uV rms at each strobe and 44.6 uV at the store. With its noise
-at seed 1 the model reads the transistors' code at every test value but one at tt and ss, and
-all but three at ff, each one code apart and within 0.2 LSB of a transition of the model without
-noise (model_transition_distance_N). At tt the 456.0 fF case reads 71 on the transistors and
-72 in the model, 0.042 LSB above the model's transition, which the design notes leave open.
-Without its noise the model reads every transistor code at ss and ff. At tt the 640.7, 831.4 and
-895.3 fF cases read 256, 447 and 511. The extreme raw codes sat 71, 8 and 149 codes above 0
-and 215, 380 and 13 codes below 1023 at tt, ss and ff.
+besides the sensor and 130.2 fF of preamplifier input on top and on hold, a residual offset of
+0.026 mV at the top plate, hold's coupling to the switched plates (0.73 to 16.4 aF for bits 0
+to 4), and noise samples of 48.9 uV rms at each strobe and 44.6 uV at the store (conversion
+bench at tt on the tree of commit 2b494b8 run alone, whose codes and rows equal those of the
+CI run). The transients carry no device noise, so the conversion bench also converts every
+test value with the model without its noise (the quiet codes). The quiet model read the
+transistors' code at 23 of the 24 test values over tt, ss and ff: every value at ss and ff,
+and at tt all but 456.0 fF, which reads 71 on the transistors and 72 in the model, 0.048 LSB
+above the model's transition, which the design notes leave open. With its noise at seed 1 the
+model reads the transistors' code at 6 of the 8 values at tt, the other two (456.0 and
+1193.0 fF) one code apart, and model_agreement reads 1, 0 and 1 LSB at tt, ss and ff. At tt
+the 640.7, 831.4 and 895.3 fF cases read 256, 447 and 511. The extreme raw codes sat 71, 8
+and 149 codes above 0 and 215, 380 and 13 codes below 1023 at tt, ss and ff.
 
 The preamplifier's noise was cut by doubling the input pair's current (a 60 uA tail, seven
 source units a side) at the same 20 um2 of pair area, with a 120 fF band capacitor and two load
@@ -195,38 +161,40 @@ In standby the vdd current at ff (0.69 uA) is mostly leakage of the latch, the a
 drivers and reset gates, and the preamplifier. The logic draws nothing in d_cosim, so its power
 comes from the routed netlist with the typical library and the activity of gate-level
 simulations: five frames at osr 1 converting (16.1 uW), and 100 us of a park with clk running
-(0.214 uW, the clock power of the two enable flops and the clock gate). With the analog 0.0065
+(0.214 uW, the clock power of the two enable flops and the clock gate). With the analog 0.0063
 uA at tt, the parked channel draws 0.125 uA with clk running, over the 0.1 uA of
 standby_current, which counts the analog current. That total stands in the pending list. With
-clk stopped while parked the logic leaks 2.9 nW. The noise estimate
-refers the preamplifier's noise to the top plate through the total that an array copy at the
-bench's corner carries with the largest supported sensor.
+clk stopped while parked the logic leaks 2.9 nW. The noise estimate refers the preamplifier's
+noise to the top plate through the total that an array copy at the bench's corner carries with
+the largest supported sensor.
 
-All seven planted faults are caught. One unit of bit 9 drawn on the bit 8 plate fails LVS of
-balance_array. The bridge capacitor drawn as two units in the schematic and the layout alike
-still passes LVS and fails carry_error (-29.4 LSB). The preamplifier drawn and netlisted without
-its lead capacitors still passes LVS and misses cmfb_stability in the preamp configuration
-(59.35 to 59.57 deg, under 1 deg from the limit). test_mode taken straight into the plate select,
-without its synchroniser, fails the logic bench (570 failures). The decimator's partial sum kept
-across a change of the taken test_mode fails it too (480 failures). The bias mirror's pmos pull-ups
-driven by pd instead of its complement, in the schematic and the layout alike, leave the wakeup
-bench with no figure. The mirror's drain-to-gate strap drawn on the branch unit instead of the
-reference fails LVS of bias_mirror.
+All eight planted faults are caught. Two plate drives crossed between the buffer row and the
+array in the core's script fail LVS of ticsense_core. One unit of bit 9 drawn on the bit 8 plate
+fails LVS of balance_array. The bridge capacitor drawn as two units in the schematic and the
+layout alike still passes LVS and fails carry_error (-29.4 LSB). The preamplifier drawn and
+netlisted without its lead capacitors still passes LVS and misses cmfb_stability in the preamp
+configuration (59.35 to 59.57 deg, under 1 deg from the limit). test_mode taken straight into
+the plate select, without its synchroniser, fails the logic bench (570 failures). The
+decimator's partial sum kept across a change of the taken test_mode fails it too (480
+failures). The bias mirror's pmos pull-ups driven by pd instead of its complement, in the
+schematic and the layout alike, leave the wakeup bench with no figure. The mirror's
+drain-to-gate strap drawn on the branch unit instead of the reference fails LVS of
+bias_mirror.
 
-The four crossings of supply, temperature and passives are recorded in doc/crossings.rst for
-commit d8a2420, on the schematic comparator, with the wakeup bench added: every crossing row was
-met. The whole conversion over 8 mismatch samples there is from commit 946aa5d on the schematic
-array and was not rerun after the array and the preamplifier changed.
+The four crossings of supply, temperature and passives and the whole conversion over 8
+mismatch samples are recorded in doc/crossings.rst for commit 8fedae5, on the extracted core
+before latp and latn were twisted (commit 42d9ce2), and were not rerun after it: all 24
+crossing rows were met, and the worst code error over the mismatch samples was 0.949 LSB
+(sample 5), none over 2 LSB.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
-prints. It holds the CPU time of one whole-channel conversion, the length of the CI run, and
-the standby current with the logic's parked power added.
+prints. It holds only the standby current with the logic's parked power added.
 
 The decimation bench builds the model's parameters from the block runs of the extracted blocks
 at tt (weights, trip staircase, noise deck and hold .ac) and runs the model with its noise at 8
 sensor values spread evenly over the charge equation's code at 831.4 fF (831.14 to 831.98 fF),
 16 averages at each osr from 0 to 6, each value with a seed of its own. At osr 6 the worst rms
-of result is 0.054 fF and the worst error of its mean 0.214 LSB, the model's offset and hold
+of result is 0.054 fF and the worst error of its mean 0.205 LSB, the model's offset and hold
 term by which the codes sit above the charge equation. The datasheet plots the noise against
 osr.
 
@@ -308,74 +276,77 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, compiles the logic for d_cosim, builds the four blocks' GDS with Magic, extracts them, and converts one sensor value (`SENSOR_FF`, default 831.4 fF) at tt on the extracted blocks, printing the code beside the charge equation's code from the extracted weights |
-| `make layout` | runs each block's script in layout/ in Magic and writes build/layout/BLOCK.gds for balance_array (whose script sources layout/bottom_switch.tcl), preamp, strongarm_latch and bias_mirror |
+| `make` | netlists the xschem leaves, compiles the logic for d_cosim, builds the four blocks' and the core's GDS with Magic, extracts them, and converts one sensor value (`SENSOR_FF`, default 831.4 fF) at tt on the extracted core, printing the code beside the charge equation's code from the extracted array's weights |
+| `make layout` | runs each block's script in layout/ in Magic and writes build/layout/BLOCK.gds for balance_array (whose script sources layout/bottom_switch.tcl), preamp, strongarm_latch and bias_mirror, then the core's script, which reads those four and writes build/layout/ticsense_core.gds and its LEF, build/layout/ticsense_core.lef |
 | `make test` | runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, the configurations at the same time |
-| `make crossings` | the shortest bench of each block at four crossings of supply, temperature and passives, written into doc/crossings.rst (outside CI, 6.2 minutes on 4 cores at commit d8a2420) |
-| `make mismatch` | the conversion bench over 8 fixed-seed mismatch samples at tt, two samples at a time with three workers each, written into doc/crossings.rst (outside CI) |
+| `make crossings` | the shortest bench of each block at four crossings of supply, temperature and passives, written into doc/crossings.rst (outside CI, 5.5 minutes with six runs at once at commit 8fedae5) |
+| `make mismatch` | the conversion bench over 8 fixed-seed mismatch samples at tt, two samples at a time with three workers each, written into doc/crossings.rst (outside CI, 28.7 minutes at commit 8fedae5) |
 | `signoff sim signoff/ticsense.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `signoff extract signoff/BLOCK.toml BLOCK` | extraction and LVS of one drawn block in seconds, into build/extracted |
-| `make plots` | the datasheet's plots from the last `signoff run` of ticsense (gnuplot, Debian's gnuplot-nox, which CI does not need), and the four layout pictures from the built GDS (`$PYTHON_EXE` with the klayout module) |
+| `make plots` | the datasheet's plots from the last `signoff run` of ticsense (gnuplot, Debian's gnuplot-nox, which CI does not need), and the five layout pictures from the built GDS (`$PYTHON_EXE` with the klayout module) |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, prints the pending list and
 calls `make test`.
 
 ## Run time
 
-One whole-channel conversion on the extracted blocks (reset to cycle 15, 8 us of transient)
-cost 180.8, 185.2 and 172.1 s of CPU at tt, ss and ff in the CI run of commit 8af9846, the mean
-over the ten conversions of each corner (figure cpu_seconds_per_conversion), with all 8 cores
-busy. That is over the plan's 120 s, and the row stands in the pending list. The conversion
-bench runs the model's trip-point run, the noise deck, the hold .ac and its ten conversions on
-three workers, each ngspice with one thread in a folder of its own (the transients with the KLU
-solver), after the weights .ac (about 5 s). The trip-point run cost 110.0, 105.7 and 106.4 s
-in the same run. The extracted comparator itself adds about 1%: run side by side at the same
-load, the 456.0 fF deck took 129.4 s with the extractions and 128.1 s with the comparator's
-schematics of commit b41be21. The same conversion cost 85.4 s in the CI run of commit 8744b98
-on an earlier machine, and its CPU here grows with the number of ngspice runs beside it (110 s
-with one, 184 s with three). Alone on the machine, `make` converted 831.4 fF on the four
-extracted blocks to code 447 (the charge equation's code too) in 84.0 s of CPU at commit
-9445194, whose Makefile extracts every block for it.
+The figures below are from a machine with 8 cores of one thread each. The clean-clone CI run
+of commit 2b494b8 (`.ci/run` with an empty HOME and the shared lock beside it) took 17.5
+minutes (117.3 minutes of user and system CPU) and ended with all six configurations at
+SIGNOFF PASS, against the specification's 30 minutes on 8 cores. The six configurations run
+at the same time, and every ngspice run has one thread. The conversion bench runs its ten
+conversions on four workers, each ngspice in a folder of its own, after the weights .ac and
+beside the trip-point run, the noise deck and the hold .ac. A conversion (reset to cycle 15,
+8 us of transient on the extracted core) cost 93.3, 98.9 and 92.2 s of CPU at tt, ss and ff
+in that run, the mean over the ten conversions of each corner (figure
+cpu_seconds_per_conversion), against the plan's 120 s. Alone on the machine the same
+conversions cost 43.6 and 45.9 s at tt, 51.6 s at ss, and 50.0 and 56.3 s at ff (two runs at tt
+and ff, one at ss), so a conversion's CPU about doubles when every core is busy.
 
-CPU time of each bench at the corners given, from one `signoff sim` of that bench under
-`/usr/bin/time` at commit b26a9ec, three benches at a time, except where the row names another
-run:
+Each bench's CPU alone and in CI, on the tree of commit 2b494b8. "Alone" is one
+`signoff sim signoff/CONFIG.toml BENCH --corner C` under `/usr/bin/time` (user and system CPU
+of every process it started, its model compilations and Icarus runs among them) with nothing
+else running. "In CI" is the CPU of the processes that ran in the bench's folders, over every
+corner that the bench runs in CI, sampled from /proc every half second by benches/census.tcl,
+run beside the CI run. A process that ends between two samples, such as most of the model's
+Icarus runs, is missed, so that column counts mostly ngspice.
 
-| bench | configuration | corners | CPU | wall |
+| bench | configuration | alone: corners | alone: CPU | alone: wall | in CI: corners | in CI: CPU |
+|---|---|---|---|---|---|---|
+| conversion | ticsense | tt / ss / ff | 469 / 552 / 529 s | 141 / 171 / 161 s | tt, ss, ff | 2957 s |
+| offset | ticsense | tt, 30 samples | 424 s | 64 s | tt, 30 samples | 737 s |
+| linearity | ticsense | tt, 30 samples | 669 s | 96 s | tt, 30 samples | 185 s |
+| testmode | ticsense | tt / ss | 111 / 105 s | 110 / 104 s | tt, ss, ff | 505 s |
+| standby | ticsense | tt | 125 s | 125 s | tt, ss, ff | 415 s |
+| power | ticsense | tt | 71 s | 71 s | tt | 102 s |
+| settle | ticsense | ss at -40 and 85 C | 109 s | 56 s | ss at -40 and 85 C | 178 s |
+| resolve | ticsense | ss at -40 and 85 C | 59 s | 31 s | ss at -40 and 85 C | 80 s |
+| decimation | ticsense | tt | 40 s | 30 s | tt | 29 s |
+| noise | ticsense | tt | 15 s | 14 s | tt, ss, ff | 22 s |
+| wakeup | ticsense | ss at -40 and 85 C | 6.7 s | 4.1 s | ss at -40 and 85 C | 4.6 s |
+| stability | ticsense | tt | 5.1 s | 4.4 s | tt, ss, ff | 7.0 s |
+| testmode | ticsense_core | tt | 100 s | 99 s | tt | 196 s |
+
+In CI, the settle bench of balance_array took 200 s, the resolve benches of strongarm_latch and
+bias_mirror 86 and 88 s, the coupling bench 33 s and the weights bench 9 s. The census of that run
+gave no figure for the flow or the logic bench.
+
+The cuts measured before they were kept, each run side by side with the tree before it on the
+same machine under the same load, so only the ratio holds:
+
+| lever | measured | before | after | ratio |
 |---|---|---|---|---|
-| conversion | ticsense | tt, ss, ff | about 2000 s at each corner (trip run, noise deck, hold .ac and ten conversions), in the CI run of commit 8af9846 | in the CI run |
-| offset | ticsense | tt, 30 samples | 2870 s (95.7 s a sample), in the CI run | in the CI run |
-| linearity | ticsense | tt, 30 samples | 2664 s, alone on the tree of commit 8af9846 (weights, noise deck and hold .ac in each sample) | 383 s |
-| power | ticsense | tt | 593 s | 597 s |
-| standby | ticsense | tt | 535 s | 539 s |
-| settle | ticsense | ss at -40 and 85 C | 327 s | 167 s |
-| settle | balance_array | ss at -40 and 85 C | 328 s | 235 s |
-| testmode | ticsense | tt | 296 s | 298 s |
-| flow | ticsense | none | 245 s | 210 s |
-| resolve | ticsense, strongarm_latch and bias_mirror alike | ss at -40 and 85 C | 159 s | 84 s |
-| decimation | ticsense | tt | 162 s at commit bee1164, beside one flow and one unit-test run (block runs and eight model runs) | 128 s |
-| coupling | balance_array | tt | 40 s | 51 s |
-| noise | ticsense | tt | 31 s | 31 s |
-| logic | ticsense | none | 23.3 s at commit 085ed45 | 23.0 s |
-| wakeup | ticsense | ss at -40 and 85 C | 18 s | 12 s |
-| weights | balance_array | tt | 14 s | 14 s |
-| stability | ticsense and preamp alike | tt | 9.5 s | 9.6 s |
+| linearity samples without the model's noise samples, and hold's coupling one .ac of the bench instead of one a sample | 4 linearity samples | 143.4 s | 111.3 s | 0.78 |
+| the output buffers leave every transient | one conversion at tt | 87.4 s | 70.7 s | 0.81 |
+| offset staircase of fewer, finer steps near the trip point only | 4 offset samples | 163.0 s | 85.3 s | 0.52 |
+| power bench over one whole frame instead of several | the power bench at tt | 428.9 s | 192.3 s | 0.45 |
+| power bench printing every 10 ns | the power bench at tt | 248.0 s | 154.3 s | 0.62 |
+| standby bench parking after its first frame (enable falls in cycle 6) | the standby bench at tt | 247.6 s | 158.4 s | 0.64 |
 
-The whole CI run, `.ci/run` on a clean clone of commit 8af9846 with an empty HOME and the shared
-lock beside it, took 39.9 minutes on 8 cores (261.4 minutes of user CPU) and ended with all five
-configurations at SIGNOFF PASS, the lock check passing in each. That is over the plan's 30
-minutes, and the row stands in the pending list. The five configurations run at the same time.
-The longest part is the specification group of ticsense (2248 s of wall time), where the
-conversions, the 30 offset samples, the 30 linearity samples and the standby bench carry the
-most CPU. The seven faults rerun only the stability row, the logic bench (twice), the wakeup
-row, the carry_error row and the LVS of the array and of the bias mirror, in seconds. The CI
-run of commit b26a9ec, before the decimator, the model's noise and hold terms and the linearity
-bench's hold term, took 36.2 minutes (242.6 minutes of user CPU).
-At commit 22037bd, whose changes since 8af9846 are the documents, the plot generator, the
-pending list's wording and the parked-interval test inputs, `.ci/run` on a clean clone with the
-shared lock beside it took 39.9 minutes on 8 cores (261.5 minutes of user CPU) and ended with all
-five configurations at SIGNOFF PASS, every row's figure the same as in the run of 8af9846. Its
-conversions cost 174.0, 184.5 and 174.1 s of CPU at tt, ss and ff.
+The testmode bench already converts one frame after its reset, which its figure needs, and no
+cut of it was found. The conversion bench at tt took 440.6 s of wall time on three workers and
+305.8 s on four, so it keeps four. The lever runs were made on the trees of commits bcf53ff to
+2b494b8, and the figures in seconds of different rows were made under different loads.
 
 ## Sources
 
@@ -393,7 +364,7 @@ conversions cost 174.0, 184.5 and 174.1 s of CPU at tt, ss and ff.
 | `rtl/sar_control_cosim.sv` | the logic's ports packed for d_cosim into one input and two output vectors of at most 32 bits |
 | `model/` | the channel's real-number model around sar_control, with its noise samples and hold's coupling to the plates, and its conversion and decimation testbenches |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for sar_control |
-| `benches/` | ngspice decks, the Tcl conversion, decimation, offset, linearity, logic and flow benches with their measurement code and the workers that run ngspice side by side, the logic's testbenches, and the crossings and mismatch runs with their configurations |
+| `benches/` | ngspice decks, the Tcl conversion, decimation, offset, linearity, logic and flow benches with their measurement code and the workers that run ngspice side by side, the logic's testbenches, the crossings and mismatch runs with their configurations, and the CPU census of a sign-off run |
 | `tests/` | unit tests, case files and the planted faults |
 | `signoff/` | the six sign-off configurations (ticsense, the core and one for each drawn block), their locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes, crossings and mismatch record, and the plots with their scripts |
