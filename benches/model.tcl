@@ -434,7 +434,7 @@ proc model::trip_deck {header netlist top_ff} {
         "rref_pin ref_pin vref 1" \
         "ibias vdd ibias 5u" \
         "xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vdd reset top hold sense_bot vref vdd vss balance_array" \
-        "xbias ibias vss vbn vbp vcasp vdd vss bias_mirror" \
+        "xbias ibias vss vss vbn vbp vcasp vdd vss bias_mirror" \
         "xpreamp top hold latp latn eq decided store vref vbn vbp vcasp vdd vss preamp" \
         "xlatch latp latn strobe decision decided vdd vss strongarm_latch" \
         "cdecision decision 0 20f" \

@@ -18,7 +18,7 @@ rreference ref_source ref_pin 10
 cdecouple ref_pin 0 100n
 rref_pin ref_pin vref 1
 ibias vdd ibias 5u
-xbias ibias 0 vbn vbp vcasp vdd 0 bias_mirror
+xbias ibias 0 0 vbn vbp vcasp vdd 0 bias_mirror
 
 * controls through kit buffers
 vlow low_source 0 0
@@ -56,7 +56,7 @@ rreference ref_source ref_pin 10
 cdecouple ref_pin 0 100n
 rref_pin ref_pin vref 1
 ibias vdd ibias 5u
-xbias ibias 0 vbn vbp vcasp vdd 0 bias_mirror
+xbias ibias 0 0 vbn vbp vcasp vdd 0 bias_mirror
 vlow low 0 0
 xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd low low vdd low top hold sense_bot vref vdd 0
 + balance_array

@@ -14,7 +14,7 @@ rref_pin ref_pin vref 1
 ibias vdd ibias 5u
 
 * blocks under test
-xbias ibias vss vbn vbp vcasp vdd vss bias_mirror
+xbias ibias vss vss vbn vbp vcasp vdd vss bias_mirror
 xpreamp top hold latp latn eq decided store vref vbn vbp vcasp vdd vss preamp
 xlatch latp latn strobe decision decided vdd vss strongarm_latch
 cdecision decision 0 20f

@@ -31,7 +31,7 @@ rreference ref_source ref_pin 10
 cdecouple ref_pin 0 100n
 rref_pin ref_pin vref 1
 ibias vdd ibias 5u
-xbias ibias 0 vbn vbp vcasp vdd 0 bias_mirror
+xbias ibias 0 0 vbn vbp vcasp vdd 0 bias_mirror
 xpreamp top hold latp latn eq dec store vref vbn vbp vcasp vdd 0 preamp
 
 * controls held through kit buffers

@@ -96,6 +96,19 @@ Missing equalize switch not seen by any bench
    preamplifier only: with the noise sizing's 120 fF band capacitor the recovery case needs
    the pmos equalize switch (see the noise sizing below).
 
+Branch switch drop at ff
+   The series switch that opens the branch in sleep was first 1 um wide. At ff, 85 C, where
+   vcasp sits 1.13 V up, it dropped 52 mV, and the preamplifier drew 0.3% less current than
+   with the branch tied straight to vcasp (schematic mirror in a wakeup deck outside
+   sign-off). The switch is 2 um wide and drops 22 mV there.
+
+Wakeup run stalled by a cut reference
+   The wakeup deck's bias source first clipped its current linearly over the last 0.2 V below
+   vdd. With a stand-in mirror whose reference opens in sleep, ngspice stopped at the sleep
+   edge with a time step too small on the ibias node, and the run printed no sleep figures.
+   The current now rolls off as 1 - exp((v(ibias) - vdd) / 50 mV), which differs from 1 by
+   under 1e-7 at the pin's 0.8 V, and the same stand-in reads 0.18 uA asleep.
+
 strongarm_latch
 ---------------
 
@@ -397,6 +410,12 @@ Spacing at the switches and rings
    notch where a via pad met a jog was removed by drawing horizontal metal2 as wide as the
    pads. Neighbouring guard-ring implants sat 0.35 um apart against 0.38 um, and the rings
    are 0.8 um apart.
+
+Spacing at the sleep devices
+   The metal1 riser from pd to the nor's lower gate pad ended 0.13 um from the nmos stripes,
+   because a wire extends half its width past its end point. It now ends at the pad's lower
+   edge. A 0.3 um metal3 wire into a 0.34 um via pad at the branch drain left a 0.28 um notch,
+   so the branch's metal3 is as wide as the pads.
 
 ticsense_core layout
 --------------------

@@ -6,7 +6,8 @@ S {}
 E {}
 C {ipin.sym} -240 60 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -240 600 0 0 {name=p7 lab=pd}
-C {opin.sym} 360 140 0 0 {name=p2 lab=vbn}
+C {ipin.sym} -240 800 0 0 {name=p8 lab=sleep}
+C {opin.sym} 460 140 0 0 {name=p2 lab=vbn}
 C {opin.sym} 860 60 0 0 {name=p3 lab=vbp}
 C {opin.sym} 860 180 0 0 {name=p4 lab=vcasp}
 C {iopin.sym} -240 -80 0 0 {name=p5 lab=vdd}
@@ -16,9 +17,10 @@ T {pmos bias branch} 480 -140 0 0 0.3 0.3 {}
 N -240 60 -100 60 {lab=ibias}
 N -100 120 -100 140 {lab=mirror}
 N -100 140 20 140 {lab=mirror}
-N 20 140 170 140 {lab=mirror}
-N 230 140 320 140 {lab=vbn}
-N 320 140 360 140 {lab=vbn}
+N 20 140 80 140 {lab=mirror}
+N 140 140 170 140 {lab=filtered}
+N 230 140 420 140 {lab=vbn}
+N 420 140 460 140 {lab=vbn}
 N 320 140 320 160 {lab=vbn}
 N 20 140 20 240 {lab=mirror}
 N 20 240 20 270 {lab=mirror}
@@ -27,8 +29,8 @@ N -60 240 -100 240 {lab=mirror}
 N -60 240 -60 300 {lab=mirror}
 N -60 300 -20 300 {lab=mirror}
 N 20 240 540 240 {lab=mirror}
-N 540 240 540 420 {lab=mirror}
-N 540 420 580 420 {lab=mirror}
+N 540 240 540 480 {lab=mirror}
+N 540 480 580 480 {lab=mirror}
 N 20 330 20 360 {lab=vss}
 N 20 300 40 300 {lab=vss}
 N 200 160 200 200 {lab=vss}
@@ -58,7 +60,7 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 200 0 1 {name=l3 sig_type=std_logic lab=vss}
 T {23 kohm, filters the tail gate,
-keeps vbn apart from ibias} 140 60 0 0 0.2 0.2 {}
+keeps vbn apart from ibias} 140 20 0 0 0.2 0.2 {}
 N 620 -50 620 -30 {lab=vdd}
 N 620 0 640 0 {lab=vdd}
 N 620 30 620 60 {lab=vbp}
@@ -80,7 +82,8 @@ N 740 180 740 360 {lab=vcasp}
 N 740 180 860 180 {lab=vcasp}
 N 740 150 740 180 {lab=vcasp}
 N 620 360 620 390 {lab=vcasp}
-N 620 450 620 480 {lab=vss}
+N 620 510 620 540 {lab=vss}
+N 620 480 640 480 {lab=vss}
 N 620 420 640 420 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=diode
 W=2
@@ -122,7 +125,7 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 580 300 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=branch
+C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=branch
 W=2
 L=1
 nf=1
@@ -136,10 +139,30 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 480 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 540 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 420 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {copy of the 5 uA reference} 660 440 0 0 0.2 0.2 {}
-T {power-down switches} -240 -60 0 0 0.3 0.3 {}
+C {lab_pin.sym} 640 480 0 1 {name=l53 sig_type=std_logic lab=vss}
+T {copy of the 5 uA reference} 660 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=pass_branch
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 420 0 0 {name=l54 sig_type=std_logic lab=awake}
+T {opens the branch in sleep, 2 um
+so it drops 22 mV at ff where vcasp
+sits 1.13 V up and the branch
+stays saturated} 660 380 0 0 0.2 0.2 {}
+T {power-down and sleep switches} -240 -60 0 0 0.3 0.3 {}
 N -100 90 -80 90 {lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 90 0 0 {name=connect_n
 W=2
@@ -216,8 +239,48 @@ spiceprefix=X
 C {lab_pin.sym} 280 190 0 0 {name=l14 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 320 220 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 190 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {minimum size, holds the tail
-gates off past the filter} 360 170 0 0 0.2 0.2 {}
+T {minimum size, hold the tail
+gates off, one on pd
+and one on sleep} 450 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 110 120 1 0 {name=pass_vbn
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 110 100 3 0 {name=l55 sig_type=std_logic lab=awake}
+C {lab_pin.sym} 110 140 1 0 {name=l56 sig_type=std_logic lab=vss}
+T {lvt, the mirror sits 0.77 V
+up at ss -40 C; opens in sleep
+so that the reference keeps
+its 5 uA} 40 160 0 0 0.2 0.2 {}
+N 420 140 420 160 {lab=vbn}
+N 420 190 440 190 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 190 0 0 {name=sleep_vbn
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 380 190 0 0 {name=l57 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} 420 220 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 190 0 1 {name=l59 sig_type=std_logic lab=vss}
 N 740 0 760 0 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=lift_vbp
 W=0.42
@@ -233,7 +296,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 700 0 0 0 {name=l17 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 700 0 0 0 {name=l17 sig_type=std_logic lab=awake}
 C {lab_pin.sym} 740 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {minimum size, regular vt
@@ -253,7 +316,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 700 120 0 0 {name=l20 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 700 120 0 0 {name=l20 sig_type=std_logic lab=awake}
 C {lab_pin.sym} 740 90 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 120 0 1 {name=l22 sig_type=std_logic lab=vdd}
 T {minimum size, cascode gates
@@ -299,7 +362,87 @@ C {lab_pin.sym} -120 660 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 630 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -40 600 0 1 {name=l27 sig_type=std_logic lab=pd_n}
 T {minimum inverter, drives
-three switch gates} -20 560 0 0 0.2 0.2 {}
+the transmission gate} -20 560 0 0 0.2 0.2 {}
+T {awake, neither pd nor sleep} -240 680 0 0 0.3 0.3 {}
+N -240 800 -160 800 {lab=sleep}
+N -120 720 -100 720 {lab=vdd}
+N -120 750 -120 770 {lab=stack}
+N -120 800 -100 800 {lab=vdd}
+N -120 830 -120 850 {lab=awake}
+N -120 850 20 850 {lab=awake}
+N 20 850 80 850 {lab=awake}
+N -120 880 -100 880 {lab=vss}
+N 20 880 40 880 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -140 720 0 0 {name=nor_pd_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -140 800 0 0 {name=nor_sleep_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -140 880 0 0 {name=nor_pd_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=nor_sleep_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -120 690 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 720 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -160 720 0 0 {name=l62 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -100 800 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -160 880 0 0 {name=l64 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -120 910 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 880 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 880 0 0 {name=l67 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} 20 910 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 880 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 850 0 1 {name=l70 sig_type=std_logic lab=awake}
+T {minimum nor, the series pmos
+at twice the width, drives
+four switch gates} 100 780 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 140 0 0 {name=l28 sig_type=std_logic lab=mirror}
 T {dummies at both ends of the
 branch and reference row} 100 400 0 0 0.2 0.2 {}

@@ -17,6 +17,9 @@ T {ibias} -55 -5 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=pd dir=in}
 L 4 -80 20 -60 20 {}
 T {pd} -55 15 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=sleep dir=in}
+L 4 -80 40 -60 40 {}
+T {sleep} -55 35 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vbn dir=out}
 L 4 80 0 60 0 {}
 T {vbn} 55 -5 0 1 0.15 0.15 {}

@@ -10,7 +10,7 @@ chold hold 0 500f
 rsense sense_bot 0 1g
 .ends
 
-.subckt bias_mirror ibias sink vbn vbp vcasp vdd vss
+.subckt bias_mirror ibias sink sleep vbn vbp vcasp vdd vss
 rbias ibias 0 1k
 .ends
 
