@@ -258,10 +258,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 110 100 3 0 {name=l55 sig_type=std_logic lab=awake}
 C {lab_pin.sym} 110 140 1 0 {name=l56 sig_type=std_logic lab=vss}
-T {lvt, the mirror sits 0.77 V
-up at ss -40 C; opens in sleep
-so that the reference keeps
-its 5 uA} 40 160 0 0 0.2 0.2 {}
+T {lvt, as the mirror sits 0.77 V
+up at ss -40 C, and open in sleep
+so that vbn pulled low leaves
+the reference its 5 uA} 40 160 0 0 0.2 0.2 {}
 N 420 140 420 160 {lab=vbn}
 N 420 190 440 190 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 190 0 0 {name=sleep_vbn
