@@ -13,7 +13,7 @@ module flow_activity;
     logic        enable = 1'b1;
     logic        decision = 1'b0;
     logic [12:0] plate;
-    logic        reset, eq, store, strobe, done, pd;
+    logic        reset, eq, store, strobe, done, pd, sleep;
     logic [9:0]  code;
     logic [2:0]  osr = 3'd1;
     logic [15:0] result;

@@ -27,9 +27,9 @@ module logic_reset;
                          level(index / 27 % 3), vector(index / 81 % 3), index / 243 ? 1'bx : 1'b1);
     endfunction
 
-    // bits unknown at either look, in the order plate, reset, eq, store, strobe, done, pd, code,
-    // ready, result
-    logic [45:0] unknown [CASES];
+    // bits unknown at either look, in the order plate, reset, eq, store, strobe, done, pd, sleep,
+    // code, ready, result
+    logic [46:0] unknown [CASES];
 
     genvar index;
     generate
@@ -46,6 +46,7 @@ module logic_reset;
             logic        strobe;
             logic        done;
             logic        pd;
+            logic        sleep;
             logic [9:0]  code;
             logic [2:0]  osr;
             logic        ready;
@@ -53,15 +54,15 @@ module logic_reset;
 
             sar_control control (
                 .clk, .rst_n, .test_mode, .enable, .decision,
-                .plate, .reset, .eq, .store, .strobe, .done, .pd, .code,
+                .plate, .reset, .eq, .store, .strobe, .done, .pd, .sleep, .code,
                 .osr, .result, .ready
             );
 
-            function automatic logic [45:0] unknown_bits();
-                logic [45:0] outputs;
-                logic [45:0] found;
-                outputs = {plate, reset, eq, store, strobe, done, pd, code, ready, result};
-                for (int bit_index = 0; bit_index < 46; bit_index++)
+            function automatic logic [46:0] unknown_bits();
+                logic [46:0] outputs;
+                logic [46:0] found;
+                outputs = {plate, reset, eq, store, strobe, done, pd, sleep, code, ready, result};
+                for (int bit_index = 0; bit_index < 47; bit_index++)
                     found[bit_index] = $isunknown(outputs[bit_index]);
                 return found;
             endfunction
@@ -84,7 +85,7 @@ module logic_reset;
         end
     endgenerate
 
-    function automatic int ones(input logic [45:0] value, input int low, input int high);
+    function automatic int ones(input logic [46:0] value, input int low, input int high);
         int found;
         found = 0;
         for (int bit_index = low; bit_index <= high; bit_index++)
@@ -93,20 +94,21 @@ module logic_reset;
     endfunction
 
     initial begin
-        string names[10];
-        int lows[10];
-        int highs[10];
+        string names[11];
+        int lows[11];
+        int highs[11];
         int unknown_outputs;
         int found;
 
-        names = '{"plate", "reset", "eq", "store", "strobe", "done", "pd", "code", "ready", "result"};
-        lows = '{33, 32, 31, 30, 29, 28, 27, 17, 16, 0};
-        highs = '{45, 32, 31, 30, 29, 28, 27, 26, 16, 15};
+        names = '{"plate", "reset", "eq", "store", "strobe", "done", "pd", "sleep", "code", "ready",
+                  "result"};
+        lows = '{34, 33, 32, 31, 30, 29, 28, 27, 17, 16, 0};
+        highs = '{46, 33, 32, 31, 30, 29, 28, 27, 26, 16, 15};
         unknown_outputs = 0;
 
         #(ASSERTED + 30.0);
         for (int case_index = 0; case_index < CASES; case_index++)
-            for (int name = 0; name < 10; name++) begin
+            for (int name = 0; name < 11; name++) begin
                 found = ones(unknown[case_index], lows[name], highs[name]);
                 if (found > 0)
                     $display("unknown: %s: %s has %0d unknown bits", describe(case_index),

@@ -20,10 +20,11 @@ export FAST_LIB_FILES = $(SKY130_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 
-# Only the enable synchroniser and the clock gate are on clk, so the tree is built for the gated
-# clock alone and the port drives those three pins. Left to itself, CTS balanced the two trees
-# with about a dozen buffers on clk, which drew 4.9 uW while parked.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -clk_nets gated_clk
+# Only the two clock gates are on clk, so trees are built for the gated clocks alone and the port
+# drives those two pins. Left to itself, CTS balanced the trees with about a dozen buffers on
+# clk, which drew 4.9 uW while parked.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+	-clk_nets "gated_clk search_clk code_clk average_clk"
 
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -19,7 +19,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
 set inputs [get_ports {rst_n test_mode enable osr[*]}]
-set outputs [get_ports {plate[*] reset store done pd code[*] ready result[*]}]
+set outputs [get_ports {plate[*] reset store done pd sleep code[*] ready result[*]}]
 
 # test_mode, enable, osr and rst_n each pass two flops and still keep a clocked budget
 source /opt/signoff/sdc.tcl

@@ -44,6 +44,7 @@ module ticsense_model (
     logic        eq;
     logic        store;
     logic        strobe;
+    logic        sleep;
     logic        decision = 1'b0;
 
     sar_control logic_core (
@@ -59,6 +60,7 @@ module ticsense_model (
         .strobe    (strobe),
         .done      (done),
         .pd        (pd),
+        .sleep     (sleep),
         .code      (code),
         .osr       (osr),
         .result    (result),

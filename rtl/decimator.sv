@@ -4,6 +4,7 @@ module decimator #(
     parameter int LAST_CYCLE = 14
 ) (
     input  logic        clk,
+    input  logic        data_clk,
     input  logic        rst_n,
     input  logic [5:0]  cycle,
     input  logic        sync_enable,
@@ -70,32 +71,40 @@ module decimator #(
     // 0, so with another osr on the pin its first frame is spoiled and discarded.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            taken   <= '0;
-            count   <= '0;
-            sum     <= '0;
             spoiled <= 1'b0;
-            result  <= '0;
             ready   <= 1'b0;
         end else begin
             ready <= finishing && complete;
+            if ((finishing && ending) || leaving)
+                spoiled <= 1'b0;
+            else if (!finishing && requested != taken)
+                spoiled <= 1'b1;
+        end
+    end
+
+    // data_clk passes only the finishing edge, the edge after it and the leaving edge. mode
+    // differs from test_active only just after the finishing or leaving edge, and the leaving
+    // edge has already cleared the sum, so no other edge would change these registers.
+    always_ff @(posedge data_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            taken  <= '0;
+            count  <= '0;
+            sum    <= '0;
+            result <= '0;
+        end else begin
             if (finishing && complete)
                 result <= total << (MAX_OSR - taken);
 
             if ((finishing && ending) || leaving) begin
-                taken   <= requested;
-                count   <= '0;
-                sum     <= '0;
-                spoiled <= 1'b0;
+                taken <= requested;
+                count <= '0;
+                sum   <= '0;
             end else if (finishing) begin
                 count <= count + 1'b1;
                 sum   <= total;
-            end else begin
-                if (mode != test_active) begin
-                    count <= '0;
-                    sum   <= '0;
-                end
-                if (requested != taken)
-                    spoiled <= 1'b1;
+            end else if (mode != test_active) begin
+                count <= '0;
+                sum   <= '0;
             end
         end
     end

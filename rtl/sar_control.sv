@@ -13,6 +13,7 @@ module sar_control (
     output logic        strobe,
     output logic        done,
     output logic        pd,
+    output logic        sleep,
     output logic [9:0]  code,
     input  logic [2:0]  osr,
     output logic [15:0] result,
@@ -40,9 +41,17 @@ module sar_control (
     logic       released;
     logic       wake;
     logic       clock_on;
+    logic       enable_clock_on;
+    logic       search_on;
+    logic       code_on;
+    logic       average_on;
 
-    // kept by name through synthesis, because the flow builds its clock tree on this net alone
+    // kept by name through synthesis, because the flow names these nets for its clock trees
     (* keep *) logic gated_clk;
+    (* keep *) logic enable_clk;
+    (* keep *) logic search_clk;
+    (* keep *) logic code_clk;
+    (* keep *) logic average_clk;
 
     // reset synchroniser, released on the second rising edge after rst_n
     always_ff @(posedge gated_clk or negedge rst_n) begin
@@ -55,8 +64,18 @@ module sar_control (
         end
     end
 
-    // enable synchroniser on the free-running clock, set by reset so that the first frame converts
-    always_ff @(posedge clk or negedge released) begin
+    // The enable synchroniser's own gate closes while parked with the pin and both flops low,
+    // the only state in which its edges would load 0 over 0. The pin opens it without a clock,
+    // so an edge or glitch of the pin close to a rising clk edge can leave a runt pulse on
+    // enable_clk. Only these two flops see that clock. sync_enable then loads the steady 0 of
+    // enable_meta, and enable_meta settles like any first synchroniser flop before a gated
+    // edge reads it. The counter and the main gate never see the pin or enable_clk.
+    assign enable_clock_on = ~pd | enable | enable_meta | sync_enable;
+
+    sky130_fd_sc_hd__dlclkp_1 enable_gate (.GATE(enable_clock_on), .CLK(clk), .GCLK(enable_clk));
+
+    // enable synchroniser, set by reset so that the first frame converts
+    always_ff @(posedge enable_clk or negedge released) begin
         if (!released) begin
             enable_meta <= 1'b1;
             sync_enable <= 1'b1;
@@ -72,6 +91,15 @@ module sar_control (
     assign clock_on = ~pd | done | wake | enable_meta | sync_enable;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (.GATE(clock_on), .CLK(clk), .GCLK(gated_clk));
+
+    // wide registers, each group clocked only for the edges on which it loads
+    assign search_on  = (cycle >= STEP - 1 && cycle <= LAST_CYCLE - 1) | done;
+    assign code_on    = (cycle == LAST_CYCLE - 1);
+    assign average_on = (cycle == LAST_CYCLE - 1) | done | leaving;
+
+    sky130_fd_sc_hd__dlclkp_1 search_gate (.GATE(search_on), .CLK(gated_clk), .GCLK(search_clk));
+    sky130_fd_sc_hd__dlclkp_1 code_gate (.GATE(code_on), .CLK(gated_clk), .GCLK(code_clk));
+    sky130_fd_sc_hd__dlclkp_1 average_gate (.GATE(average_on), .CLK(gated_clk), .GCLK(average_clk));
 
     // The counter parks at cycle 14 while the taken enable is low, so reset stays closed
     // and the frame in progress has always finished with the bias on.
@@ -116,12 +144,14 @@ module sar_control (
     always_ff @(posedge gated_clk or negedge released) begin
         if (!released) begin
             reset        <= 1'b1;
+            sleep        <= 1'b0;
             stepped      <= 1'b0;
             step_window  <= 1'b0;
             trial_window <= 1'b0;
             test_active  <= 1'b0;
         end else begin
             reset        <= (cycle >= LAST_CYCLE - 1) || (cycle < STEP - 2);
+            sleep        <= (cycle >= LAST_CYCLE - 1) && (cycle < FRAME - 1);
             stepped      <= (cycle >= STEP - 1) && (cycle < LAST_CYCLE - 1);
             step_window  <= (cycle == STEP - 1);
             trial_window <= (cycle >= FIRST_TRIAL - 1) && (cycle < LAST_CYCLE - 1);
@@ -138,25 +168,35 @@ module sar_control (
             store_hold <= reset;
     end
 
-    // successive approximation
     always_ff @(posedge gated_clk or negedge released) begin
-        if (!released) begin
-            sar  <= '0;
-            code <= '0;
+        if (!released)
             done <= 1'b0;
-        end else begin
+        else
             done <= (cycle == LAST_CYCLE - 1);
+    end
+
+    // successive approximation
+    always_ff @(posedge search_clk or negedge released) begin
+        if (!released) begin
+            sar <= '0;
+        end else begin
             if (cycle >= FIRST_TRIAL - 1 && cycle < LAST_CYCLE - 1) begin
                 if (cycle >= FIRST_TRIAL)
                     sar[LAST_CYCLE - 1 - cycle] <= decision;
                 sar[LAST_CYCLE - 2 - cycle] <= 1'b1;
             end else if (cycle == LAST_CYCLE - 1) begin
                 sar[0] <= decision;
-                code   <= {sar[9:1], decision};
             end else begin
                 sar <= '0;
             end
         end
+    end
+
+    always_ff @(posedge code_clk or negedge released) begin
+        if (!released)
+            code <= '0;
+        else
+            code <= {sar[9:1], decision};
     end
 
     // Strobe and the step cycle's equalize are the registered window gated by the low phase of
@@ -174,6 +214,7 @@ module sar_control (
 
     decimator #(.LAST_CYCLE(LAST_CYCLE)) averaging (
         .clk         (gated_clk),
+        .data_clk    (average_clk),
         .rst_n       (released),
         .cycle       (cycle),
         .sync_enable (sync_enable),
