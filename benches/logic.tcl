@@ -5,9 +5,11 @@ namespace eval logic {}
 
 # A testbench prints one "FIGURE = N" line and an item line for each thing it found wrong.
 # Each item counts once, or by the number that weight captures. Any other line is an error.
-proc logic::read_result {text figure prefix {weight {}}} {
+# Extra names figures that the testbench prints once each beside it, returned as a dict.
+proc logic::read_result {text figure prefix {weight {}} {extra {}}} {
     set value {}
     set items {}
+    set others [dict create]
     set total 0
     set number 0
     foreach line [split $text "\n"] {
@@ -34,15 +36,30 @@ proc logic::read_result {text figure prefix {weight {}}} {
             set value $found
             continue
         }
+        if {[regexp {^(\w+) = (.*)$} $line -> name found] && $name in $extra} {
+            if {[dict exists $others $name]} {
+                error "line $number: $name printed twice"
+            }
+            if {![string is integer -strict $found] || $found < 0} {
+                error "line $number: $name is '$found', not a count"
+            }
+            dict set others $name $found
+            continue
+        }
         error "line $number not understood: '$line'"
     }
     if {$value eq ""} {
         error "no '$figure = N' line"
     }
+    foreach name $extra {
+        if {![dict exists $others $name]} {
+            error "no '$name = N' line"
+        }
+    }
     if {$total != $value} {
         error "$figure is $value but the $prefix lines count $total"
     }
-    return [list $value $items]
+    return [list $value $items $others]
 }
 
 # the clock gate is the kit's own cell, simulated from the kit's functional model
@@ -101,13 +118,14 @@ proc logic::main {root argv} {
     compile $bench logic_bench [list {*}$control $model [file join $root benches logic_bench.sv]]
     compile $reset logic_reset [list {*}$control [file join $root benches logic_reset.sv]]
 
-    lassign [read_result [simulate $bench $arguments] failures failure] failures items
+    lassign [read_result [simulate $bench $arguments] failures failure {} cases] failures items others
     foreach item $items {puts $item}
     lassign [read_result [simulate $reset {}] unknown_outputs unknown {has (\d+) unknown bits$}] \
         unknown_outputs items
     foreach item $items {puts $item}
 
     puts "failures = $failures"
+    puts "cases = [dict get $others cases]"
     puts "unknown_outputs = $unknown_outputs"
 }
 

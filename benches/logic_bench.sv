@@ -50,6 +50,7 @@ module logic_bench;
     logic        ready;
 
     int failures = 0;
+    int cases = 0;
     int edges = 0;
 
     // the edge that parks the counter at cycle 14 and the edge that leaves the park
@@ -57,6 +58,8 @@ module logic_bench;
     int wake_edge = NEVER;
 
     ticsense_model model (.clk, .rst_n, .test_mode, .enable, .code, .done, .pd, .osr, .result, .ready);
+
+    wire sleep = model.sleep;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -103,6 +106,11 @@ module logic_bench;
             if (pd !== parked_at(edges))
                 fail($sformatf("pd is %b after edge %0d (park %0d to %0d)", pd, edges, park_edge,
                                wake_edge));
+            if (sleep !== (park_cycle_of(edges) >= DONE_CYCLE))
+                fail($sformatf("sleep is %b after edge %0d (cycle %0d, park %0d to %0d)", sleep, edges,
+                               park_cycle_of(edges), park_edge, wake_edge));
+        end else if (rst_n === 1'b0 && sleep !== 1'b0) begin
+            fail($sformatf("sleep is %b at %.1f ns with rst_n low", sleep, $realtime));
         end
 
     // while parked, reset stays closed with the plates at their reset levels
@@ -124,14 +132,18 @@ module logic_bench;
     realtime pd_rise_time = -1.0;
     realtime store_time = -1.0;
     realtime done_time = -1.0;
+    realtime sleep_rise_time = -1.0;
 
     always @(posedge rst_n) release_time = $realtime;
+    always @(posedge sleep) sleep_rise_time = $realtime;
     always @(negedge pd) pd_fall_time = $realtime;
     always @(posedge pd) pd_rise_time = $realtime;
 
     always @(negedge model.logic_core.store)
         if (rst_n === 1'b1) begin
             store_time = $realtime;
+            if (sleep !== 1'b0)
+                fail($sformatf("store opens at %.1f ns with sleep %b", $realtime, sleep));
             if (pd !== 1'b0)
                 fail($sformatf("store opens at %.1f ns with pd %b", $realtime, pd));
             else if (pd_fall_time > release_time && $realtime - pd_fall_time < BIAS_SETTLE)
@@ -146,6 +158,18 @@ module logic_bench;
                 fail($sformatf("done at %.1f ns, pd rose at %.1f ns in its conversion", $realtime,
                                pd_rise_time));
             done_time = $realtime;
+        end
+
+    // Bit 0 is taken on the edge that raises sleep, while the latch still holds the last strobe's
+    // decision. The code is read once both flops have settled.
+    always @(posedge done)
+        if (rst_n === 1'b1) begin
+            #10;
+            if (sleep_rise_time != done_time)
+                fail($sformatf("done at %.1f ns, sleep last rose at %.1f ns", done_time, sleep_rise_time));
+            if (code[0] !== model.decision)
+                fail($sformatf("done at %.1f ns: code bit 0 is %b, the latch holds %b", done_time, code[0],
+                               model.decision));
         end
 
     function automatic int expected_code(input logic mode, input real sensor_ff);
@@ -228,6 +252,7 @@ module logic_bench;
         string where;
         int rise;
 
+        cases++;
         where = $sformatf("enable falling in cycle %0d", cycle);
         restart(1'b0, 731.6);
         park_edge = (cycle <= LAST_CYCLE_FOR_NEXT_FRAME ? 2 : 3) * FRAME + DONE_CYCLE;
@@ -255,6 +280,7 @@ module logic_bench;
     task automatic enable_rises(input int cycle);
         string where;
 
+        cases++;
         where = $sformatf("enable rising in cycle %0d", cycle);
         restart(1'b0, 1010.2, 1'b0);
         if (cycle > LAST_CYCLE_FOR_NEXT_FRAME) begin
@@ -278,6 +304,7 @@ module logic_bench;
 
     // rst_n with enable low converts one frame and parks; rst_n while parked does it again
     task automatic reset_with_enable_low();
+        cases++;
         restart(1'b0, 560.3, 1'b0);
         park_edge = DONE_CYCLE;
         check_code("rst_n with enable low", DONE_CYCLE, 1'b0, 560.3);
@@ -318,6 +345,7 @@ module logic_bench;
         int rise;
         logic first_mode;
 
+        cases++;
         where = $sformatf("test_mode %b->%b %0d edges from the wake's enable rise", from, ~from, offset);
         rise = 2 * FRAME;
         restart(from, TOGGLE_SENSOR_FF, 1'b0);
@@ -355,6 +383,7 @@ module logic_bench;
         for (int index = 0; index < count; index++) begin
             if (!$value$plusargs($sformatf("case_%0d=%%f", index), sensor_ff))
                 $fatal(1, "no +case_%0d", index);
+            cases++;
             restart(1'b0, sensor_ff);
             for (int frame = 0; frame < 2; frame++) begin
                 read_code(frame, value);
@@ -374,6 +403,7 @@ module logic_bench;
         realtime rise;
         logic [9:0] expected;
 
+        cases++;
         expected = expected_code(mode, sensor_ff);
         restart(mode, sensor_ff);
         first = 2 * FRAME;
@@ -423,6 +453,7 @@ module logic_bench;
         int test_code;
         string names[2];
 
+        cases++;
         names = '{"sensor", "test"};
 
         sensor_code = expected_code(1'b0, TOGGLE_SENSOR_FF);
@@ -455,6 +486,7 @@ module logic_bench;
         logic [9:0] value;
         string where;
 
+        cases++;
         where = $sformatf("reset in cycle %0d", cycle);
         restart(1'b0, 731.6);
         wait_edge(FRAME + cycle);
@@ -741,6 +773,7 @@ module logic_bench;
         int first;
         int whole;
 
+        cases++;
         where = $sformatf("osr %0d", osr_value);
         length = 1 << (osr_value > MAX_OSR ? MAX_OSR : osr_value);
 
@@ -763,6 +796,7 @@ module logic_bench;
         int start;
         int whole;
 
+        cases++;
         where = $sformatf("osr 2->1%s in cycle %0d of an average", glitch ? "->2" : "", cycle);
         restart_scored(1'b0, 2);
         wait (frame_count >= 1);
@@ -786,6 +820,7 @@ module logic_bench;
         int start;
         int whole;
 
+        cases++;
         where = $sformatf("test_mode %b->%b in cycle %0d of an average", from, ~from, cycle);
         restart_scored(from, 2);
         wait (frame_count >= 1);
@@ -807,6 +842,7 @@ module logic_bench;
         int rise;
         int whole;
 
+        cases++;
         where = $sformatf("enable 1->0->1 in cycle %0d of an average", cycle);
         restart_scored(1'b0, 2);
         wait (frame_count >= 1);
@@ -848,6 +884,7 @@ module logic_bench;
         int whole;
         int rise;
 
+        cases++;
         where = $sformatf("osr %0d, rst_n with enable low", osr_value);
         restart_scored(1'b0, osr_value, 1'b0);
         park_edge = DONE_CYCLE;
@@ -880,6 +917,7 @@ module logic_bench;
         int whole;
         int start;
 
+        cases++;
         where = $sformatf("osr 2, rst_n in cycle %0d of an average", cycle);
         restart_scored(1'b0, 2);
         wait (frame_count >= 1);
@@ -947,6 +985,7 @@ module logic_bench;
         mode_at_wake(-40, 1'b1);
         averages();
 
+        $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $finish(0);
     end
