@@ -22,8 +22,10 @@ export PLACE_DENSITY = 0.60
 
 # Only the two clock gates are on clk, so trees are built for the gated clocks alone and the port
 # drives those two pins. Left to itself, CTS balanced the trees with about a dozen buffers on
-# clk, which drew 4.9 uW while parked.
+# clk, which drew 4.9 uW while parked. The trees hold at most 34 sinks at 2 MHz, and clkbuf_16
+# buffers drew 0.45 uW each, so the trees are built from clkbuf_2 and clkbuf_4.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+	-buf_list "sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4" -root_buf sky130_fd_sc_hd__clkbuf_4 \
 	-clk_nets "gated_clk search_clk code_clk average_clk"
 
 export HOLD_SLACK_MARGIN = 0.1
