@@ -339,6 +339,45 @@ module logic_bench;
                        1'b0, 895.3);
     endtask
 
+    // A pulse on enable while parked starts the given time after a rising edge. It wakes the
+    // channel as a rise would only if it spans the next rising edge, and enable then rises for
+    // good in cycle 25 after the wake, or 20 edges after the pulse if it did not wake.
+    task automatic enable_pulse(input real start, input real width);
+        string where;
+        int pulse;
+        int rise;
+
+        cases++;
+        where = $sformatf("enable pulse of %.0f ns at %.0f ns after an edge while parked", width, start);
+        restart(1'b0, 731.6, 1'b0);
+        park_edge = DONE_CYCLE;
+        pulse = 2 * FRAME;
+        if (start + width > PERIOD) begin
+            wake_edge = pulse + WAKE_EDGES;
+            rise = wake_edge + 10;
+        end else begin
+            rise = pulse + 20;
+            wake_edge = rise + WAKE_EDGES;
+        end
+        fork
+            begin
+                wait_edge(pulse);
+                #(start);
+                enable = 1'b1;
+                #(width);
+                enable = 1'b0;
+                wait_edge(rise);
+                #100;
+                enable = 1'b1;
+            end
+            begin
+                check_code(where, DONE_CYCLE, 1'b0, 731.6);
+                for (int frame = 0; frame < 2; frame++)
+                    check_code(where, done_after_wake(frame), 1'b0, 731.6);
+            end
+        join
+    endtask
+
     // test_mode changed around the rise of enable is taken on the edge that leaves the park
     task automatic mode_at_wake(input int offset, input logic from);
         string where;
@@ -977,6 +1016,10 @@ module logic_bench;
             enable_rises(cycle);
         end
         reset_with_enable_low();
+        enable_pulse(50.0, 100.0);
+        enable_pulse(300.0, 100.0);
+        enable_pulse(450.0, 100.0);
+        enable_pulse(240.0, 20.0);
         for (int offset = -2; offset <= 2; offset++) begin
             mode_at_wake(offset, 1'b0);
             mode_at_wake(offset, 1'b1);
