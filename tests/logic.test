@@ -39,10 +39,15 @@ proc figure {output name} {
     return $value
 }
 
-test bench-clean "the tree's logic passes both testbenches" -body {
+test bench-clean "the tree's logic passes both testbenches and runs every case" -body {
     set output [run_bench clean]
-    list [figure $output failures] [figure $output unknown_outputs]
-} -result {0 0}
+    list [figure $output failures] [figure $output cases] [figure $output unknown_outputs]
+} -result {0 1006 0}
+
+test bench-sleep-late "sleep raised one edge after done fails the logic bench" -body {
+    set output [run_bench sleep_late logic_sleep_late.patch]
+    expr {[figure $output failures] > 0}
+} -result 1
 
 test bench-wrong-code "a code that drops bit 0 fails the logic bench" -body {
     set output [run_bench wrong_code logic_code_bit0_lost.patch]
@@ -78,6 +83,24 @@ test read-unknown "unknown bits add up from their lines" -body {
         {has (\d+) unknown bits$}] value items
     list $value [llength $items]
 } -result {11 2}
+
+test read-cases "the case count is read beside the failures" -body {
+    lassign [logic::read_result [read_case logic_cases.log] failures failure {} cases] \
+        value items others
+    list $value [llength $items] [dict get $others cases]
+} -result {1 1 1006}
+
+test read-cases-missing "output without its case count fails" -body {
+    logic::read_result [read_case logic_miscount.log] failures failure {} cases
+} -returnCodes error -match glob -result "*no 'cases = N' line*"
+
+test read-cases-twice "a case count printed twice fails" -body {
+    logic::read_result [read_case logic_cases_twice.log] failures failure {} cases
+} -returnCodes error -match glob -result "*line 3: cases printed twice*"
+
+test read-cases-unasked "a case count that was not asked for fails" -body {
+    logic::read_result [read_case logic_cases.log] failures failure
+} -returnCodes error -match glob -result "*line 2 not understood*"
 
 test read-garbled "a line of another form fails" -body {
     logic::read_result [read_case logic_garbled.log] failures failure
