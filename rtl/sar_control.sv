@@ -45,10 +45,10 @@ module sar_control (
     logic       search_on;
     logic       code_on;
     logic       average_on;
+    logic       enable_clk;
 
     // kept by name through synthesis, because the flow names these nets for its clock trees
     (* keep *) logic gated_clk;
-    (* keep *) logic enable_clk;
     (* keep *) logic search_clk;
     (* keep *) logic code_clk;
     (* keep *) logic average_clk;
@@ -64,12 +64,12 @@ module sar_control (
         end
     end
 
-    // The enable synchroniser's own gate closes while parked with the pin and both flops low,
-    // the only state in which its edges would load 0 over 0. The pin opens it without a clock,
-    // so an edge or glitch of the pin close to a rising clk edge can leave a runt pulse on
-    // enable_clk. Only these two flops see that clock. sync_enable then loads the steady 0 of
-    // enable_meta, and enable_meta settles like any first synchroniser flop before a gated
-    // edge reads it. The counter and the main gate never see the pin or enable_clk.
+    // The enable synchroniser's gate closes only while parked with the pin and both flops low,
+    // when its edges would load 0 over 0, and the pin itself opens it. A pin edge or glitch at a
+    // rising clk edge can then leave a runt pulse on enable_clk, which reaches these two flops
+    // alone. sync_enable loads the steady 0 of enable_meta, and enable_meta has until the next
+    // rising edge to settle, as any first synchroniser flop has, before the main gate's latch
+    // takes it. The counter never reads the pin, and only the main gate clocks it.
     assign enable_clock_on = ~pd | enable | enable_meta | sync_enable;
 
     sky130_fd_sc_hd__dlclkp_1 enable_gate (.GATE(enable_clock_on), .CLK(clk), .GCLK(enable_clk));
