@@ -520,8 +520,8 @@ Wide co-simulation port
    The wrapper now has two output ports of 29 and 17 bits, in the order of the d_cosim nodes.
 
 Wide registers clocked at every edge
-   Over five frames at osr 1 the logic read 16.1 uW in the CI run of commit 2b494b8, against
-   the 10 uW of logic_active_power. The flops took 7.65 uW, mostly at their clock pins, and
+   Over five frames at osr 1 the logic read 16.1 uW at commit e341082, against the 10 uW of
+   logic_active_power. The flops took 7.65 uW, mostly at their clock pins, and
    the clock tree 7.21 uW, while most flops load on only a few edges of a frame. Each group of wide registers
    now has its own kit clock gate on gated_clk, open for exactly the edges on which the group
    loads.
@@ -546,15 +546,15 @@ Clock trees of clkbuf_16 buffers
    logic reads 7.24 uW, of which the clock network is 2.68 uW (commit 7a21aae).
 
 Enable flops clocked while parked
-   While parked with clk running, the two enable flops and the clock gate drew 0.214 uW in the
-   CI run of commit 2b494b8, against the 0.15 uW of logic_parked_power. The enable flops are
+   While parked with clk running, the two enable flops and the clock gate drew 0.214 uW at
+   commit e341082, against the 0.15 uW of logic_parked_power. The enable flops are
    now clocked through their own gate, which the enable pin itself opens, so only the two
    gates see clk during a park. They draw 0.103 uW of the parked 0.106 uW (commit bccbc56). A
    pin edge at a rising edge of clk can leave a runt pulse on enable_clk, which reaches only
    the two enable flops, and sync_enable then loads the steady 0 of enable_meta. The counter
    never reads the pin, and only the main gate clocks it.
 
-   The other figures of these three notes are from `signoff sim signoff/ticsense.toml flow`
+   The figures of these three notes are from `signoff sim signoff/ticsense.toml flow`
    (tt library) at the commits named. At commit 1dfde27 the flow reads 0 routing violations,
    39.76 ns of setup slack, 0.122 ns of hold slack, 7.24 uW over five frames and 0.106 uW
    parked.
