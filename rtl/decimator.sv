@@ -67,8 +67,7 @@ module decimator #(
             mode <= test_active;
     end
 
-    // The average that starts at the release of rst_n takes the synchroniser's reset value
-    // 0, so with another osr on the pin its first frame is spoiled and discarded.
+    // ready and spoiled, at every edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             spoiled <= 1'b0;
@@ -84,7 +83,9 @@ module decimator #(
 
     // data_clk passes only the finishing edge, the edge after it and the leaving edge. mode
     // differs from test_active only just after the finishing or leaving edge, and the leaving
-    // edge has already cleared the sum, so no other edge would change these registers.
+    // edge has already cleared the sum, so no other edge would change these registers. The
+    // average that starts at the release of rst_n takes the synchroniser's reset value 0, so
+    // with another osr on the pin its first frame is spoiled and discarded.
     always_ff @(posedge data_clk or negedge rst_n) begin
         if (!rst_n) begin
             taken  <= '0;
