@@ -555,7 +555,7 @@ Enable flops clocked while parked
    never reads the pin, and only the main gate clocks it.
 
    The figures of these three notes are from `signoff sim signoff/ticsense.toml flow`
-   (tt library) at the commits named. At commit 1dfde27 the flow reads 0 routing violations,
+   (tt library) at the commits named. At commit e489bd2 the flow reads 0 routing violations,
    39.76 ns of setup slack, 0.122 ns of hold slack, 7.24 uW over five frames and 0.106 uW
    parked.
 
