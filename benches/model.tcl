@@ -137,7 +137,6 @@ proc model::hold_deck {header netlist} {
         lappend readings "let hold_${name}_af = imag(i(vplate_$name)) / omega * 1e18"
         lappend names hold_${name}_af
     }
-    set echoes [lmap name [concat known_af $names hold_total_ff] {format {  echo "%s = $&%s"} $name $name}]
     return [join [list \
         "hold coupling of the balance array's plates for the model" \
         ".include $header" \
@@ -161,16 +160,23 @@ proc model::hold_deck {header netlist} {
         "set num_threads=1" \
         "let omega = 2 * pi * 1meg" \
         "ac lin 1 1meg 1meg" \
-        "let known_af = imag(i(vknown)) / omega * 1e18" \
+        {*}[hold_readout vknown $readings $names] \
+        ".endc" \
+        ".end"] "\n"]
+}
+
+# the readings of a hold run, printed only once the known 100 aF reads back
+proc model::hold_readout {known readings names} {
+    set echoes [lmap name [concat known_af $names hold_total_ff] {format {  echo "%s = $&%s"} $name $name}]
+    return [list \
+        "let known_af = imag(i($known)) / omega * 1e18" \
         {*}$readings \
         "let hold_total_ff = -imag(i(vhold)) / omega * 1e15 - known_af * 1e-3" \
         "if abs(known_af - 100) < 0.5" \
         {*}$echoes \
         "else" \
         "  echo \"hold: the known 100 aF read back as \$&known_af aF, so no figure is printed\"" \
-        "end" \
-        ".endc" \
-        ".end"] "\n"]
+        "end"]
 }
 
 proc model::hold_job {run_dir header netlist} {
@@ -269,20 +275,12 @@ proc model::quiet_deck {header netlist root} {
         lappend readings "let hold_${name}_af = imag(i($source)) / omega * 1e18"
         lappend names hold_${name}_af
     }
-    set echoes [lmap name [concat known_af $names hold_total_ff] {format {  echo "%s = $&%s"} $name $name}]
     set hold_run [list \
         "* hold run" \
         "alter vtop acmag = 0" \
         "alter vhold acmag = 1" \
         "ac lin 1 1meg 1meg" \
-        "let known_af = imag(i(vknown_hold)) / omega * 1e18" \
-        {*}$readings \
-        "let hold_total_ff = -imag(i(vhold)) / omega * 1e15 - known_af * 1e-3" \
-        "if abs(known_af - 100) < 0.5" \
-        {*}$echoes \
-        "else" \
-        "  echo \"hold: the known 100 aF read back as \$&known_af aF, so no figure is printed\"" \
-        "end" \
+        {*}[hold_readout vknown_hold $readings $names] \
         ".endc"]
 
     set known [list "cknown_hold known_hold hold 100a" "vknown_hold known_hold 0 0" ".control"]
@@ -403,11 +401,16 @@ proc model::trip_deck {header netlist top_ff} {
     set sensor_ff 1000.0
     set gain_mv [expr {1000.0 * $inject_ff / ($sensor_ff + $sensor_top_ff + $top_ff + $inject_ff)}]
 
+    # The deck starts asleep and sleep falls at 0.5 us, 1.0 us before reset opens as in a
+    # frame, so the offset is that of a preamplifier that has just woken. Every later time
+    # is offset by the 1.0 us of the wake.
+    set wake 1000
+
     # Each step is a pulse of 8 ns of area from 2 ns after its strobe falls, into 1 nF, so
     # the level in mV moves by the pulse's height.
     set points {0 0}
     for {set trial 0} {$trial < $trip_trials - 1} {incr trial} {
-        set start [expr {2002 + 500 * $trial}]
+        set start [expr {$wake + 2002 + 500 * $trial}]
         set step [format %.6g [expr {$trip_range_mv / (2 << $trial)}]]
         lappend points ${start}n 0 [expr {$start + 2}]n $step [expr {$start + 8}]n $step [expr {$start + 10}]n 0
     }
@@ -417,7 +420,7 @@ proc model::trip_deck {header netlist top_ff} {
         "clevel level 0 1n" \
         "rlevel level 0 1t" \
         [format "binject inject_source 0 v = v(level) / %.6f" $gain_mv]]
-    set stop [expr {1500 + $trip_trials * 500}]
+    set stop [expr {$wake + 1500 + $trip_trials * 500}]
 
     # A failed meas keeps an earlier value, so each one starts from a level that
     # trip_point refuses.
@@ -434,7 +437,7 @@ proc model::trip_deck {header netlist top_ff} {
         "rref_pin ref_pin vref 1" \
         "ibias vdd ibias 5u" \
         "xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vdd reset top hold sense_bot vref vdd vss balance_array" \
-        "xbias ibias vss vss vbn vbp vcasp vdd vss bias_mirror" \
+        "xbias ibias vss sleep vbn vbp vcasp vdd vss bias_mirror" \
         "xpreamp top hold latp latn eq decided store vref vbn vbp vcasp vdd vss preamp" \
         "xlatch latp latn strobe decision decided vdd vss strongarm_latch" \
         "cdecision decision 0 20f" \
@@ -447,14 +450,17 @@ proc model::trip_deck {header netlist top_ff} {
         {*}$bisection \
         "rinject inject_source inject_plate 1k" \
         "cinject inject_plate top ${inject_ff}f" \
-        "vreset reset_source 0 pwl(0 {vdd} 500n {vdd} 502n 0)" \
-        "vstore store_source 0 pwl(0 {vdd} 750n {vdd} 752n 0)" \
-        "veq eq_source 0 pwl(0 {vdd} 500n {vdd} 502n 0 1250n 0 1252n {vdd} 1500n {vdd} 1502n 0)" \
-        "vstrobe strobe_source 0 pulse(0 {vdd} 1750n 2n 2n 248n 500n)" \
+        "vsleep sleep_source 0 pwl(0 {vdd} 500n {vdd} 502n 0)" \
+        "vreset reset_source 0 pwl(0 {vdd} [expr {$wake + 500}]n {vdd} [expr {$wake + 502}]n 0)" \
+        "vstore store_source 0 pwl(0 {vdd} [expr {$wake + 750}]n {vdd} [expr {$wake + 752}]n 0)" \
+        "veq eq_source 0 pwl(0 {vdd} [expr {$wake + 500}]n {vdd} [expr {$wake + 502}]n 0 [expr {$wake + 1250}]n 0 [expr {$wake + 1252}]n {vdd} [expr {$wake + 1500}]n {vdd} [expr {$wake + 1502}]n 0)" \
+        "vstrobe strobe_source 0 pulse(0 {vdd} [expr {$wake + 1750}]n 2n 2n 248n 500n)" \
+        "rsleep sleep_source sleep_in 50" \
         "rreset reset_source reset_in 50" \
         "rstore store_source store_in 50" \
         "req eq_source eq_in 50" \
         "rstrobe strobe_source strobe_in 50" \
+        "xbuf_sleep sleep_in vss vss vdd vdd sleep sky130_fd_sc_hd__buf_2" \
         "xbuf_reset reset_in vss vss vdd vdd reset sky130_fd_sc_hd__buf_2" \
         "xbuf_store store_in vss vss vdd vdd store sky130_fd_sc_hd__buf_2" \
         "xbuf_eq eq_in vss vss vdd vdd eq sky130_fd_sc_hd__buf_2" \
@@ -463,11 +469,11 @@ proc model::trip_deck {header netlist top_ff} {
         "set num_threads=1" \
         "save top decision" \
         "tran 20n ${stop}n" \
-        "meas tran stored find v(top) at=745n" \
+        "meas tran stored find v(top) at=[expr {$wake + 745}]n" \
         "let trial = 0" \
         "while trial < $trip_trials" \
-        "  let top_time = 1745n + trial * 500n" \
-        "  let decision_time = 1980n + trial * 500n" \
+        "  let top_time = [expr {$wake + 1745}]n + trial * 500n" \
+        "  let decision_time = [expr {$wake + 1980}]n + trial * 500n" \
         "  let top_level = -10" \
         "  let decision_level = 0.9" \
         "  meas tran top_level find v(top) at=\$&top_time" \

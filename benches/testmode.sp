@@ -10,11 +10,12 @@ ticsense test mode: raw code with the test capacitor in place of the sensor
 
 .control
 save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
-save v(sense_top) v(xchannel.decision) v(xchannel.strobe)
+save v(sense_top) v(xchannel.decision) v(xchannel.strobe) v(xchannel.sleep)
 tran 10n 28u
 
-* the second frame's top plate and decisions, for the datasheet
-wrdata conversion_wave.txt v(sense_top) v(xchannel.decision) v(xchannel.strobe)
+* the second frame's top plate and decisions, for the datasheet; bit 0's decision is
+* registered on the edge that raises sleep
+wrdata conversion_wave.txt v(sense_top) v(xchannel.decision) v(xchannel.strobe) v(xchannel.sleep)
 let level = 0
 let code = 0
 let undecided = 0

@@ -628,6 +628,14 @@ Trip point on a staircase level at ff
    falls within 1 uV of one. Its sign then depends on the run (+0.009 mV in sign-off and
    -0.011 mV in a run by hand), worth 0.03 LSB either way.
 
+Offset of a preamplifier that has just woken
+   With the frame sleep, the preamplifier stores its offset 1.25 us after its bias returns,
+   not after a whole frame of bias. The trip-point run therefore starts asleep and lowers sleep
+   1.0 us before reset opens, as a frame does, so the model's offset is that of a woken
+   preamplifier. The noise deck is an .op and .noise, which sees only the settled bias; the
+   frame_wakeup row holds the tail current within 1% of that bias 0.105 us after sleep falls
+   at ss, long before the store, so the deck keeps sleep low.
+
 Flow stopped under make test
    The first CI run stopped the flow at its floorplan: make found no rule for
    2_1_floorplan.sdc. make test starts the configurations with make -j2, and the flow's own

@@ -101,7 +101,7 @@ set vdd_west -73.5
 set vss_east 151.5
 set vdd_east 152.5
 set vref_east 153.5
-array set spine {eq 154.5 store 155.5 strobe 156.5 pd 157.5 decision 158.5}
+array set spine {eq 154.5 store 155.5 strobe 156.5 pd 157.5 decision 158.5 sleep 159.5}
 
 # buffer row: a tap and a buf_2 for each line, each output under its array input
 set row_y -8.0
@@ -115,6 +115,7 @@ set buffers {
     plate0 p0 138.0        reset reset 88.6
     pd pd_drive 141.145    strobe strobe_drive 143.445
     store store_drive 145.745  eq eq_drive 148.045
+    sleep sleep_drive 150.345
 }
 set row_west 0
 set row_east 0
@@ -150,7 +151,7 @@ via2 88.6 -0.7
 
 # control drives east along their own tracks, then up the east spines
 set track -4.2
-foreach input {pd strobe store eq} {
+foreach input {pd strobe store eq sleep} {
     lassign $out($input) x y
     via1 $x $y
     vwire metal2 $x $y $track 0.28
@@ -325,26 +326,18 @@ proc mirror_at {x y} {
     global mirror_x mirror_y
     return [list [expr {$mirror_x - $x}] [expr {$mirror_y + $y}]]
 }
-lassign [mirror_at 26.25 2.0] x y
-stack $x $y 2 4
-lassign [preamp_at 11.0 37.36] to_x to_y
-vwire metal4 $x $y $to_y
-hwire metal4 $to_y $x $to_x
-stack $to_x $to_y 2 4
-
-lassign [mirror_at 18.5 6.4] x y
-via3 $x $y
-lassign [preamp_at 0 66.7] to_x to_y
-vwire metal4 $x $y $to_y
-hwire metal4 $to_y $x $to_x
-stack $to_x $to_y 2 4
-
-lassign [mirror_at 5.5 10.32] x y
-via3 $x $y
-lassign [preamp_at 13.0 68.36] to_x to_y
-vwire metal4 $x $y $to_y
-hwire metal4 $to_y $x $to_x
-stack $to_x $to_y 2 4
+foreach {from_x from_y layer at_x at_y} {
+    26.25 2.0 2 11.0 37.36
+    18.5 6.4 3 0 66.7
+    5.5 10.32 3 13.0 68.36
+} {
+    lassign [mirror_at $from_x $from_y] x y
+    stack $x $y $layer 4
+    lassign [preamp_at $at_x $at_y] to_x to_y
+    vwire metal4 $x $y $to_y
+    hwire metal4 $to_y $x $to_x
+    stack $to_x $to_y 2 4
+}
 
 # pd from its spine to the mirror's inverter gate
 lassign [mirror_at 0.875 5.75] pd_x pd_y
@@ -354,6 +347,16 @@ stack $spine(pd) $pd_y 2 4
 hwire metal4 $pd_y $spine(pd) $pd_via
 stack $pd_via $pd_y 1 4
 hwire metal1 $pd_y [expr {$pd_x - 0.1}] $pd_via 0.23
+
+# sleep from its spine over the east spines to the mirror's pin, clear of the
+# ibias riser
+lassign [mirror_at -0.4 6.9] sleep_x sleep_y
+set sleep_via [expr {$sleep_x + 2.7}]
+vwire metal2 $spine(sleep) $spine_low(sleep) $sleep_y
+stack $spine(sleep) $sleep_y 2 4
+hwire metal4 $sleep_y $spine(sleep) $sleep_via
+stack $sleep_via $sleep_y 2 4
+hwire metal2 $sleep_y $sleep_x $sleep_via 0.28
 
 # ibias up to the north edge
 lassign [mirror_at 2.15 4.1] x y
@@ -387,7 +390,7 @@ pin ibias metal3 [expr {$ibias_x - 0.15}] $top_edge [expr {$ibias_x + 0.15}] $no
 pin sense_top metal4 [expr {$top_x - 0.15}] $top_edge [expr {$top_x + 0.15}] $north
 pin sense_bot metal4 -60.15 $top_edge -59.85 $north
 foreach input {plate12 plate11 plate10 plate9 plate8 plate7 plate6 plate5 plate4
-        plate3 plate2 plate1 plate0 reset eq store strobe pd} {
+        plate3 plate2 plate1 plate0 reset eq store strobe pd sleep} {
     set x $pin_x($input)
     pin $input metal2 [expr {$x - 0.15}] $south [expr {$x + 0.15}] [expr {$south + 0.5}]
 }
@@ -408,6 +411,7 @@ tag eq_drive metal2 $spine(eq) 60.0
 tag store_drive metal2 $spine(store) 60.0
 tag strobe_drive metal2 $spine(strobe) 60.0
 tag pd_drive metal2 $spine(pd) 60.0
+tag sleep_drive metal2 $spine(sleep) 60.0
 
 select top cell
 expand

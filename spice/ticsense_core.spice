@@ -2,7 +2,7 @@
 
 .subckt ticsense_core vdd vss vref ibias sense_top sense_bot
 + plate12 plate11 plate10 plate9 plate8 plate7 plate6 plate5 plate4 plate3 plate2 plate1 plate0
-+ reset eq store strobe pd decision
++ reset eq store strobe pd sleep decision
 
 * boundary buffers
 xbuf_plate12 plate12 vss vss vdd vdd pref sky130_fd_sc_hd__buf_2
@@ -23,11 +23,12 @@ xbuf_eq eq vss vss vdd vdd eq_drive sky130_fd_sc_hd__buf_2
 xbuf_store store vss vss vdd vdd store_drive sky130_fd_sc_hd__buf_2
 xbuf_strobe strobe vss vss vdd vdd strobe_drive sky130_fd_sc_hd__buf_2
 xbuf_pd pd vss vss vdd vdd pd_drive sky130_fd_sc_hd__buf_2
+xbuf_sleep sleep vss vss vdd vdd sleep_drive sky130_fd_sc_hd__buf_2
 
 * blocks
 xarray p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 psense ptest pref reset_drive sense_top hold sense_bot
 + vref vdd vss balance_array
-xbias ibias pd_drive vbn vbp vcasp vdd vss bias_mirror
+xbias ibias pd_drive sleep_drive vbn vbp vcasp vdd vss bias_mirror
 xpreamp sense_top hold latp latn eq_drive decided store_drive vref vbn vbp vcasp vdd vss preamp
 xlatch latp latn strobe_drive decision decided vdd vss strongarm_latch
 

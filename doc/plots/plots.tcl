@@ -82,18 +82,36 @@ set lines {}
 foreach line [split [read_text $wave] "\n"] {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 0} continue
-    if {[llength $fields] != 6 || ![string is double -strict [lindex $fields 1]]} {
+    if {[llength $fields] != 8 || ![string is double -strict [lindex $fields 1]]} {
         error "plots: unreadable line '$line' in $wave"
     }
-    lassign $fields time top - decision - strobe
+    lassign $fields time top - decision - strobe - sleep
     if {$time < 20.5e-6} continue
-    lappend lines [format "%.4f %.3f %.3f %.3f" [expr {$time * 1e6}] \
-        [expr {($top - 1.0) * 1000}] $decision $strobe]
+    lappend lines [format "%.4f %.3f %.3f %.3f %.3f" [expr {$time * 1e6}] \
+        [expr {($top - 1.0) * 1000}] $decision $strobe $sleep]
 }
 if {[llength $lines] < 100} {
     error "plots: $wave holds too little of the second frame"
 }
 model::write_text [file join $work conversion.dat] "[join $lines \n]\n"
+
+# vdd current over the second frame at tt, which wakes from a sleep, against the frame's cycles
+set wave [file join $run spec power tt supply_wave.txt]
+set lines {}
+foreach line [split [read_text $wave] "\n"] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] == 0} continue
+    if {[llength $fields] != 6 || ![string is double -strict [lindex $fields 1]]} {
+        error "plots: unreadable line '$line' in $wave"
+    }
+    lassign $fields time supply - sleep - ibias
+    if {$time < 20.75e-6 || $time > 40.75e-6} continue
+    lappend lines [format "%.3f %.3f %.3f %.4f" [expr {($time - 20.75e-6) / 0.5e-6}] $supply $sleep $ibias]
+}
+if {[llength $lines] < 100} {
+    error "plots: $wave holds too little of the second frame"
+}
+model::write_text [file join $work supply.dat] "[join $lines \n]\n"
 
 # worst rms of result over the eight sensor values at each osr, on the model at tt
 set log [file join $run spec decimation tt command.log]
@@ -133,7 +151,7 @@ set script [join [list $style \
     "plot '$work/conversion.dat' using 1:2 with lines title 'top plate'" \
     "set xlabel 'time (us)'" \
     "set ylabel 'volts'" \
-    "plot '$work/conversion.dat' using 1:3 with lines title 'decision', '' using 1:4 with lines title 'strobe'" \
+    "plot '$work/conversion.dat' using 1:3 with lines title 'decision', '' using 1:4 with lines title 'strobe', '' using 1:5 with lines dt 2 title 'sleep'" \
     "unset multiplot" \
     "set terminal pngcairo size 640,420 font 'sans,10'" \
     "set termoption noenhanced" \
@@ -144,7 +162,22 @@ set script [join [list $style \
     "set xrange \[-0.3:6.3\]" \
     "set key top right" \
     "plot '$work/decimation.dat' using 1:2 with linespoints pt 7 title 'model at tt, worst of 8 sensor values', \\" \
-    "     0.1 dt 3 lc 'black' title 'decimated_noise limit at osr 6'"] "\n"]
+    "     0.1 dt 3 lc 'black' title 'decimated_noise limit at osr 6'" \
+    "unset logscale y" \
+    "unset xrange" \
+    "set terminal pngcairo size 640,520 font 'sans,10'" \
+    "set output '[file join $plots supply_current.png]'" \
+    "set multiplot layout 2,1" \
+    "set xlabel ''" \
+    "set xrange \[0:40\]" \
+    "set ylabel 'vdd current (uA)'" \
+    "set yrange \[-50:250\]" \
+    "plot '$work/supply.dat' using 1:2 with lines title 'vdd current'" \
+    "set xlabel 'cycle of the frame'" \
+    "set ylabel 'volts'" \
+    "set yrange \[-0.2:2.0\]" \
+    "plot '$work/supply.dat' using 1:3 with lines title 'sleep', '' using 1:4 with lines title 'ibias pin'" \
+    "unset multiplot"] "\n"]
 model::write_text [file join $work plots.gp] $script
 exec gnuplot [file join $work plots.gp]
-puts "plots: wrote code_vs_sensor.png, code_error.png, conversion.png and decimated_noise.png in $plots"
+puts "plots: wrote code_vs_sensor.png, code_error.png, conversion.png, decimated_noise.png and supply_current.png in $plots"
