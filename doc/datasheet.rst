@@ -162,7 +162,17 @@ cycles 0 to 13.
      - strobe; the decided latch closes equalize until the next rising edge
    * - 14, rising edge
      - bit 0 decided, code registered, done high; result registered and ready high when the
-       frame completes an average; test_mode and enable taken for the next frame
+       frame completes an average; test_mode and enable taken for the next frame; sleep rises
+   * - 0, rising edge
+     - sleep falls, and the preamplifier's bias returns 1.0 us before reset opens
+
+The preamplifier is needed from before reset opens to the last strobe, so its bias sleeps for
+cycles 14 to 39. sleep, an internal line from the logic to the analog core, holds the bias
+mirror's distribution lines off (vbn at vss, vbp and vcasp at vdd) and opens its branch, while
+the mirror's reference unit keeps sinking ibias. The tail current is back within 1% of its
+value 0.105 us after sleep falls at ss (frame_wakeup), against 1.0 us to reset opening and
+1.25 us to the store. The latch needs no bias, and its set-reset output holds bit 0's decision
+on the edge that raises sleep, where the code register takes it.
 
 Modes
 -----
@@ -231,17 +241,19 @@ Standby and wake-up
 When the taken enable is low, the counter stops at cycle 14 and pd rises. Reset stays closed,
 so the top plate, the bridge and hold sit at vref. pd pulls the bias mirror's NMOS gates to vss
 and its PMOS gates to vdd and opens the ibias path, so no DC path is left in the mirror or the
-preamplifier. The logic then gates its own clock with the kit's clock-gate cell, after the
-edge that lowers done and ready, and only the two enable flops and the gate see clk. clk may
-also be stopped while parked.
+preamplifier, and sleep stays high. The logic then gates its own clock with the kit's
+clock-gate cell, after the edge that lowers done and ready, and gates the enable
+synchroniser's clock too while the enable pin and both of its flops are low, so only the two
+clock gates see clk. clk may also be stopped while parked.
 
-When enable rises, the gate opens from the enable synchroniser's first flop, so the test_mode
-and osr synchronisers see two edges before the counter leaves the park on the fourth rising
-edge after enable rises. pd falls on that edge, and test_mode and osr are taken there, so a
-change made while parked sets the first frame after the wake. The bias then has the rest of
-reset (27 cycles, 13.5 us) before the store at cycle 2, against a wake-up of 0.1185 us
-at ss. A frame in progress always finishes with the bias on, and every done carries a whole
-conversion.
+A rising enable pin opens the enable synchroniser's gate, and the main gate opens from its
+first flop, so the test_mode and osr synchronisers see two edges before the counter leaves the
+park on the fourth rising edge after enable rises. pd falls on that edge, and test_mode and osr
+are taken there, so a change made while parked sets the first frame after the wake. ibias
+returns there, 12.5 us before cycle 0, and the mirror's reference settles with it (0.12 us from
+pd falling to the tail current within 1% at ss, with sleep low). The preamplifier wakes at
+cycle 0 as in every frame. A frame in progress always finishes with the bias on, and every
+done carries a whole conversion.
 
 .. list-table::
    :header-rows: 1
@@ -257,28 +269,67 @@ conversion.
      - 0.0027 uA
      - 0.69 uA
      - standby, extracted core
-   * - logic, 0.214 uW at 1.8 V
-     - 0.119 uA
+   * - logic, 0.106 uW at 1.8 V
+     - 0.059 uA
      -
      -
      - flow, routed logic, tt library
    * - total
-     - 0.125 uA
+     - 0.065 uA
      -
      -
      -
 
-With clk running the logic's parked power is the clock power of the two enable flops and of
-the gate (about 0.08 uW each flop and 0.05 uW the gate), so the total at tt is over the
-0.1 uA of the standby row, which counts the analog current. With clk stopped while parked, the
-logic draws only its leakage (2.9 nW).
+With clk running the logic's parked power is almost all the clock power of the two clock gates
+that see clk (0.103 of the 0.106 uW), so the parked channel with its logic draws 0.065 uA at
+tt, under the 0.1 uA of the standby row. With clk stopped while parked, the logic draws only
+its leakage.
 
 .. figure:: plots/conversion.png
 
    One test-mode conversion at ss, -40 C, on the extracted core: the top plate against its reset
    level, with the strobe and the latch decision. The step puts the test capacitor's 8 Cu (256 LSB) over
-   Cref on the top plate, and each trial halves the remainder. From the testmode bench at ss on
-   the tree of commit 2b494b8, run alone.
+   Cref on the top plate, and each trial halves the remainder. The frame wakes from a sleep at
+   20.75 us, 1.0 us before reset opens, and sleep rises on the edge that registers bit 0's
+   decision, which the latch holds. From the testmode bench at ss of the CI run of commit
+   339654e.
+
+Supply and bias current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The analog supply is 76.7 uA while the channel converts (cycles 0 to 13) and 5.1 uA while the
+bias sleeps (cycles 14 to 39), almost all of it ibias through the mirror's reference, so a
+frame averages 30.2 uA at tt. With the routed logic's 7.24 uW the channel draws 34.2 uA, and a
+conversion step costs (30.2 uA x 1.8 V + 7.24 uW) / (50 kS/s x 1024) = 1.20 pJ. Before the
+frame sleep and the register clock gates it cost 3.0 pJ (76.6 uA and 16.1 uW in the CI run of
+commit 2b494b8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - state
+     - ibias
+     - mirror
+   * - cycles 0 to 13, converting
+     - 5 uA
+     - reference and branch on, vbn, vbp and vcasp biased
+   * - cycles 14 to 39, asleep
+     - 5 uA
+     - reference on, branch open, vbn at vss, vbp and vcasp at vdd
+   * - parked (pd high)
+     - 0
+     - ibias path open, every gate pulled off
+
+The chip's bias generator therefore sees the same 5 uA in every cycle of a frame, and the
+ibias pin stays at 0.724 V (0.7239 V awake and 0.7245 V asleep, the means over the second
+frame of the power bench at tt in the CI run of commit 339654e). Only pd cuts ibias.
+
+.. figure:: plots/supply_current.png
+
+   vdd current over the second frame after rst_n at tt, which wakes from a sleep as every later
+   frame does, with sleep and the ibias pin. The spikes of the switching edges are clipped.
+   From the power bench of the CI run of commit 339654e.
 
 Electrical characteristics
 --------------------------
@@ -290,7 +341,7 @@ of the drawn analog core, ticsense_core (the balance array, the preamplifier, th
 bias mirror, the kit's boundary buffers and the wires between them), except where it says
 "array alone"; "model" is the real-number model with parameters from block simulations of the
 extracted blocks at the same corner, and "flow" is the routed logic. Every figure is from the
-CI run of commit 2b494b8 (`.ci/run` on a clean clone).
+CI run of commit 339654e (`.ci/run` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +427,7 @@ CI run of commit 2b494b8 (`.ci/run` on a clean clone).
    * - residual offset at the top plate, sigma
      - 30 mismatch samples, before trim
      -
-     - 0.117
+     - 0.111
      - 0.3 (limit)
      - mV
      - offset, extracted
@@ -397,30 +448,51 @@ CI run of commit 2b494b8 (`.ci/run` on a clean clone).
    * - phase margin of the common-mode loop
      - tt / ss / ff
      - 66.3
-     - 66.6
+     - 66.7
      -
      - deg
      - stability, extracted
+   * - supply current, analog, converting
+     - tt, cycles 0 to 13
+     -
+     - 76.7
+     -
+     - uA
+     - power, extracted
+   * - supply current, analog, asleep
+     - tt, cycles 14 to 39
+     -
+     - 5.1
+     -
+     - uA
+     - power, extracted
    * - supply current, analog
-     - tt, whole frames at 50 kS/s
+     - tt, a whole frame at 50 kS/s that wakes from a sleep
      -
-     - 76.6
-     -
+     - 30.2
+     - 32 (limit)
      - uA
      - power, extracted
    * - logic power, converting
      - tt library, five frames at osr 1
      -
-     - 16.1
-     -
+     - 7.24
+     - 10 (limit)
      - uW
      - flow
    * - supply current with the logic
      - tt, analog current plus logic power / 1.8 V
      -
-     - 85.5
+     - 34.2
      - 120 (limit)
      - uA
+     - power and flow
+   * - energy per conversion step
+     - tt, (supply current x 1.8 V + logic power) / (50 kS/s x 1024)
+     -
+     - 1.20
+     -
+     - pJ
      - power and flow
    * - standby current, analog
      - parked with clk running, tt / ss / ff
@@ -432,15 +504,22 @@ CI run of commit 2b494b8 (`.ci/run` on a clean clone).
    * - logic power, parked
      - tt library, 100 us of a park with clk running
      -
-     - 0.214
-     - 0.5 (limit)
+     - 0.106
+     - 0.15 (limit)
      - uW
      - flow
-   * - wake-up of the bias
-     - pd falling to the preamplifier current within 1%, ss, -40 C and 85 C
+   * - wake-up of the bias from standby
+     - pd falling to the preamplifier current within 1%, sleep low, ss, -40 C and 85 C
      -
      -
-     - 0.1185
+     - 0.120
+     - us
+     - wakeup, extracted
+   * - wake-up of the bias from the frame sleep
+     - sleep falling to the preamplifier current within 1%, ss, -40 C and 85 C
+     -
+     - 0.106
+     - 0.5 (limit)
      - us
      - wakeup, extracted
    * - input-referred noise, estimate
@@ -454,14 +533,14 @@ CI run of commit 2b494b8 (`.ci/run` on a clean clone).
      - osr 6, 8 sensor values over one code, 16 averages each, tt
      -
      -
-     - 0.054
+     - 0.053
      - fF
      - decimation, model
    * - decimated error, mean of result against the charge equation
      - the same runs
      -
      -
-     - 0.205
+     - 0.204
      - LSB
      - decimation, model
    * - INL over all codes
@@ -493,13 +572,12 @@ simulations of five frames and of a park, and is added to the analog supply curr
 
    Raw code against sensor capacitance at tt, ss and ff: the transistor channel on the extracted
    core (points) and the real-number model with its parameters from the blocks at the same
-   corner (lines). Conversion bench at each corner on the tree of commit 2b494b8, run alone,
-   whose codes equal those of the CI run.
+   corner (lines). Conversion bench of the CI run of commit 339654e.
 
 .. figure:: plots/code_error.png
 
    Code error after the two-point trim at 470.4 and 1170.5 fF, on the transistor channel with the
-   extracted core. Conversion bench at each corner on the tree of commit 2b494b8, run alone.
+   extracted core. Conversion bench of the CI run of commit 339654e.
 
 Decimated noise
 ---------------
@@ -517,8 +595,7 @@ spread evenly over one code, at 16 averages each.
 
    Worst rms of result over 8 sensor values spread over one code (831.14 to
    831.98 fF), 16 averages at each osr, on the model with its noise at tt. Decimation
-   bench at tt on the tree of commit 2b494b8, run alone, whose figures equal those of the CI
-   run.
+   bench of the CI run of commit 339654e.
 
 .. list-table::
    :header-rows: 1
@@ -552,18 +629,18 @@ spread evenly over one code, at 16 averages each.
    * - 4
      - 16
      - 3.13 kS/s
-     - 0.123
+     - 0.127
      - 0.211
    * - 5
      - 32
      - 1.56 kS/s
      - 0.097
-     - 0.205
+     - 0.207
    * - 6
      - 64
      - 781 S/s
-     - 0.054
-     - 0.205
+     - 0.053
+     - 0.204
 
 The error of the mean is about 0.2 LSB at every osr from 3 up. It is the model's offset at the
 top plate (0.026 mV) and hold's term, by which the transistor codes sit above the charge
@@ -588,9 +665,8 @@ Layout
 
 Every analog block is drawn by one Magic Tcl script that places the kit's device generators and
 draws the wires between them, and each passes KLayout's and Magic's DRC with no error and
-matches its schematic in LVS. The blocks' areas are signoff's figures in the CI run of commit
-8af9846, and their extracted wiring capacitances those of the CI run of commit b26a9ec, whose
-leaf scripts are the same; the core's are those of the CI run of commit 2b494b8.
+matches its schematic in LVS. The areas and extracted wiring capacitances are signoff's figures
+in the CI run of commit 339654e.
 
 .. list-table::
    :header-rows: 1
@@ -615,7 +691,7 @@ leaf scripts are the same; the core's are those of the CI run of commit 2b494b8.
      - mirror-symmetric about the vertical axis, strobe on the axis
    * - bias_mirror
      - 469 um2
-     - 44 fF
+     - 56.5 fF
      - reference unit in the middle of the mirror row, with dummies
 
 Analog core
@@ -626,9 +702,9 @@ Analog core
    The analog core, as drawn by layout/ticsense_core.tcl.
 
 ticsense_core is the cell that a chip places. It holds the balance array, the preamplifier,
-the latch, the bias mirror and the 18 kit buf_2 boundary buffers that drive the array's plate
+the latch, the bias mirror and the 19 kit buf_2 boundary buffers that drive the array's plate
 inputs and the control lines, each placed as a subcell, and the wires between them on fixed
-tracks. It is 232.5 by 226.5 um (52654 um2, signoff's figure), and Magic's lef write gives its
+tracks. It is 233.5 by 226.5 um (52899 um2, signoff's figure), and Magic's lef write gives its
 LEF (build/layout/ticsense_core.lef), with the inside covered by obstructions. The logic's pins
 are on the south edge and the analog pins on the north edge, all on metal at the edge.
 
@@ -660,7 +736,7 @@ are on the south edge and the analog pins on the north edge, all on metal at the
      - south
      - metal2
      - plate selects from the logic (12 reference, 11 test, 10 sensor, 9 to 0 the bits)
-   * - reset, eq, store, strobe, pd
+   * - reset, eq, store, strobe, pd, sleep
      - south
      - metal2
      - control lines from the logic
@@ -756,15 +832,60 @@ resistor, and lift_vbp and lift_vcasp beside the pmos diode and the drop resisto
 three strips in series. With one branch unit the row is not common centroid, so a gradient
 across it reaches the branch's current in full.
 
+The frame sleep adds a nor of pd and sleep, whose output (awake) drives the pmos lifts and two
+pass switches, and sleep_vbn beside clear_vbn. pass_vbn (lvt, W = 2 um, L = 0.15 um) sits
+between the mirror node and the filter and opens in sleep, so that vbn pulled to vss does not
+load the reference. pass_branch (W = 2 um, L = 0.15 um) opens the branch, and drops 22 mV at
+ff, where vcasp sits 1.13 V above vss. The ibias transmission gate and clear_mirror still
+follow pd alone, so the reference keeps sinking ibias while only sleep is high. The mirror's
+wiring extracts at 56.5 fF.
+
 Logic implementation
 --------------------
 
 sar_control and the decimator are synthesised, placed and routed by the kit's stock OpenROAD
 flow on sky130hd (flow/config.mk), timed at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
--40 C) libraries with a 5% derate and a 500 ns clock. The clock-gate cell is
+-40 C) libraries with a 5% derate and a 500 ns clock. Every clock gate is
 sky130_fd_sc_hd__dlclkp_1, instantiated in the RTL and simulated from the kit's own Verilog
-model. Clock-tree synthesis builds a tree for the gated clock alone, so clk drives only the
-gate and the two enable flops. strobe and eq are the inverted gated clock behind registered
+model, and the flow times the gating check of each. clk drives only the main gate and the
+enable synchroniser's gate. Clock-tree synthesis builds the trees of the gated clock and of the
+three data clocks from clkbuf_2 and clkbuf_4 cells. The wide data registers each see the clock
+only on the edges that load them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - gate
+     - clock
+     - open for
+     - registers
+   * - main
+     - clk
+     - every edge except while parked
+     - counter, phases, sleep, done, ready, mode, spoiled, reset, test_mode and osr synchronisers
+   * - enable
+     - clk
+     - every edge except while parked with the enable pin and both of its flops low
+     - the enable synchroniser
+   * - search
+     - gated clock
+     - edges 3 to 15
+     - successive-approximation register
+   * - code
+     - gated clock
+     - edge 14
+     - code
+   * - average
+     - gated clock
+     - edges 14 and 15, and the edge that leaves a park
+     - the decimator's sum, result, count and taken
+
+A rising enable pin opens the enable gate through its own latch. A pin edge at a clock edge
+can leave a runt pulse on the enable synchroniser's clock, which reaches only its two flops:
+the second loads the first's steady 0, and the first has a whole cycle to settle before the
+main gate takes it. The counter never reads the pin and sees only whole edges of the main
+gate. strobe and eq are the inverted gated clock behind registered
 windows, and are constrained as generated clocks on their ports. The flow makes no
 clock-gating check on those two gates, so their glitch freedom rests on the windows changing
 only at a rising edge, 250 ns before the low phase that they gate.
@@ -783,15 +904,19 @@ only at a rising edge, 250 ns before the low phase that they gate.
      - flow
    * - worst setup slack, slow and fast
      - at least 0 ns
-     - 39.32 ns
+     - 39.76 ns
      - flow
    * - worst hold slack, slow and fast
      - at least 0 ns
-     - 0.106 ns
+     - 0.122 ns
+     - flow
+   * - logic power, five frames at osr 1
+     - 10 uW
+     - 7.24 uW
      - flow
    * - logic power while parked, clk running
-     - 0.5 uW
-     - 0.214 uW
+     - 0.15 uW
+     - 0.106 uW
      - flow
    * - failed checks of the logic bench
      - 0

@@ -244,20 +244,20 @@ Review of standby, the drawn comparator and decimation
      - major
      - Decimation rows at the worst of 8 values spread over one LSB, at osr 6.
      - decimation bench on the model
-     - covered: at osr 6 the worst rms of result over the 8 values is 0.054 fF and the
-       worst error of its mean 0.205 LSB, on the model with its noise terms at tt
-       (decimation bench, CI run of commit 2b494b8)
+     - covered: at osr 6 the worst rms of result over the 8 values is 0.053 fF and the
+       worst error of its mean 0.204 LSB, on the model with its noise terms at tt
+       (decimation bench, CI run of commit 339654e)
    * - U5
      - With clk running while parked the logic's flops draw about 4 uA, which d_cosim can't
        see.
      - major
      - The logic gates its own clock while parked with the kit's clock-gate cell.
      - flow bench figure logic_parked_uw
-     - covered: only the two enable flops and the gate see clk, and logic_parked_uw reads
-       0.214 uW at the typical library (flow bench, CI run of commit 2b494b8). With the
-       analog standby current (0.0063 uA) that is 0.125 uA at tt with clk running, over the
-       0.1 uA of the standby row, which stands in signoff/pending; with clk stopped the logic
-       leaks 2.9 nW
+     - covered: the enable synchroniser's clock is gated too while parked with the pin low,
+       so only the two clock gates see clk, and logic_parked_uw reads 0.106 uW at the typical
+       library against the 0.15 uW of logic_parked_power. With the analog standby current
+       (0.0063 uA) the parked channel draws 0.065 uA at tt with clk running, under the 0.1 uA
+       of the standby row (CI run of commit 339654e)
 
 Review of the drawn core, the frame sleep and the temperature mode
 ------------------------------------------------------------------
@@ -281,8 +281,13 @@ Review of the drawn core, the frame sleep and the temperature mode
        The synchronisers, mode, spoiled, ready and done stay on the common gated clock.
      - logic bench: every osr with ready counted, osr and test_mode changed at each cycle of
        an average, done over five frames
-     - open: the per-register clock gates are not built yet, and the logic still runs every
-       register on the common gated clock
+     - covered: the successive-approximation register, the code register and the decimator's
+       sum, result, count and taken each have their own kit clock gate, enabled for edges 3 to
+       15, edge 14, and edges 14, 15 and the leaving edge; the synchronisers, mode, spoiled,
+       ready and done stay on the common gated clock. logic_bench reads 0 failures over 1006
+       cases, with every osr and ready counted, osr and test_mode changed at each cycle of an
+       average, and done over five frames, and the routed logic draws 7.24 uW
+       converting (CI run of commit 339654e)
    * - V2
      - VBE of the kit's pnp at 5 uA bows 2.9 mV (1.6 K) from the line through its ends, so a
        1 K linearity row is out of reach, and a bias current proportional to T still leaves
@@ -310,7 +315,10 @@ Review of the drawn core, the frame sleep and the temperature mode
      - minor
      - frame_wakeup at most 0.5 us, half of the 1.0 us to reset opening.
      - wakeup bench with sleep falling, ss at -40 and 85 C
-     - open: the frame sleep is not built yet
+     - covered: sleep falls at edge 0, and the tail current is within 1% of its value
+       0.105 to 0.106 us later at ss, -40 and 85 C, against the 0.5 us of frame_wakeup. The bias
+       is on for 14 of 40 cycles, and the supply reads 30.2 uA at tt averaged over a
+       frame that wakes from a sleep (CI run of commit 339654e)
    * - V5
      - Beside the array (220 by 93 um) the preamplifier (66 by 115 um) makes the core at
        least 286 um wide, over its 250 um budget.

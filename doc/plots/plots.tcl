@@ -76,42 +76,51 @@ foreach corner $corners {
     model::write_text [file join $work errors_$corner.dat] "[join $lines \n]\n"
 }
 
-# one test-mode conversion at the slow corner (1.62 V, -40 C): wrdata pairs each vector with its time
+# the rows of a wrdata file, which pairs each vector with its time, the time once for each row
+proc read_wave {path vectors} {
+    set rows {}
+    foreach line [split [read_text $path] "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 2 * $vectors || ![string is double -strict [lindex $fields 1]]} {
+            error "plots: unreadable line '$line' in $path"
+        }
+        set row [list [lindex $fields 0]]
+        foreach {- value} $fields {
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc write_frame {path lines wave} {
+    if {[llength $lines] < 100} {
+        error "plots: $wave holds too little of the second frame"
+    }
+    model::write_text $path "[join $lines \n]\n"
+}
+
+# one test-mode conversion at the slow corner (1.62 V, -40 C)
 set wave [file join $run spec testmode ss conversion_wave.txt]
 set lines {}
-foreach line [split [read_text $wave] "\n"] {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == 0} continue
-    if {[llength $fields] != 8 || ![string is double -strict [lindex $fields 1]]} {
-        error "plots: unreadable line '$line' in $wave"
-    }
-    lassign $fields time top - decision - strobe - sleep
+foreach row [read_wave $wave 4] {
+    lassign $row time top decision strobe sleep
     if {$time < 20.5e-6} continue
     lappend lines [format "%.4f %.3f %.3f %.3f %.3f" [expr {$time * 1e6}] \
         [expr {($top - 1.0) * 1000}] $decision $strobe $sleep]
 }
-if {[llength $lines] < 100} {
-    error "plots: $wave holds too little of the second frame"
-}
-model::write_text [file join $work conversion.dat] "[join $lines \n]\n"
+write_frame [file join $work conversion.dat] $lines $wave
 
 # vdd current over the second frame at tt, which wakes from a sleep, against the frame's cycles
 set wave [file join $run spec power tt supply_wave.txt]
 set lines {}
-foreach line [split [read_text $wave] "\n"] {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == 0} continue
-    if {[llength $fields] != 6 || ![string is double -strict [lindex $fields 1]]} {
-        error "plots: unreadable line '$line' in $wave"
-    }
-    lassign $fields time supply - sleep - ibias
+foreach row [read_wave $wave 3] {
+    lassign $row time supply sleep ibias
     if {$time < 20.75e-6 || $time > 40.75e-6} continue
     lappend lines [format "%.3f %.3f %.3f %.4f" [expr {($time - 20.75e-6) / 0.5e-6}] $supply $sleep $ibias]
 }
-if {[llength $lines] < 100} {
-    error "plots: $wave holds too little of the second frame"
-}
-model::write_text [file join $work supply.dat] "[join $lines \n]\n"
+write_frame [file join $work supply.dat] $lines $wave
 
 # worst rms of result over the eight sensor values at each osr, on the model at tt
 set log [file join $run spec decimation tt command.log]

@@ -12,9 +12,10 @@ Cs - Cref whatever the parasitic capacitance of the top plate:
 
 A test mode steps an on-chip capacitor of Cref + 8 Cu in place of the sensor, so a production
 tester reads code 256 with no pressure applied, by ratio of units. An on-chip decimator averages
-2^osr consecutive codes (osr 0 to 6) into a 16-bit result with six fractional bits. A standby
-mode, set by the enable pin, parks the channel after the frame in progress and turns its bias
-and its own clock off.
+2^osr consecutive codes (osr 0 to 6) into a 16-bit result with six fractional bits. The
+preamplifier's bias sleeps outside the 14 cycles of a frame that convert, and the logic's wide
+registers see the clock only on the edges that load them. A standby mode, set by the enable
+pin, parks the channel after the frame in progress and turns its bias and its own clock off.
 
 The IP is two parts that a chip team places: the analog core, ticsense_core, one drawn cell with
 its LEF, and the logic, sar_control with its decimator, as synthesisable SystemVerilog that the
@@ -30,16 +31,16 @@ OpenROAD flow places and routes for this project.
  │     ▲ inp      ▲ inn                      strongarm_latch ──► decision ──────┼─┐
  │     │ top      │ hold  (a pair of equal length over a grounded plane)        │ │
  │  balance_array │                                                             │ │
- │  MSB 16/8/4/2/1 Cu, Cb 1 Cu, LSB 16/8/4/2/1 Cu, Cref 12 Cu, Ctest 20 Cu ◄─ top ◄┘
- │  hold 16 Cu, reset gates to vref, 13 bottom switches (10 bits, sensor, test, reference)
- │     ▲ plate[12:0]                                                           │ │
- │  18 buf_2 boundary buffers ◄── reset eq store strobe pd                     │ │
- └─────┼───────────────────────────────────────────────────────────────────────┘ │
-       │ plate[12:0] reset eq store strobe pd          decision  (south edge)    │
+ │  MSB 16/8/4/2/1 Cu, Cb 1 Cu, LSB 16/8/4/2/1 Cu, Cref 12 Cu, Ctest 20 Cu      │ │
+ │  hold 16 Cu, reset gates to vref, 13 bottom switches                         │ │
+ │     ▲ plate[12:0]                                                            │ │
+ │  19 buf_2 boundary buffers ◄── reset eq store strobe pd sleep                │ │
+ └─────┼────────────────────────────────────────────────────────────────────────┘ │
+       │ plate[12:0] reset eq store strobe pd sleep    decision  (south edge)     │
  ┌─ logic ──────────────────────────────────────────────────────────────────────┐ │
- │ clk, rst_n, test_mode, enable, osr[2:0] ──► sar_control ◄── decision ◄──────┼─┘
- │                                              ├──► code[9:0], done, pd       │
- │                                              └──► decimator ──► result[15:0], ready
+ │ clk, rst_n, test_mode, enable, osr[2:0] ──► sar_control ◄── decision ◄───────┼─┘
+ │                                             ├──► code[9:0], done, pd         │
+ │                                             └──► decimator ──► result, ready │
  └──────────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -49,7 +50,7 @@ OpenROAD flow places and routes for this project.
 
 Every analog block is drawn, each by one Magic Tcl script that places the kit's device
 generators and draws the wires between them. The analog core's script, layout/ticsense_core.tcl,
-places the four blocks and 18 kit buf_2 boundary buffers as subcells, draws the wiring between
+places the four blocks and 19 kit buf_2 boundary buffers as subcells, draws the wiring between
 them on fixed tracks and writes the LEF. The buffer row faces the array's switch row, the
 preamplifier sits above the array's left columns, top and hold rise as a pair of equal length
 (192.8 um) over a grounded plane, and latp and latn run as a twisted pair. No switching wire
@@ -64,12 +65,12 @@ the core's pins.
 | balance_array | layout/balance_array.tcl, with layout/bottom_switch.tcl | 20377 um2 | 1343 fF | common-centroid top-plate group, hold behind dummies and a grounded floor |
 | preamp | layout/preamp.tcl | 7596 um2 | 404 fF | common-centroid input quad with dummies, interdigitated sources, segmented loads side by side, one MIM row with dummies |
 | strongarm_latch | layout/strongarm_latch.tcl | 290 um2 | 49 fF | mirror-symmetric about the vertical axis, strobe on the axis |
-| bias_mirror | layout/bias_mirror.tcl | 469 um2 | 44 fF | reference unit in the middle of the mirror row, with dummies |
-| ticsense_core | layout/ticsense_core.tcl | 52654 um2 (232.5 by 226.5 um) | 2204.6 fF | the four blocks and the boundary buffers; top's wire adds 19.5 fF and hold's 17.7 fF, latp and latn carry 23.13 and 23.10 fF |
+| bias_mirror | layout/bias_mirror.tcl | 469 um2 | 56.5 fF | reference unit in the middle of the mirror row, with dummies |
+| ticsense_core | layout/ticsense_core.tcl | 52899 um2 (233.5 by 226.5 um) | 2237.4 fF | the four blocks and the boundary buffers; top's wire adds 19.5 fF and hold's 17.7 fF, latp and latn carry 23.13 and 23.10 fF |
 
-The core's area and wiring are signoff's figures in the CI run of commit 2b494b8, the leaves'
-areas those of the CI run of commit 8af9846 and their wiring those of commit b26a9ec, whose
-leaf scripts are the same.
+The areas and wiring capacitances are signoff's figures in the CI run of commit 339654e. top's
+and hold's wires and latp and latn are those of the CI run of commit 2b494b8, whose core script
+drew them as now.
 
 signoff/ticsense.toml lists ticsense_core with its layout and parasitics "c", so every
 whole-channel row is judged on the core's extraction. It keeps the four leaves' layout keys as
@@ -82,11 +83,12 @@ too (an array copy and the preamplifier's .noise), so it leaves out top's 19.5 f
 
 ## Results
 
-Every figure below is from the CI run of commit 2b494b8 (`.ci/run` on a clean clone, which ran
+Every figure below is from the CI run of commit 339654e (`.ci/run` on a clean clone, which ran
 `signoff run` on all six configurations with the shared lock beside it). balance_array, preamp,
 strongarm_latch, bias_mirror, ticsense_core and ticsense all ended SIGNOFF PASS. In every
 whole-channel row the analog core is Magic's flat extraction of ticsense_core (capacitance
-only). signoff still labels a whole-channel row "schematic", because the kit's buffer cells are
+only). The settle, offset, resolve, wakeup, stability and noise benches simulate the blocks
+they need, each from its own extraction. signoff still labels a whole-channel row "schematic", because the kit's buffer cells are
 simulated from the kit's SPICE netlist. Each block's own configuration simulates its rows with
 the other drawn blocks extracted. The model rows use the real-number model with its parameters
 from block simulations of the extracted blocks at the same corner. Rows marked (project) are
@@ -97,48 +99,51 @@ are the plan's figures of the run itself, which no configuration checks.
 |---|---|---|---|---|
 | code_error_typ | 2 LSB at tt | 0.60 LSB | conversion, tt | extracted core |
 | code_error | 3 LSB | 0.60 / 0.79 / 0.72 LSB at tt / ss / ff | conversion, tt ss ff | extracted core |
-| settle (ticsense) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted core |
+| settle (ticsense) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted blocks |
 | settle (balance_array) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted array alone |
 | unit_capacitance (balance_array, project) | 31.68 to 32.32 fF at tt | 32.00 fF | weights, tt | extracted array alone |
 | carry_error (balance_array, project) | within 0.5 LSB | -0.09 to +0.06 LSB over tt, ss and ff | weights, tt ss ff | extracted array alone |
 | hold_coupling (balance_array, project) | 30 aF | 16.4 to 16.5 aF over tt, ss and ff | coupling, tt ss ff | extracted array alone |
-| offset | sigma 0.3 mV | 0.117 mV, 30 samples | offset, tt under mismatch | extracted core |
-| resolve | 200 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted core |
-| resolve_margin (project) | 170 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted core |
-| resolve (strongarm_latch and bias_mirror) | 200 ns | 153.39 to 153.42 ns at -40 and 85 C | resolve, ss 1.62 V | extracted blocks |
+| offset | sigma 0.3 mV | 0.111 mV, 30 samples | offset, tt under mismatch | extracted blocks |
+| resolve | 200 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted blocks |
+| resolve_margin (project) | 170 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted blocks |
+| resolve (strongarm_latch and bias_mirror) | 200 ns | 153.36 to 153.42 ns at -40 and 85 C | resolve, ss 1.62 V | extracted blocks |
 | testmode_code | 256 +- 4 | 255 / 255 / 255 at tt / ss / ff | testmode, tt ss ff | extracted core |
 | testmode_code (ticsense_core) | 256 +- 4 at tt | 255 | testmode, tt | extracted core, its own configuration |
 | lef (ticsense_core) | the LEF true of its layout: size, pins on their own nets, all metal covered | pass | ticsense_core | build/layout/ticsense_core.lef |
-| supply_current | 120 uA | 76.6 uA, and 85.5 uA with the logic's 16.1 uW at 1.8 V | power, tt; flow | extracted core; routed logic |
-| supply_margin (project) | 90 uA at tt | 76.6 uA | power, tt | extracted core |
-| cmfb_stability (ticsense and preamp) | at least 60 deg | 66.6 / 66.9 / 66.3 deg at tt / ss / ff | stability, tt ss ff | extracted preamplifier and bias mirror |
+| supply_current | 120 uA | 30.2 uA, and 34.2 uA with the logic's 7.24 uW at 1.8 V | power, tt; flow | extracted core; routed logic |
+| supply_margin (project) | 90 uA at tt | 30.2 uA | power, tt | extracted core |
+| supply_current_duty (project) | 32 uA at tt | 30.2 uA, averaged over a frame that wakes from a sleep | power, tt | extracted core |
+| cmfb_stability (ticsense and preamp) | at least 60 deg | 66.7 / 66.9 / 66.3 deg at tt / ss / ff | stability, tt ss ff | extracted preamplifier and bias mirror |
 | model_agreement | 1 LSB | 1 / 0 / 1 LSB at tt / ss / ff | conversion, tt ss ff | model against extracted core |
 | inl (stretch) | 1 LSB | 0.47 LSB, worst of 30 samples (0.16 to 0.47) | linearity, tt under mismatch | model, weights and hold coupling of the extracted array |
-| noise (stretch) | 0.3 fF | 0.234 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
-| noise_margin (project) | 0.27 fF | 0.234 / 0.228 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
+| noise (stretch) | 0.3 fF | 0.234 / 0.229 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
+| noise_margin (project) | 0.27 fF | 0.234 / 0.229 / 0.248 fF at tt / ss / ff | noise, tt ss ff | extracted blocks |
 | store_time_constant (project) | 60 ns at ss, -40 C | 57.5 ns | noise, ss | extracted blocks |
 | standby_current (project) | 0.1 uA at tt | 0.0063 uA | standby, tt | extracted core |
 | standby_current_corners (project) | 1 uA at ss and ff | 0.0027 / 0.69 uA at ss / ff | standby, ss ff | extracted core |
 | wakeup_code (project) | 0 or 1 LSB | 0 / 0 / 0 LSB at tt / ss / ff | standby, tt ss ff | extracted core |
-| wakeup (project) | 6.5 us | 0.1185 us at -40 C, 0.111 us at 85 C | wakeup, ss 1.62 V | extracted core |
-| logic_parked_power (project) | 0.5 uW | 0.214 uW | flow, tt library | routed logic, 100 us of a park |
-| decimated_noise (project) | 0.1 fF at tt | 0.054 fF | decimation, tt | model, parameters from the extracted blocks |
-| decimated_error (project) | 0.25 LSB at tt | 0.205 LSB | decimation, tt | model, parameters from the extracted blocks |
+| wakeup (project) | 6.5 us | 0.120 us at -40 C, 0.114 us at 85 C, pd falling with sleep low | wakeup, ss 1.62 V | extracted bias mirror and preamplifier |
+| frame_wakeup (project) | 0.5 us | 0.105 us at -40 C, 0.106 us at 85 C, sleep falling | wakeup, ss 1.62 V | extracted bias mirror and preamplifier |
+| logic_parked_power (project) | 0.15 uW | 0.106 uW | flow, tt library | routed logic, 100 us of a park |
+| logic_active_power (project) | 10 uW | 7.24 uW | flow, tt library | routed logic, five frames at osr 1 |
+| decimated_noise (project) | 0.1 fF at tt | 0.053 fF | decimation, tt | model, parameters from the extracted blocks |
+| decimated_error (project) | 0.25 LSB at tt | 0.204 LSB | decimation, tt | model, parameters from the extracted blocks |
 | drc, lvs (each block and the core) | zero errors, match | no error in KLayout or Magic, LVS match, for the four blocks and ticsense_core | each cell's configuration | layout |
-| logic_bench | 0 failures | 0 | logic | RTL and model in Icarus |
+| logic_bench | 0 failures | 0 over 1006 cases | logic | RTL and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow | routed sar_control |
-| flow_setup_slack | at least 0 ns | 39.32 ns | flow | routed sar_control |
-| flow_hold_slack | at least 0 ns | 0.106 ns | flow | routed sar_control |
-| conversion_cpu (plan) | 120 s of CPU a conversion | 93.3 / 98.9 / 92.2 s at tt / ss / ff | conversion, tt ss ff (cpu_seconds_per_conversion) | extracted core |
-| ci_time (plan) | 30 minutes on 8 cores | 17.5 minutes | the clean-clone CI run | all |
+| flow_setup_slack | at least 0 ns | 39.76 ns | flow | routed sar_control |
+| flow_hold_slack | at least 0 ns | 0.122 ns | flow | routed sar_control |
+| conversion_cpu (plan) | 120 s of CPU a conversion | 65.5 / 67.9 / 64.2 s at tt / ss / ff | conversion, tt ss ff (cpu_seconds_per_conversion) | extracted core |
+| ci_time (plan) | 30 minutes on 8 cores | 13.5 minutes | the clean-clone CI run | all |
 
 The model's parameters at tt are Cu 32.00 fF, Cref 384.0 fF, 2105.0 fF on the top plate
-besides the sensor and 130.2 fF of preamplifier input on top and on hold, a residual offset of
-0.026 mV at the top plate, hold's coupling to the switched plates (0.73 to 16.4 aF for bits 0
-to 4), and noise samples of 48.9 uV rms at each strobe and 44.6 uV at the store (conversion
-bench at tt on the tree of commit 2b494b8 run alone, whose codes and rows equal those of the
-CI run). The transients carry no device noise, so the conversion bench also converts every
+besides the sensor and 130.3 fF of preamplifier input on top and on hold, a residual offset of
+0.026 mV at the top plate, read by the trip-point run from a preamplifier that wakes 1.0 us
+before reset opens as in a frame, hold's coupling to the switched plates (0.73 to 16.4 aF for
+bits 0 to 4), and noise samples of 49.0 uV rms at each strobe and 44.7 uV at the store. The
+transients carry no device noise, so the conversion bench also converts every
 test value with the model without its noise (the quiet codes). The quiet model read the
 transistors' code at 23 of the 24 test values over tt, ss and ff: every value at ss and ff,
 and at tt all but 456.0 fF, which reads 71 on the transistors and 72 in the model, 0.048 LSB
@@ -157,23 +162,29 @@ A pmos equalize switch brings clipped outputs back within the equalize window at
 where the nmos switches hardly conduct. doc/design_notes.rst gives the steps and the figures
 before and after.
 
-In standby the vdd current at ff (0.69 uA) is mostly leakage of the latch, the array's switch
-drivers and reset gates, and the preamplifier. The logic draws nothing in d_cosim, so its power
+The bias sleeps for cycles 14 to 39 of each frame, so the vdd current is 76.7 uA while the
+channel converts and 5.1 uA while it sleeps, almost all of it ibias through the mirror's
+reference (power bench at tt). Over a whole frame that is 30.2 uA. The logic draws nothing in d_cosim, so its power
 comes from the routed netlist with the typical library and the activity of gate-level
-simulations: five frames at osr 1 converting (16.1 uW), and 100 us of a park with clk running
-(0.214 uW, the clock power of the two enable flops and the clock gate). With the analog 0.0063
-uA at tt, the parked channel draws 0.125 uA with clk running, over the 0.1 uA of
-standby_current, which counts the analog current. That total stands in the pending list. With
-clk stopped while parked the logic leaks 2.9 nW. The noise estimate refers the preamplifier's
+simulations: five frames at osr 1 converting (7.24 uW), and 100 us of a park with clk running
+(0.106 uW, almost all of it the two clock gates that see clk). A conversion step then costs
+(30.2 uA x 1.8 V + 7.24 uW) / (50 kS/s x 1024) = 1.20 pJ, against 3.0 pJ (76.6 uA and
+16.1 uW) in the CI run of commit 2b494b8, before the frame sleep and the register clock gates.
+
+In standby the vdd current at ff (0.69 uA) is mostly leakage of the latch, the array's switch
+drivers and reset gates, and the preamplifier. With the analog 0.0063 uA at tt and the logic's
+0.106 uW at 1.8 V (0.059 uA), the parked channel draws 0.065 uA with clk running, under the
+0.1 uA of standby_current. The noise estimate refers the preamplifier's
 noise to the top plate through the total that an array copy at the bench's corner carries with
 the largest supported sensor.
 
-All eight planted faults are caught. Two plate drives crossed between the buffer row and the
+All nine planted faults are caught. sleep released at the rising edge of cycle 2 instead of
+cycle 0 fails the logic bench (13151 failures). Two plate drives crossed between the buffer row and the
 array in the core's script fail LVS of ticsense_core. One unit of bit 9 drawn on the bit 8 plate
 fails LVS of balance_array. The bridge capacitor drawn as two units in the schematic and the
 layout alike still passes LVS and fails carry_error (-29.4 LSB). The preamplifier drawn and
 netlisted without its lead capacitors still passes LVS and misses cmfb_stability in the preamp
-configuration (59.35 to 59.57 deg, under 1 deg from the limit). test_mode taken straight into
+configuration (59.36 to 59.58 deg, under 1 deg from the limit). test_mode taken straight into
 the plate select, without its synchroniser, fails the logic bench (570 failures). The
 decimator's partial sum kept across a change of the taken test_mode fails it too (480
 failures). The bias mirror's pmos pull-ups driven by pd instead of its complement, in the
@@ -188,13 +199,13 @@ crossing rows were met, and the worst code error over the mismatch samples was 0
 (sample 5), none over 2 LSB.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
-prints. It holds only the standby current with the logic's parked power added.
+prints. It is empty.
 
 The decimation bench builds the model's parameters from the block runs of the extracted blocks
 at tt (weights, trip staircase, noise deck and hold .ac) and runs the model with its noise at 8
 sensor values spread evenly over the charge equation's code at 831.4 fF (831.14 to 831.98 fF),
 16 averages at each osr from 0 to 6, each value with a seed of its own. At osr 6 the worst rms
-of result is 0.054 fF and the worst error of its mean 0.205 LSB, the model's offset and hold
+of result is 0.053 fF and the worst error of its mean 0.204 LSB, the model's offset and hold
 term by which the codes sit above the charge equation. The datasheet plots the noise against
 osr.
 
@@ -231,7 +242,14 @@ A frame is 40 cycles (20 us). Cycle n starts at rising edge n.
 | 3, falling edge | equalize closes |
 | 4 to 13, rising edge | equalize opens, the previous decision is applied, the next trial bit is pulled to vss |
 | 4 to 13, falling edge | strobe; the decided latch closes equalize until the next rising edge |
-| 14, rising edge | bit 0 decided, code registered, done high; result registered and ready high when the frame completes an average; test_mode and enable taken for the next frame |
+| 14, rising edge | bit 0 decided, code registered, done high; result registered and ready high when the frame completes an average; test_mode and enable taken for the next frame; sleep rises |
+| 0, rising edge | sleep falls, and the preamplifier's bias returns 1.0 us before reset opens |
+
+sleep is an internal line from the logic to the analog core. While it is high the bias mirror
+holds the preamplifier's bias lines off (vbn at vss, vbp and vcasp at vdd) and opens its
+branch, while its reference unit keeps sinking ibias, so the chip's bias generator sees the
+same 5 uA in every cycle of a frame. The latch needs no bias, and its set-reset output holds
+bit 0's decision on the edge that raises sleep.
 
 The reset synchroniser releases the logic on the second rising edge of clk after rst_n rises,
 and that edge starts cycle 0, so the first conversion gets two cycles of reset. The enable
@@ -254,14 +272,16 @@ gives the timing of each event.
 When the taken enable is low, the counter stops at cycle 14 and pd rises. Reset stays closed,
 so top, bridge and hold sit at vref, the sensor and test plates at vss, and the reference and
 array plates at vref. pd pulls the bias mirror's NMOS gates to vss and its PMOS gates to vdd and
-opens the ibias path, so no DC path is left in the mirror or the preamplifier. The latch is
-precharged and the switches and buffers are static CMOS. After the edge that lowers done and
-ready, the logic gates its own clock with the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1),
-so only the two enable flops and the gate see clk. When enable rises, the gate opens from the
-enable synchroniser's first flop, so the test_mode and osr synchronisers see two edges, and the
-counter runs on from cycle 15 on the fourth rising edge after enable rises. pd falls on that
-edge, and test_mode and osr are taken there, so the bias has the rest of reset (27 cycles,
-13.5 us) before the store at cycle 2. A frame in progress always finishes with the bias on, and
+opens the ibias path, so no DC path is left in the mirror or the preamplifier, and sleep stays
+high. The latch is precharged and the switches and buffers are static CMOS. After the edge that
+lowers done and ready, the logic gates its own clock with the kit's clock-gate cell
+(sky130_fd_sc_hd__dlclkp_1), and the enable synchroniser's clock is gated too while the enable
+pin and both of its flops are low, so only the two clock gates see clk. A rising enable pin
+opens the enable synchroniser's gate, and the main gate opens from its first flop, so the
+test_mode and osr synchronisers see two edges, and the counter runs on from cycle 15 on the
+fourth rising edge after enable rises. pd falls on that edge, and test_mode and osr are taken
+there, so ibias returns 12.5 us before cycle 0, and the preamplifier wakes at cycle 0 as in
+every frame. A frame in progress always finishes with the bias on, and
 every done carries a whole conversion. rst_n must be held low from power-up until clk runs, and
 the reset gates then stay closed until cycle 2, at least 1.5 us after rst_n rises, which
 settles the top plate (0.1 us time constant at ss, -40 C).
@@ -291,19 +311,24 @@ calls `make test`.
 ## Run time
 
 The figures below are from a machine with 8 cores of one thread each. The clean-clone CI run
-of commit 2b494b8 (`.ci/run` with an empty HOME and the shared lock beside it) took 17.5
-minutes (117.3 minutes of user and system CPU) and ended with all six configurations at
+of commit 339654e (`.ci/run` with an empty HOME and the shared lock beside it) took 13.5
+minutes (88.2 minutes of user and system CPU) and ended with all six configurations at
 SIGNOFF PASS, against the specification's 30 minutes on 8 cores. The six configurations run
 at the same time, and every ngspice run has one thread. The conversion bench runs its ten
 conversions on four workers, each ngspice in a folder of its own, after the weights .ac and
 beside the trip-point run, the noise deck and the hold .ac. A conversion (reset to cycle 15,
-8 us of transient on the extracted core) cost 93.3, 98.9 and 92.2 s of CPU at tt, ss and ff
+8 us of transient on the extracted core) cost 65.5, 67.9 and 64.2 s of CPU at tt, ss and ff
 in that run, the mean over the ten conversions of each corner (figure
-cpu_seconds_per_conversion), against the plan's 120 s. Alone on the machine the same
-conversions cost 43.6 and 45.9 s at tt, 51.6 s at ss, and 50.0 and 56.3 s at ff (two runs at tt
-and ff, one at ss), so a conversion's CPU about doubles when every core is busy.
+cpu_seconds_per_conversion), against the plan's 120 s. The CI run of commit 2b494b8, before the
+frame sleep, took 17.5 minutes (117.3 CPU-minutes), with conversions of 93.3, 98.9 and 92.2 s.
+A conversion's circuit differs between the two trees only by the mirror's sleep switches, so
+most of that difference is the state of the machine. Alone on the machine the conversions of
+commit 2b494b8 cost 43.6 and 45.9 s at tt, 51.6 s at ss, and 50.0 and 56.3 s at ff (two runs
+at tt and ff, one at ss), so a conversion's CPU grows by a third to a half or more when every
+core is busy.
 
-Each bench's CPU alone and in CI, on the tree of commit 2b494b8. "Alone" is one
+Each bench's CPU alone on the tree of commit 2b494b8, and in the CI runs of commits 2b494b8 and
+339654e. "Alone" is one
 `signoff sim signoff/CONFIG.toml BENCH --corner C` under `/usr/bin/time` (user and system CPU
 of every process it started, its model compilations and Icarus runs among them) with nothing
 else running. "In CI" is the CPU of the processes that ran in the bench's folders, over every
@@ -311,25 +336,27 @@ corner that the bench runs in CI, sampled from /proc every half second by benche
 run beside the CI run. A process that ends between two samples, such as most of the model's
 Icarus runs, is missed, so that column counts mostly ngspice.
 
-| bench | configuration | alone: corners | alone: CPU | alone: wall | in CI: corners | in CI: CPU |
-|---|---|---|---|---|---|---|
-| conversion | ticsense | tt / ss / ff | 469 / 552 / 529 s | 141 / 171 / 161 s | tt, ss, ff | 2957 s |
-| offset | ticsense | tt, 30 samples | 424 s | 64 s | tt, 30 samples | 737 s |
-| linearity | ticsense | tt, 30 samples | 669 s | 96 s | tt, 30 samples | 185 s |
-| testmode | ticsense | tt / ss | 111 / 105 s | 110 / 104 s | tt, ss, ff | 505 s |
-| standby | ticsense | tt | 125 s | 125 s | tt, ss, ff | 415 s |
-| power | ticsense | tt | 71 s | 71 s | tt | 102 s |
-| settle | ticsense | ss at -40 and 85 C | 109 s | 56 s | ss at -40 and 85 C | 178 s |
-| resolve | ticsense | ss at -40 and 85 C | 59 s | 31 s | ss at -40 and 85 C | 80 s |
-| decimation | ticsense | tt | 40 s | 30 s | tt | 29 s |
-| noise | ticsense | tt | 15 s | 14 s | tt, ss, ff | 22 s |
-| wakeup | ticsense | ss at -40 and 85 C | 6.7 s | 4.1 s | ss at -40 and 85 C | 4.6 s |
-| stability | ticsense | tt | 5.1 s | 4.4 s | tt, ss, ff | 7.0 s |
-| testmode | ticsense_core | tt | 100 s | 99 s | tt | 196 s |
+| bench | configuration | alone: corners | alone: CPU | alone: wall | in CI: corners | in CI: CPU, 2b494b8 | in CI: CPU, 339654e |
+|---|---|---|---|---|---|---|---|
+| conversion | ticsense | tt / ss / ff | 469 / 552 / 529 s | 141 / 171 / 161 s | tt, ss, ff | 2957 s | 2067 s |
+| offset | ticsense | tt, 30 samples | 424 s | 64 s | tt, 30 samples | 737 s | 568 s |
+| linearity | ticsense | tt, 30 samples | 669 s | 96 s | tt, 30 samples | 185 s | 152 s |
+| testmode | ticsense | tt / ss | 111 / 105 s | 110 / 104 s | tt, ss, ff | 505 s | 350 s |
+| standby | ticsense | tt | 125 s | 125 s | tt, ss, ff | 415 s | 367 s |
+| power | ticsense | tt | 71 s | 71 s | tt | 102 s | 122 s |
+| settle | ticsense | ss at -40 and 85 C | 109 s | 56 s | ss at -40 and 85 C | 178 s | 126 s |
+| resolve | ticsense | ss at -40 and 85 C | 59 s | 31 s | ss at -40 and 85 C | 80 s | 68 s |
+| decimation | ticsense | tt | 40 s | 30 s | tt | 29 s | 26 s |
+| noise | ticsense | tt | 15 s | 14 s | tt, ss, ff | 22 s | 17 s |
+| wakeup | ticsense | ss at -40 and 85 C | 6.7 s | 4.1 s | ss at -40 and 85 C | 4.6 s | 6.1 s |
+| stability | ticsense | tt | 5.1 s | 4.4 s | tt, ss, ff | 7.0 s | 5.5 s |
+| testmode | ticsense_core | tt | 100 s | 99 s | tt | 196 s | 143 s |
 
-In CI, the settle bench of balance_array took 200 s, the resolve benches of strongarm_latch and
-bias_mirror 86 and 88 s, the coupling bench 33 s and the weights bench 9 s. The census of that run
-gave no figure for the flow or the logic bench.
+In the CI run of commit 2b494b8 the settle bench of balance_array took 200 s, the resolve
+benches of strongarm_latch and bias_mirror 86 and 88 s, the coupling bench 33 s and the weights
+bench 9 s, and in that of commit 339654e 135, 63, 65, 25 and 7 s. The power bench of commit
+339654e simulates two frames and averages the second, which wakes from a sleep. Neither census
+gave a figure for the flow or the logic bench.
 
 The cuts measured before they were kept, each run side by side with the tree before it on the
 same machine under the same load, so only the ratio holds:
@@ -359,7 +386,7 @@ cut of it was found. The conversion bench at tt took 440.6 s of wall time on thr
 | `layout/ticsense_core.tcl` | the Magic script that places the four blocks and the boundary buffers as the analog core, wires them and writes its LEF |
 | `spice/ticsense_core.spice` | the analog core: the four blocks and the boundary buffers |
 | `spice/ticsense.spice` | top level: the logic through d_cosim and its bridges, and the analog core |
-| `rtl/sar_control.sv` | frame counter with its park, successive-approximation register, reset, test-mode and enable synchronisers, and the kit's clock-gate cell |
+| `rtl/sar_control.sv` | frame counter with its park and the bias sleep, successive-approximation register, reset, test-mode and enable synchronisers, and the kit's clock-gate cells for the common clock, the enable synchroniser and the wide registers |
 | `rtl/decimator.sv` | osr synchroniser and the average of 2^osr codes into result and ready |
 | `rtl/sar_control_cosim.sv` | the logic's ports packed for d_cosim into one input and two output vectors of at most 32 bits |
 | `model/` | the channel's real-number model around sar_control, with its noise samples and hold's coupling to the plates, and its conversion and decimation testbenches |
