@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-LEAVES := balance_array preamp strongarm_latch bias_mirror
+LEAVES := balance_array preamp strongarm_latch bias_mirror vbe_source
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SENSOR_FF ?= 831.4
