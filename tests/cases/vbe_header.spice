@@ -1,0 +1,3 @@
+* typical corner without the kit
+.option seed=1 reltol=1e-4
+.temp 27
