@@ -225,17 +225,31 @@ proc vbe_sweep::curve_temp {curve code} {
     return [expr {$trim_c + 2.0 * $distance / $denominator}]
 }
 
-# After a trim that brings the code at the trim point onto the curve, the largest distance
-# in K of the sweep from the curve, as {magnitude signed_k temp_c}. A positive error reads
-# warmer than the sweep's temperature.
+# VBE falls nearly in proportion to absolute temperature from the bandgap, and a shift of the
+# pnp's saturation current moves it by a term proportional to absolute temperature too. The
+# trim therefore scales the code about the curve's tangent at the trim point extrapolated to
+# 0 K, where such shifts vanish, by the factor that brings the trim point onto the curve; an
+# offset alone would leave a third of the shift at -40 C.
+proc vbe_sweep::pivot {curve} {
+    variable trim_c
+    return [expr {[dict get $curve c0] - [dict get $curve c1] * ($trim_c + 273.15)}]
+}
+
+# After the trim, the largest distance in K of the sweep from the curve, as
+# {magnitude signed_k temp_c}. A positive error reads warmer than the sweep's temperature.
 proc vbe_sweep::trim_error {curve temps codes trim_code} {
     if {[llength $temps] == 0 || [llength $temps] != [llength $codes]} {
         error "trim error needs a code at each temperature"
     }
-    set offset [expr {[dict get $curve c0] - $trim_code}]
+    set pivot [pivot $curve]
+    if {$trim_code >= $pivot} {
+        error "the trim point's code $trim_code is at or beyond the curve's 0 K code $pivot"
+    }
+    set scale [expr {($pivot - [dict get $curve c0]) / ($pivot - $trim_code)}]
     set worst {}
     foreach temp $temps code $codes {
-        set error [expr {[curve_temp $curve [expr {$code + $offset}]] - $temp}]
+        set trimmed [expr {$pivot - ($pivot - $code) * $scale}]
+        set error [expr {[curve_temp $curve $trimmed] - $temp}]
         if {$worst eq "" || abs($error) > [lindex $worst 0]} {
             set worst [list [expr {abs($error)}] $error $temp]
         }
@@ -354,7 +368,7 @@ proc vbe_sweep::main {} {
     puts [format "vbe_cold_v = %.5f" [lindex $vbes 0]]
     puts [format "vbe_hot_v = %.5f" [lindex $vbes end]]
     puts [format "code_t_27c = %.3f" $trim_code]
-    puts [format "trim_offset_code = %.3f" [expr {[dict get $curve c0] - $trim_code}]]
+    puts [format "trim_scale = %.6f" [expr {([pivot $curve] - [dict get $curve c0]) / ([pivot $curve] - $trim_code)}]]
     puts [format "sensitivity_code_per_k = %.4f" [sensitivity $temps $codes]]
     puts [format "trim_error_signed_k = %.4f" $signed_k]
     puts [format "trim_error_at_c = %g" $error_at]

@@ -134,13 +134,30 @@ test trim-typical "the typical curve itself is 0 K from it" -body {
     format %.6f [lindex [vbe_sweep::trim_error $typical $temps $codes 462.0] 0]
 } -result 0.000000
 
-test trim-shifted "a curve 3.7 codes high is 0 K from it after trim" -body {
-    set codes {}
-    foreach code [warped_codes $typical $temps T] {
-        lappend codes [expr {$code + 3.7}]
-    }
-    format %.6f [lindex [vbe_sweep::trim_error $typical $temps $codes 465.7] 0]
+# a shift proportional to absolute temperature, as a change of the pnp's saturation current
+# gives, scales the code about the curve's 0 K code
+proc ptat_codes {curve codes scale} {
+    set pivot [vbe_sweep::pivot $curve]
+    return [lmap code $codes {expr {$pivot - ($pivot - $code) * $scale}}]
+}
+
+test trim-ptat "a curve moved in proportion to absolute temperature is 0 K from it after trim" -body {
+    set codes [ptat_codes $typical [warped_codes $typical $temps T] 0.99]
+    set trim [lindex [ptat_codes $typical {462.0} 0.99] 0]
+    format %.6f [lindex [vbe_sweep::trim_error $typical $temps $codes $trim] 0]
 } -result 0.000000
+
+# a constant 3 codes on a line of -1 code/K, whose 0 K code is 760.15, is scaled by
+# 300.15 / 297.15 and reads 0.676 K cold at -40 C and 0.586 K warm at 85 C
+test trim-constant-shift "a constant shift is left 0.68 K cold at -40 C by the trim" -body {
+    set line {c0 460.0 c1 -1.0 c2 0.0}
+    set codes [lmap temp $temps {expr {463.0 - ($temp - 27)}}]
+    rounded [vbe_sweep::trim_error $line $temps $codes 463.0]
+} -result {0.6764 -0.6764 -40.0000}
+
+test trim-beyond-pivot "a trim code beyond the curve's 0 K code fails" -body {
+    vbe_sweep::trim_error {c0 460.0 c1 -1.0 c2 0.0} {-40 85} {527.0 402.0} 761.0
+} -returnCodes error -match glob -result "*beyond the curve's 0 K code*"
 
 test trim-untrimmed "the same shift left untrimmed reads 3.47 K at -40 C" -body {
     set codes {}
@@ -153,10 +170,9 @@ test trim-untrimmed "the same shift left untrimmed reads 3.47 K at -40 C" -body 
 # a transfer that runs 1% fast from 27 C reads 0.67 K cold at -40 C
 test trim-warp "a curve read 1% fast from 27 C is 0.67 K off, cold at -40 C" -body {
     set codes {}
-    foreach code [warped_codes $typical $temps {T + 0.01 * (T - 27)}] {
-        lappend codes [expr {$code + 2.0}]
-    }
-    rounded [vbe_sweep::trim_error $typical $temps $codes 464.0]
+    set codes [ptat_codes $typical [warped_codes $typical $temps {T + 0.01 * (T - 27)}] 1.01]
+    set trim [lindex [ptat_codes $typical {462.0} 1.01] 0]
+    rounded [vbe_sweep::trim_error $typical $temps $codes $trim]
 } -result {0.6700 -0.6700 -40.0000}
 
 test trim-extra-slope "an extra -0.01 code/K on a line of -1 code/K is 0.67 K at -40 C" -body {
