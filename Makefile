@@ -87,6 +87,7 @@ mismatch: netlists logic layout
 # datasheet plots from the last signoff run of ticsense, and the layout picture
 plots: layout
 	tclsh doc/plots/plots.tcl build/signoff/ticsense doc/plots
+	tclsh doc/plots/temperature.tcl build/signoff/vbe_source doc/plots
 	for cell in $(LEAVES) ticsense_core; do \
 	  $(PYTHON_EXE) doc/plots/layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done

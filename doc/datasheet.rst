@@ -660,6 +660,79 @@ after trim reaches 0.5 LSB at tt and about 1 LSB at the other corners from quant
 A decimated result trims the same way, with the means of result at the two points in place of
 c1 and c2 and without their quantisation.
 
+Temperature source
+------------------
+
+The sensor's zero-pressure capacitance moves with temperature against Cref, so a host
+compensates it from a temperature reading on the same chip. vbe_source is that reading's
+source: one kit vertical pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) with base and collector at
+vss and the emitter on vbe, drawn by layout/vbe_source.tcl in 6.7 by 6.7 um and signed off on
+its own configuration. In temperature mode the test plate (20 Cu, 640 LSB) is to step from vss
+to vbe, so that
+
+::
+
+   code_T = floor(640 x VBE / vref)
+
+That conversion is not built yet: the temp_mode pin, the bias mirror's vbe branch and the test
+plate's third switch leg stand in the pending list. The figures below are from .dc sweeps of
+the extracted vbe_source from -40 to 85 C at an ideal 5 uA, at each corner's process and
+supply (sweep bench of the CI run of commit b2a885b).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - VBE at 27 C
+     - 0.7219 V
+     - 0.7260 V
+     - 0.7170 V
+   * - mean sensitivity, -40 to 85 C (limit at least 1.0)
+     - 1.129 code/K
+     - 1.122 code/K
+     - 1.138 code/K
+   * - error after the one-point trim (limit 0.5 K)
+     - 0.049 K
+     - 0.073 K
+     - 0.118 K
+
+The transfer is given as the typical corner's second-order curve, a least-squares fit of the
+tt sweep (benches/vbe_curve.txt, written by ``tclsh benches/vbe_sweep.tcl --fit LOG``):
+
+::
+
+   code_T = c0 + c1 (T - 27) + c2 (T - 27)^2
+   c0 = 462.000,  c1 = -1.13487 code/K,  c2 = -0.000525 code/K^2
+
+VBE bows by about 1.6 K from the line through its ends, so a line would not do. A shift of the
+pnp's saturation current moves VBE in proportion to absolute temperature, so the one-point trim
+scales the code about the curve's tangent at 27 C extrapolated to 0 K, P = c0 - c1 x 300.15 =
+802.63, rather than adding an offset. With code_T27 read at 27 C, a code reads
+
+::
+
+   s = (P - c0) / (P - code_T27)
+   T = the root of c0 + c1 (T - 27) + c2 (T - 27)^2 = P - (P - code_T) s nearest 27 C
+
+An offset alone left 0.52 K at ss and ff, a third of the 27 C shift being left at -40 C.
+
+.. figure:: plots/temperature.png
+
+   code_T from the sweeps of the extracted vbe_source at tt, ss and ff, with the typical
+   second-order curve. Drawn by doc/plots/temperature.tcl from the sweep bench's outputs.
+
+A host compensates the sensor's code c with T from code_T. To first order it subtracts the
+zero-pressure code's drift and corrects the gain, c' = (c - k1 (T - 27)) / (1 + g1 (T - 27)),
+with k1 and g1 from a calibration at a second temperature. To second order it adds k2 (T - 27)^2
+and g2 (T - 27)^2 to the two terms, from a third temperature. Cref and the array's units are the
+same MIM, so their own drift cancels in the ratio of a code; the kit's MIM model has no
+temperature coefficient, and what k1, k2, g1 and g2 hold in silicon is the sensor's drift
+against the MIM.
+
 Layout
 ------
 
@@ -693,6 +766,10 @@ in the CI run of commit 339654e.
      - 469 um2
      - 56.5 fF
      - reference unit in the middle of the mirror row, with dummies
+   * - vbe_source
+     - 45 um2
+     - 1.1 fF
+     - one pnp, drawn and signed off on its own, not yet placed in the core
 
 Analog core
 ~~~~~~~~~~~

@@ -722,3 +722,16 @@ Noise figures
    The supply current at tt reads 48.0 uA before and 76.5 uA after. The offset bench
    (`signoff sim signoff/ticsense.toml offset`, 30 samples at tt) reads a sigma of
    0.086 mV at commit 78ea9b3, against 0.088 mV in the CI run of commit ae4cdef.
+
+vbe_source and its trim
+-----------------------
+
+Offset trim left 0.52 K at ss and ff
+   The first trim added an offset that brought the corner's code_T at 27 C onto the typical
+   curve. The sweeps of the drawn pnp read VBE at 27 C 4.2 mV above tt at ss and 4.8 mV below
+   at ff, far more than the plan's figure of under 1 mV, and the shift grows in proportion to
+   absolute temperature, so about a third of it was left at -40 C: 0.519 K at ss and 0.523 K
+   at ff against 0.5 K. The trim now scales the code about the curve's tangent at 27 C
+   extrapolated to 0 K, where such a shift vanishes, and the errors read 0.049, 0.073 and
+   0.118 K at tt, ss and ff (`signoff run signoff/vbe_source.toml` at commit b2a885b).
+

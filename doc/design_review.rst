@@ -296,7 +296,11 @@ Review of the drawn core, the frame sleep and the temperature mode
      - The transfer is given as a second-order curve, and the row holds a one-point trim at
        27 C to the typical curve within 0.5 K at every corner.
      - vbe_source's .dc over temperature at each corner
-     - open: the temperature mode and vbe_source are not built yet
+     - open in part: vbe_source is drawn and signed off on its own, its sweeps read 1.12 to
+       1.14 code/K and, after a one-point trim at 27 C that scales the code about the curve's
+       0 K code, 0.049, 0.073 and 0.118 K from the typical curve at tt, ss and ff (CI run of
+       commit b2a885b). The conversion in temperature mode is not built yet and stands in
+       signoff/pending
    * - V3
      - The named CPU levers leave about 195 CPU-minutes against a 150 CPU-minute budget, and a
        conversion costs twice as much CPU under CI's full load as alone.

@@ -66,9 +66,11 @@ the core's pins.
 | preamp | layout/preamp.tcl | 7596 um2 | 404 fF | common-centroid input quad with dummies, interdigitated sources, segmented loads side by side, one MIM row with dummies |
 | strongarm_latch | layout/strongarm_latch.tcl | 290 um2 | 49 fF | mirror-symmetric about the vertical axis, strobe on the axis |
 | bias_mirror | layout/bias_mirror.tcl | 469 um2 | 56.5 fF | reference unit in the middle of the mirror row, with dummies |
+| vbe_source | layout/vbe_source.tcl | 45 um2 | 1.1 fF | one pnp, signed off on its own and not yet placed in the core |
 | ticsense_core | layout/ticsense_core.tcl | 52899 um2 (233.5 by 226.5 um) | 2237.4 fF | the four blocks and the boundary buffers; top's wire adds 19.5 fF and hold's 17.7 fF, latp and latn carry 23.13 and 23.10 fF |
 
-The areas and wiring capacitances are signoff's figures in the CI run of commit 339654e. top's
+The areas and wiring capacitances are signoff's figures in the CI run of commit 339654e, and
+vbe_source's in that of commit b2a885b. top's
 and hold's wires and latp and latn are those of the CI run of commit 2b494b8, whose core script
 drew them as now.
 
@@ -178,7 +180,8 @@ drivers and reset gates, and the preamplifier. With the analog 0.0063 uA at tt a
 noise to the top plate through the total that an array copy at the bench's corner carries with
 the largest supported sensor.
 
-All nine planted faults are caught. sleep released at the rising edge of cycle 2 instead of
+All ten planted faults are caught. The pnp's base left on its own well fails LVS of
+vbe_source. sleep released at the rising edge of cycle 2 instead of
 cycle 0 fails the logic bench (13151 failures). Two plate drives crossed between the buffer row and the
 array in the core's script fail LVS of ticsense_core. One unit of bit 9 drawn on the bit 8 plate
 fails LVS of balance_array. The bridge capacitor drawn as two units in the schematic and the
@@ -199,7 +202,22 @@ crossing rows were met, and the worst code error over the mismatch samples was 0
 (sample 5), none over 2 LSB.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI
-prints. It is empty.
+prints. It holds the conversion in temperature mode, with its model and its logic cases, which
+are not built yet.
+
+The temperature mode's source, vbe_source, is drawn and has a configuration of its own. Its
+sweep bench runs a .dc sweep of the extracted pnp at 5 uA from -40 to 85 C at each corner's
+process and supply, and reads code_T = 640 x VBE / vref against the typical corner's
+second-order curve, which the datasheet gives with its trim (CI run of commit b2a885b):
+
+| row (vbe_source, project) | limit | figure | bench, corner | netlist |
+|---|---|---|---|---|
+| temperature_sensitivity | at least 1.0 code/K | 1.129 / 1.122 / 1.138 code/K at tt / ss / ff | sweep, tt ss ff | extracted vbe_source |
+| temperature_trim_error | 0.5 K | 0.049 / 0.073 / 0.118 K at tt / ss / ff, after a one-point trim at 27 C | sweep, tt ss ff | extracted vbe_source |
+| drc, lvs (vbe_source) | zero errors, match | no error in KLayout or Magic, LVS match | vbe_source | layout |
+
+The one-point trim scales the code about the curve's 0 K code, because a shift of the pnp moves
+VBE in proportion to absolute temperature; an offset trim left 0.52 K at ss and ff.
 
 The decimation bench builds the model's parameters from the block runs of the extracted blocks
 at tt (weights, trip staircase, noise deck and hold .ac) and runs the model with its noise at 8
@@ -303,7 +321,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 | `make mismatch` | the conversion bench over 8 fixed-seed mismatch samples at tt, two samples at a time with three workers each, written into doc/crossings.rst (outside CI, 28.7 minutes at commit 8fedae5) |
 | `signoff sim signoff/ticsense.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `signoff extract signoff/BLOCK.toml BLOCK` | extraction and LVS of one drawn block in seconds, into build/extracted |
-| `make plots` | the datasheet's plots from the last `signoff run` of ticsense (gnuplot, Debian's gnuplot-nox, which CI does not need), and the five layout pictures from the built GDS (`$PYTHON_EXE` with the klayout module) |
+| `make plots` | the datasheet's plots from the last `signoff run` of ticsense and of vbe_source (gnuplot, Debian's gnuplot-nox, which CI does not need), and the six layout pictures from the built GDS (`$PYTHON_EXE` with the klayout module) |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, prints the pending list and
 calls `make test`.
@@ -322,7 +340,10 @@ in that run, the mean over the ten conversions of each corner (figure
 cpu_seconds_per_conversion), against the plan's 120 s. The CI run of commit 2b494b8, before the
 frame sleep, took 17.5 minutes (117.3 CPU-minutes), with conversions of 93.3, 98.9 and 92.2 s.
 A conversion's circuit differs between the two trees only by the mirror's sleep switches, so
-most of that difference is the state of the machine. Alone on the machine the conversions of
+most of that difference is the state of the machine. The CI run of commit b2a885b, which adds vbe_source's
+configuration and changes no circuit of the channel, took 18.0 minutes (118.8 CPU-minutes),
+all seven configurations at SIGNOFF PASS and every figure of the channel the same as in the
+run of 339654e, with conversions of 90.0, 96.0 and 90.0 s. Alone on the machine the conversions of
 commit 2b494b8 cost 43.6 and 45.9 s at tt, 51.6 s at ss, and 50.0 and 56.3 s at ff (two runs
 at tt and ff, one at ss), so a conversion's CPU grows by a third to a half or more when every
 core is busy.
@@ -383,6 +404,7 @@ cut of it was found. The conversion bench at tt took 440.6 s of wall time on thr
 | `layout/balance_array.tcl` | the Magic script that draws the balance array with its reset gates and places the switch cells |
 | `layout/bottom_switch.tcl` | the Magic script that draws the bottom-switch cell |
 | `layout/preamp.tcl`, `layout/strongarm_latch.tcl`, `layout/bias_mirror.tcl` | the Magic scripts that draw the preamplifier, the latch and the bias mirror |
+| `layout/vbe_source.tcl` | the Magic script that draws the temperature mode's pnp |
 | `layout/ticsense_core.tcl` | the Magic script that places the four blocks and the boundary buffers as the analog core, wires them and writes its LEF |
 | `spice/ticsense_core.spice` | the analog core: the four blocks and the boundary buffers |
 | `spice/ticsense.spice` | top level: the logic through d_cosim and its bridges, and the analog core |
@@ -391,7 +413,7 @@ cut of it was found. The conversion bench at tt took 440.6 s of wall time on thr
 | `rtl/sar_control_cosim.sv` | the logic's ports packed for d_cosim into one input and two output vectors of at most 32 bits |
 | `model/` | the channel's real-number model around sar_control, with its noise samples and hold's coupling to the plates, and its conversion and decimation testbenches |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for sar_control |
-| `benches/` | ngspice decks, the Tcl conversion, decimation, offset, linearity, logic and flow benches with their measurement code and the workers that run ngspice side by side, the logic's testbenches, the crossings and mismatch runs with their configurations, and the CPU census of a sign-off run |
+| `benches/` | ngspice decks, the Tcl conversion, decimation, offset, linearity, logic, flow and temperature-sweep benches (with the typical temperature curve, benches/vbe_curve.txt, which the sweep bench generates) with their measurement code and the workers that run ngspice side by side, the logic's testbenches, the crossings and mismatch runs with their configurations, and the CPU census of a sign-off run |
 | `tests/` | unit tests, case files and the planted faults |
-| `signoff/` | the six sign-off configurations (ticsense, the core and one for each drawn block), their locked limits and the pending list |
+| `signoff/` | the seven sign-off configurations (ticsense, the core and one for each drawn block), their limits (locked for all but vbe_source) and the pending list |
 | `doc/` | datasheet, design review table, design notes, crossings and mismatch record, and the plots with their scripts |
