@@ -1,6 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-LEAVES := balance_array preamp strongarm_latch bias_mirror vbe_source
+CORE_LEAVES := balance_array preamp strongarm_latch bias_mirror
+LEAVES := $(CORE_LEAVES) vbe_source
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SENSOR_FF ?= 831.4
@@ -27,7 +28,7 @@ layout: $(LEAVES:%=build/layout/%.gds) build/layout/ticsense_core.gds
 build/layout/balance_array.gds: layout/bottom_switch.tcl
 
 # the core reads the leaves' GDS and writes its LEF beside its GDS
-build/layout/ticsense_core.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/ticsense_core.gds: $(CORE_LEAVES:%=build/layout/%.gds)
 build/layout/ticsense_core.lef: build/layout/ticsense_core.gds
 
 # each script writes CELL.gds in its working folder
@@ -56,7 +57,7 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
 build/extracted/ticsense_core.spice: build/layout/ticsense_core.gds spice/ticsense_core.spice $(NETLISTS)
 	signoff extract signoff/ticsense_core.toml ticsense_core
 
-build/convert/cells.spice: $(LEAVES:%=build/extracted/%.spice) build/extracted/ticsense_core.spice
+build/convert/cells.spice: $(CORE_LEAVES:%=build/extracted/%.spice) build/extracted/ticsense_core.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 	sed -n '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/p' $(KIT_CELLS) >> $@

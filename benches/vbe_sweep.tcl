@@ -235,6 +235,15 @@ proc vbe_sweep::pivot {curve} {
     return [expr {[dict get $curve c0] - [dict get $curve c1] * ($trim_c + 273.15)}]
 }
 
+# the factor that brings the trim point's code onto the curve
+proc vbe_sweep::trim_scale {curve trim_code} {
+    set pivot [pivot $curve]
+    if {$trim_code >= $pivot} {
+        error "the trim point's code $trim_code is at or beyond the curve's 0 K code $pivot"
+    }
+    return [expr {($pivot - [dict get $curve c0]) / ($pivot - $trim_code)}]
+}
+
 # After the trim, the largest distance in K of the sweep from the curve, as
 # {magnitude signed_k temp_c}. A positive error reads warmer than the sweep's temperature.
 proc vbe_sweep::trim_error {curve temps codes trim_code} {
@@ -242,10 +251,7 @@ proc vbe_sweep::trim_error {curve temps codes trim_code} {
         error "trim error needs a code at each temperature"
     }
     set pivot [pivot $curve]
-    if {$trim_code >= $pivot} {
-        error "the trim point's code $trim_code is at or beyond the curve's 0 K code $pivot"
-    }
-    set scale [expr {($pivot - [dict get $curve c0]) / ($pivot - $trim_code)}]
+    set scale [trim_scale $curve $trim_code]
     set worst {}
     foreach temp $temps code $codes {
         set trimmed [expr {$pivot - ($pivot - $code) * $scale}]
@@ -368,7 +374,7 @@ proc vbe_sweep::main {} {
     puts [format "vbe_cold_v = %.5f" [lindex $vbes 0]]
     puts [format "vbe_hot_v = %.5f" [lindex $vbes end]]
     puts [format "code_t_27c = %.3f" $trim_code]
-    puts [format "trim_scale = %.6f" [expr {([pivot $curve] - [dict get $curve c0]) / ([pivot $curve] - $trim_code)}]]
+    puts [format "trim_scale = %.6f" [trim_scale $curve $trim_code]]
     puts [format "sensitivity_code_per_k = %.4f" [sensitivity $temps $codes]]
     puts [format "trim_error_signed_k = %.4f" $signed_k]
     puts [format "trim_error_at_c = %g" $error_at]
