@@ -100,7 +100,9 @@ Pins
    * - test_mode
      - input
      - 1 steps the test capacitor in place of the sensor. Synchronised by two flops and taken
-       at cycle 14 for the next frame, and on the edge that leaves a park.
+       at cycle 14 for the next frame, and on the edge that leaves a park. The test_mode
+       synchroniser resets to 0, so the first conversion after rst_n converts the sensor
+       whatever test_mode is, and a tester reads the test code at the second done.
    * - enable
      - input
      - 1 converts frame after frame, 0 parks the channel in standby after the frame in
@@ -187,7 +189,9 @@ gets two cycles of reset. The reset gates stay closed from rst_n low until cycle
 1.5 us after rst_n rises, which settles the top plate (0.1 us time constant at ss, -40 C).
 rst_n must be held low from power-up until clk runs. A release close to a clock edge moves the
 frames by at most one cycle. The enable synchroniser resets to 1, so the first conversion runs
-with the bias on whatever enable is, and the channel parks after it if enable is low.
+with the bias on whatever enable is, and the channel parks after it if enable is low. The
+test_mode synchroniser resets to 0, so the first conversion after rst_n converts the sensor
+whatever test_mode is, and a tester reads the test code at the second done.
 
 Conversion and test mode
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -410,7 +414,7 @@ CI run of commit 339654e (`.ci/run` on a clean clone).
      - 255
      - LSB
      - testmode, extracted
-   * - carry error at the major carry
+   * - carry error at the bridge carry (code 31 to 32)
      - tt / ss / ff
      - -0.09
      -

@@ -332,3 +332,10 @@ Review of the drawn core, the frame sleep and the temperature mode
      - core area from signoff's drawn group
      - covered: the drawn core is 232.5 by 226.5 um (52654 um2), and top's drawn wire adds
        19.5 fF to the top plate against a budget of 20 fF (CI run of commit 2b494b8)
+   * - V6
+     - The datasheet named the bridge carry (code 31 to 32) the major carry, and omitted that
+       the first conversion after rst_n ignores test_mode.
+     - minor
+     - Row renamed, and test_mode's reset stated.
+     - sar_control's reset values
+     - covered

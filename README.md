@@ -104,7 +104,7 @@ are the plan's figures of the run itself, which no configuration checks.
 | settle (ticsense) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted blocks |
 | settle (balance_array) | 65 uV | 3 uV at -40 C, 2 uV at 85 C | settle, ss 1.62 V | extracted array alone |
 | unit_capacitance (balance_array, project) | 31.68 to 32.32 fF at tt | 32.00 fF | weights, tt | extracted array alone |
-| carry_error (balance_array, project) | within 0.5 LSB | -0.09 to +0.06 LSB over tt, ss and ff | weights, tt ss ff | extracted array alone |
+| carry_error at the bridge carry, code 31 to 32 (balance_array, project) | within 0.5 LSB | -0.09 to +0.06 LSB over tt, ss and ff | weights, tt ss ff | extracted array alone |
 | hold_coupling (balance_array, project) | 30 aF | 16.4 to 16.5 aF over tt, ss and ff | coupling, tt ss ff | extracted array alone |
 | offset | sigma 0.3 mV | 0.111 mV, 30 samples | offset, tt under mismatch | extracted blocks |
 | resolve | 200 ns | 153.4 ns at -40 C, 153.3 ns at 85 C | resolve, ss 1.62 V | extracted blocks |
@@ -236,7 +236,7 @@ osr.
 | ibias | input | 5 uA bias current, sunk by the bias mirror |
 | clk | input | 2 MHz clock |
 | rst_n | input | reset, active low, asserted asynchronously and released inside on the second rising edge of clk after it rises |
-| test_mode | input | steps the test capacitor in place of the sensor; synchronised by two flops and taken at cycle 14 for the next frame, and on the edge that leaves a park |
+| test_mode | input | steps the test capacitor in place of the sensor; synchronised by two flops and taken at cycle 14 for the next frame, and on the edge that leaves a park. The test_mode synchroniser resets to 0, so the first conversion after rst_n converts the sensor whatever test_mode is, and a tester reads the test code at the second done |
 | sense_top | analog | sensor top plate, the summing node |
 | sense_bot | analog output | sensor bottom-plate drive |
 | enable | input | 1 converts frame after frame, 0 parks the channel in standby after the frame in progress; synchronised by two flops that reset to 1, and taken at cycle 14 |
